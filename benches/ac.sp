@@ -1,0 +1,80 @@
+* Sciburst bench ac: open-loop gain and unity-gain frequency, rated load, OUT servoed to VDD/2
+* Hand-written. Prints gain_db, ugf_mhz, out_dc_v and the guard quantities op_vbp_margin_v,
+* op_idd_ua, servo_loop_1hz. gain_db and ugf_mhz are printed only if the guards hold:
+*  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (vbp sits near VDD - 0.6 V when running,
+*    at VDD when the bias is dead or powered down) (design review R5);
+*  - the supply current of the amplifier's own VDD source is within 2x of its design figure,
+*    150 uA at tt with OUT at VDD/2 and no load current: 75 uA to 300 uA (R5);
+*  - the servo's loop gain is at most 0.1 at 1 Hz, the lowest frequency read (R8).
+* Gain is v(OUT)/(v(INP) - v(INN)) at the pins, so the servo's residue on INN cancels.
+* gain_db is read at 1 Hz, the sweep's first point (DC for a dominant pole above 10 Hz).
+* ugf_mhz is the first 0 dB crossing of that gain, if the gain starts above 0 dB and ends below.
+
+.include netlist/sciburst.spice
+
+* supply: the amplifier's own current is this source's alone
+Vsup vdd 0 {vdd}
+* rated load: 10 kOhm to a separate VDD/2 source, 5 pF to ground
+Vmid mid 0 {vdd/2}
+RL out mid 10k
+CL out 0 5p
+* INP at 0.5 V through 1 kOhm; AC stimulus here
+Vinp inps 0 DC 0.5 AC 1
+Rinp inps inp 1k
+* PD low through 1 kOhm
+Vpd pds 0 0
+Rpd pds pd 1k
+
+* Integrator servo on INN, referenced to VDD/2 (bench element, behavioural):
+* Csv dv/dt = 1 uS * (v(OUT) - VDD/2); integrator unity gain at 1u/(2 pi 16) = 10 nHz, so the servo
+* loop crosses over at A0*10 nHz (0.1 mHz for 80 dB) with a dominant pole above it, or at
+* sqrt(GB*10 nHz) (0.35 Hz for GB = 12 MHz) if not: below 0.1 Hz for any gain up to 100 dB.
+* Rsv leaks it to a DC gain of 1e6, so the .op has a DC path and holds OUT within ~1 uV of VDD/2.
+Gsv 0 sv out mid 1u
+Csv sv 0 16
+Rsv sv 0 1e12
+Esv innb 0 sv 0 1
+Rinn innb inn 1k
+
+xdut vdd 0 inp inn out pd sciburst
+
+.control
+set num_threads=1
+save v(vdd) v(out) v(inp) v(inn) v(xdut.vbp) vsup#branch
+op
+let op_vbp_margin_v = v(vdd) - v(xdut.vbp)
+let op_idd_ua = -i(vsup)*1e6
+let out_dc_v = v(out)
+print op_vbp_margin_v op_idd_ua out_dc_v
+let op_ok = (op_vbp_margin_v ge 0.3) and (op_idd_ua ge 75) and (op_idd_ua le 300)
+* carry the .op verdict into the ac plot as a variable (vectors stay in their own plot)
+set op_ok = $&op_ok
+
+ac dec 40 1 1g
+let a = v(out)/(v(inp) - v(inn))
+let adb = db(a)
+* servo loop gain at 1 Hz: |v(INN)| / |v(INP) - v(INN)| (the loop: INN -> amplifier -> OUT -> servo -> INN)
+let sl = mag(v(inn))/mag(v(inp) - v(inn))
+let servo_loop_1hz = sl[0]
+print servo_loop_1hz
+let guard_ok = $op_ok and (servo_loop_1hz le 0.1)
+let npts = length(adb)
+let g0 = adb[0]
+let gend = adb[npts - 1]
+if guard_ok
+  let gain_db = g0
+  print gain_db
+  if (g0 gt 0) and (gend lt 0)
+    * a crossing exists, so this meas cannot fail
+    meas ac m_ugf when adb=0 cross=1
+    let ugf_mhz = m_ugf/1e6
+    print ugf_mhz
+  else
+    echo "ac: the gain does not cross 0 dB between 1 Hz and 1 GHz: no ugf_mhz"
+  end
+else
+  echo "ac: guard failed (bias not started, supply current off by 2x, or servo too fast): no figures"
+end
+.endc
+
+.end

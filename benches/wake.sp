@@ -1,0 +1,86 @@
+* Sciburst bench wake: wake-up after 100 us in power-down, and the Miller caps' hold error
+* Hand-written. Unity-gain buffer (OUT to INN through 1 kOhm), INP at 0.5 V through 1 kOhm, rated
+* load, PD through 1 kOhm with 1 ns edges: low 0-10 us (running), high 10-110 us, falls at 110 us;
+* the run ends at 116 us, 6 us after the fall.
+* Prints:
+*  wake_us: from PD's fall (the source edge's midpoint, 110.0005 us; the 1 kOhm into the PD pin
+*    adds picoseconds) until OUT stays within 0.5 mV (0.1%) of 0.5 V: the last exit from the band,
+*    searched to the record's end and interpolated between the two samples around it. If OUT is
+*    outside the band at the end, wake_us is the run's remaining length (6 us), which fails the row.
+*  hold_err_mv: the change of the voltage across each Miller cap, v(cp) - v(OUT) and v(cn) - v(OUT)
+*    (cp, cn: the isolated plates xdut.xout.cp and xdut.xout.cn), from 10 ns before PD rises to
+*    10 ns before PD falls; the larger magnitude, mV. hold_cp_mv and hold_cn_mv are the two signed.
+*  settled: 1 if OUT ends inside the band, 0 if not.
+* No meas here can fail: the settling search is vector arithmetic, and the meas read at fixed times
+* inside the run. tmax 20 ns; the PWL corners are breakpoints that resolve the edges (R11).
+
+.include netlist/sciburst.spice
+
+* supply: the amplifier's own current is this source's alone
+Vsup vdd 0 {vdd}
+* rated load: 10 kOhm to a separate VDD/2 source, 5 pF to ground
+Vmid mid 0 {vdd/2}
+RL out mid 10k
+CL out 0 5p
+* INP at 0.5 V through 1 kOhm; unity-gain feedback through 1 kOhm
+Vinp inps 0 0.5
+Rinp inps inp 1k
+Rinn out inn 1k
+* PD through 1 kOhm, 1 ns edges: rises at 10 us, falls at 110 us
+Vpd pds 0 PWL(0 0 10u 0 10.001u {vdd} 110u {vdd} 110.001u 0)
+Rpd pds pd 1k
+
+xdut vdd 0 inp inn out pd sciburst
+
+.control
+set num_threads=1
+save v(out) v(xdut.xout.cp) v(xdut.xout.cn)
+tran 1n 116u 0 20n
+
+* ---- wake-up: last exit from the 0.5 mV band after PD's fall
+let tfall = 110.0005e-6
+let band = 0.5e-3
+let tt = time
+let npts = length(tt)
+let idx = vector(npts)
+let dev = v(out) - 0.5
+let outside = (abs(dev) gt band) * (tt ge tfall)
+* k: index of the last sample outside the band after the fall (-1 if none)
+let k = vecmax(outside*idx - (1 - outside))
+let settled = 1 - outside[npts - 1]
+if settled
+  if k lt 0
+    * inside the band from the fall on
+    let wake_us = 0
+  else
+    * OUT crosses the band edge between samples k and k+1; interpolate the crossing
+    let edge = band
+    if dev[k] lt 0
+      let edge = -band
+    end
+    let tx = tt[k] + (edge - dev[k])*(tt[k + 1] - tt[k])/(dev[k + 1] - dev[k])
+    let wake_us = (tx - tfall)*1e6
+  end
+else
+  echo "wake: OUT is outside the 0.5 mV band at the end of the run: wake_us is the run's remaining length"
+  let wake_us = (tt[npts - 1] - tfall)*1e6
+end
+print settled wake_us
+
+* ---- hold error of the two Miller caps over the power-down
+let vcp = v(xdut.xout.cp) - v(out)
+let vcn = v(xdut.xout.cn) - v(out)
+meas tran m_cp_on find vcp at=9.99u
+meas tran m_cp_off find vcp at=109.99u
+meas tran m_cn_on find vcn at=9.99u
+meas tran m_cn_off find vcn at=109.99u
+let hold_cp_mv = (m_cp_off - m_cp_on)*1000
+let hold_cn_mv = (m_cn_off - m_cn_on)*1000
+let hold_err_mv = abs(hold_cp_mv)
+if abs(hold_cn_mv) gt hold_err_mv
+  let hold_err_mv = abs(hold_cn_mv)
+end
+print hold_cp_mv hold_cn_mv hold_err_mv
+.endc
+
+.end

@@ -1,0 +1,190 @@
+# Sciburst benches
+
+Hand-written. Eight plain ngspice decks in `benches/` measure every row of the specification; the
+configuration `signoff/sciburst.toml` names them, and the rows in `signoff/sciburst.limits.toml`
+say which figure each row judges. Each deck includes the top `netlist/sciburst.spice` and
+instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
+
+## Common set-up
+
+- Supply `Vsup` at `{vdd}` (the corner's). The amplifier's own supply current is this source's
+  alone; the load's mid-supply source `Vmid` is separate.
+- Rated load: 10 kOhm from OUT to `Vmid` = VDD/2, and 5 pF from OUT to ground.
+- Inputs at 0.5 V, fed through 1 kOhm. In a buffer OUT feeds INN through 1 kOhm.
+- PD is fed through 1 kOhm, with 1 ns edges between 0 and `{vdd}`.
+- Every control block starts with `set num_threads=1`. signoff adds `reltol=1e-4` to every run.
+- Transients cap the step with tmax (20 ns in wake and burst, 50 ns elsewhere). The corners of
+  the PWL sources are breakpoints, and these resolve the edges (design review R11).
+- Each deck saves only the vectors that it reads.
+- Stale values: a failed `meas` keeps its old value. No figure here rests on a `meas` that can
+  fail. Crossings are found by vector arithmetic, or by a `meas` that runs only once a crossing
+  has been shown to exist. The other `meas` read at fixed times inside the run. Burst's values
+  start at a sentinel (1e9), which counts as a failed check. signoff also voids a run when a
+  measure fails or ngspice reports an error.
+- Averages are integrals over the window divided by its length. ngspice-45's `meas ... avg` puts
+  its window one sample late: on a ramp it reads 0.2905 where the answer is 0.3000. `integ` is
+  exact.
+- Guards: a deck that must see a running amplifier prints its guard quantities every time. It
+  prints its figures only when the guards hold. A missing figure fails its row.
+
+## Benches
+
+| bench | set-up | figures | guards |
+|---|---|---|---|
+| `ac` | Open loop. INP at 0.5 V carries AC 1. An integrator servo holds OUT at VDD/2: it integrates v(OUT) - VDD/2 and drives INN through 1 kOhm. Its unity gain is at 10 nHz, and a leak gives it a DC gain of 1e6. Sweep 1 Hz to 1 GHz, 40 points a decade. | `gain_db` = 20 log of v(OUT)/(v(INP) - v(INN)) at the pins, read at 1 Hz. The servo's residue cancels in this ratio. `ugf_mhz` is the first 0 dB crossing of that gain, read only if the gain starts above 0 dB and ends below it. `out_dc_v` is OUT's operating point. | .op: `op_vbp_margin_v` = VDD - v(xdut.vbp) >= 0.3 V, and `op_idd_ua` within 75-300 uA (2x of the 150 uA design figure) (R5). `servo_loop_1hz` = the servo's loop gain at 1 Hz, at most 0.1, which puts its crossover a decade below the lowest frequency read (R8). |
+| `loop` | Unity-gain buffer. The loop is broken at INN: a 1 MH inductor carries OUT's DC level to the break node, and AC 1 enters that node through 1 F. | `pm_deg` = 180 + phase of T = -v(OUT)/v(brk) at the first \|T\| = 1, with the phase continuous from 1 Hz (`cph`). `fc_mhz` is that crossing. `out_dc_v`. | The .op guard of `ac`. |
+| `swing` | Inverting gain of -1: Rin = Rf = 100 kOhm. The input source (1 kOhm) drives x, the outer node of Rin. The ramp runs outward from the centre to each side in turn: hold at 0.5 V; down to ideal -0.15 V in 135 us; back; 30 us of recovery; up to ideal VDD + 0.15 V in 270 us. Record written with `wrdata` to `swing.txt`. Runs at 1.62 V (the rows' `at`). | `benches/swing_post.py`: ideal = v(INP) - (Rf/Rin)(v(x) - v(INP)). On the excursion to each extreme, from 0.4 V (0.6 V) outward, it finds the first point where \|OUT - ideal\| >= 1% of \|ideal - 0.5\|, interpolated between samples. `low_mv` = OUT there, in mV above VSS. `high_mv` = VDD - OUT there. Also `low_ideal_v` and `high_ideal_v`. | None in the deck. The post script prints no figure and exits 1 when the record is missing or garbled, when the ramp doesn't pass 0.4 V or 0.6 V, or when the error never reaches 1%. A dead amplifier fails at the search's first point. |
+| `wake` | Buffer. PD is low for 0-10 us, high for 10-110 us, and falls at 110 us. The run ends at 116 us. | `wake_us`: from PD's fall (the edge's midpoint, 110.0005 us) until OUT stays within 0.5 mV of 0.5 V. This is the last exit from the band, searched to the end and interpolated. If OUT ends outside the band, `wake_us` is the run's remaining length (6 us) and `settled` = 0. `hold_err_mv` is the larger magnitude of the changes of v(cp) - v(OUT) and v(cn) - v(OUT), from 9.99 us to 109.99 us; `hold_cp_mv` and `hold_cn_mv` are the signed changes. | None. |
+| `iq` | Buffer at 0.5 V, unloaded, PD low. Transient to 15 us. | `idd_ua` = average of Vsup's current over 10-15 us. `iq_drift_pct` = the change between the window's halves. `iq_out_v`. | `iq_vbp_margin_v` = the least VDD - vbp over the window, at least 0.3 V. |
+| `ipd` | Buffer, rated load. PD is low for 0-5 us (so power-down is entered from the running state), then high until 105 us. | `idd_ua` = average of Vsup's current over 95-105 us, the last 10 us of 100 us in power-down. `ipd_out_v` = OUT at the end. | None. |
+| `offset` | Buffer at 0.5 V, rated load, PD low. Transient to 10 us. | `vos_mv` = the average of v(OUT) - v(INP pin) over 8-10 us, in mV. It includes the systematic offset and the finite gain's error. | `os_vbp_margin_v` >= 0.3 V over the window. |
+| `burst` | Buffer, rated load. PD starts high (0-10 us) and falls at 10 us. INP steps 0.5 to 0.25 V at 14 us and back at 18 us. PD rises at 22 us and falls at 32 us. The run ends at 35 us. | Each failure counts one. (A) OUT at 12 us within 0.5 mV of 0.5 V. (B) at 16 us within 0.5 mV of 0.25 V. (C) at 20 us within 0.5 mV of 0.5 V. (D) at 24 us: OUT within 1 mV of VDD/2, and each probed net within 20 mV of its rail, one failure a net. (E) at 34 us within 0.5 mV of 0.5 V. Prints `fails`, `a_err_mv`, `b_err_mv`, `c_err_mv`, `d_out_err_mv`, `d_worst_mv`, `d_nets_failed`, `e_err_mv`, and a line for each failing net. | A probed net that doesn't exist stops the run with an ngspice error. |
+
+### Burst's probe list
+
+The probe list is one block in `benches/burst.sp`, between `* ==== PROBE LIST` and
+`* ==== END PROBE LIST`. It holds `set probes_vdd = ( ... )`, `set probes_vss = ( ... )` and
+`set isolated = ( ... )`. A list can grow by a later `set probes_vdd = ( $probes_vdd ... )` or by
+`+` continuation lines. Nets are named as ngspice flattens them (`xdut.NET`, `xdut.xINST.NET`).
+
+The inter-block nets are listed now:
+
+- To VDD: pde, pdl, vbp, vbnc, gp.
+- To VSS: pdeb, pdlb, vbn, vbpc, tail, dp, dn, gn.
+
+The isolated plates `xdut.xout.cp` and `xdut.xout.cn` are excluded. The early phase is named
+`pde`/`pdeb` in the top, because SPICE names are case-blind and a net `pd` would be the pin PD. The
+leaves' internal nets are added by the circuit's designer.
+
+## Tests
+
+Run them from the project's root:
+`python3 -m pytest -q tests/test_bench*.py tests/test_probe_list.py`.
+
+- `tests/test_bench_measure.py` tests `benches/benchdata.py` (the `wrdata` reader) and
+  `benches/swing_post.py` on synthetic records with known answers:
+  - hard clips, with unequal low and high sides in both orders;
+  - a smooth quadratic error, where the interpolated crossing is known in closed form;
+  - a gain error under 1% (not a clip) and one over 1% (it fails at the first point);
+  - an error of either sign;
+  - the search on the outward leg, never on the recovery leg;
+  - the sides in reverse order;
+  - the ideal output taken from the measured INP.
+
+  Missing, empty, header-less, short-row, non-numeric, NaN, backwards and too-short records
+  fail. So do a ramp that is too short, a side that never clips, and a missing `SIGNOFF_DIR`: the
+  script exits non-zero and prints no figure.
+- `tests/test_bench_standin.py` runs each real deck under plain `ngspice -b`. The include is
+  swapped for the behavioural stand-in `tests/cases/ideal_sciburst.spice`, which has a known A0,
+  two poles, clip levels, offset, supply currents, a wake delay and leaks on the held plates.
+  Each printed figure is checked against the answer that follows from the stand-in's
+  parameters:
+  - ac and loop: two and three cases, with gain to 0.05 dB, UGF and crossover to 0.5%, and phase
+    margin to 0.3 degree; `out_dc_v` at VDD/2 for ac at 1.8 V and 1.62 V;
+  - the R5 guards withhold the figures when the bias is off or the current is under half or over
+    twice the design figure;
+  - swing: the clip levels in both orders, to 0.3 mV;
+  - wake: from above, from below, and late, to 2%; a ringing two-pole case, where the figure is
+    the last exit from the band (0.96 us) and not the first entry (0.48 us), against a
+    closed-form reference, to 2%; never settling; the hold error in both orders and at twice the
+    capacitance, to 1%;
+  - iq, ipd and offset (two signs), each with its guard;
+  - burst: zero failures on the stand-in; one net left untied (1); an output still driven in
+    power-down (1); acting 3 us late (16);
+  - a missing netlist gives no figure.
+- `tests/test_probe_list.py` flattens `netlist/sciburst.spice` with `build/netlist/CELL.spice`. It
+  fails if a leaf netlist is missing or older than its schematic (`make -q`). It then requires
+  every internal net to be in exactly one of burst's lists, and every listed net to exist
+  (design review R4). Its flattener and list parser are tested on small netlists with known
+  answers, and on bad input.
+
+The stand-in exists only for these tests. It uses ideal sources, switches and a delay line, and it
+sets `method=gear`. Its OUT is an ideal source behind 1 mOhm, loaded with picofarads, and
+trapezoidal integration rings undamped on that femtosecond mode. The option holds only where the
+stand-in is included, never in a sign-off run. ngspice's `.ac` takes an S switch as off whatever
+its operating point, so the stand-in's signal path uses B-source conductances instead of S
+switches.
+
+## Figures run
+
+### On the stand-in
+
+Plain `ngspice -b` (ngspice-45), default stand-in parameters, uncommitted working tree:
+
+| bench | vdd | figures |
+|---|---|---|
+| ac | 1.8 | gain_db 80.00, ugf_mhz 9.104 (analytic 9.102), out_dc_v 0.900 |
+| loop | 1.8 | pm_deg 65.53 (analytic 65.54), fc_mhz 9.104 |
+| swing | 1.62 | low_mv 40.0, high_mv 70.0 (the clip levels) |
+| wake | 1.8 | wake_us 0.434 (second-order stand-in); hold_err_mv 2.991 (analytic 2.991) |
+| iq | 1.8 | idd_ua 150.0 |
+| ipd | 1.8 | idd_ua 0.2001 |
+| offset | 1.8 | vos_mv 0.0400 (analytic 0.0400) |
+| burst | 1.8 | fails 0 |
+
+The same decks also ran under `signoff sim ... --corner tt` in a scratch copy of the project with
+the stand-in as `netlist/sciburst.spice`, and printed the same figures.
+
+A known limit, seen on the stand-in: with tmax 20 ns, ngspice's step control leaves about 1% error
+on the settling of a single 100 ns pole. A wake variant reads 0.963 us against the analytic
+0.973 us; with tmax 2 ns it reads 0.973 us. On the default stand-in, whose ringing is near 10 MHz,
+the error is 5%: 0.434 us at tmax 20 ns, 0.4133 us at tmax 0.5 ns, against a closed-form 0.4132 us.
+The stand-in is integrated with Gear; the real circuit uses the trapezoidal default. The error on
+the real circuit is given under "On the schematic" below.
+
+### On the schematic
+
+Each deck ran once at tt with `signoff sim signoff/sciburst.toml BENCH --corner tt` on a copy of
+the working tree. The copy was HEAD 6092a72 plus the files not yet committed: the bias and pdsw
+schematics and these benches. Call it the uncommitted working tree. The schematic netlists are
+those of `make netlist` at that time. iq and offset ran with `--samples 0`, and swing with
+`--at vdd=1.62`.
+
+| bench | printed | row |
+|---|---|---|
+| ac | op_vbp_margin_v 0.783, op_idd_ua 495.4, out_dc_v 0.900, servo_loop_1hz 4.0e-5; no gain_db, no ugf_mhz | not measured: the supply current is over twice the 150 uA design figure (guard R5) |
+| loop | op_vbp_margin_v 0.783, op_idd_ua 456.5, out_dc_v 0.499; no pm_deg | not measured: the same guard |
+| swing (1.62 V) | low_mv 398.1, high_mv 1021.9 (the search fails at its first point, 0.4 V and 0.6 V) | missed |
+| wake | settled 0, wake_us 5.9995 (the run's remaining length), hold_err_mv 27.0 (hold_cp_mv -20.1, hold_cn_mv -27.0) | missed |
+| iq | idd_ua 488.9, iq_vbp_margin_v 0.783, iq_out_v 0.4990 | over the 260 uA limit |
+| ipd | idd_ua 0.0030, ipd_out_v 0.900 | met at tt (the row is judged at ff_hot) |
+| offset | vos_mv -0.963, os_vbp_margin_v 0.783 | (the row is a sigma over 30 samples) |
+| burst | fails 4: a_err_mv 0.963, b_err_mv 0.838, c_err_mv 0.963, e_err_mv 0.963; D passed (d_out_err_mv 0.0014, d_worst_mv 0.023 over the inter-block nets) | missed |
+
+These figures come from the circuit, not from the benches:
+
+- **Systematic offset.** OUT settles at 0.49904 V, which is -0.96 mV. That fails wake (never
+  within 0.5 mV of 0.5 V) and burst's A, C and E. In the inverting swing set-up the noise gain is
+  2, so the same offset puts the output error at -1.8 mV at the centre. That is over the 1 mV
+  (1% of 100 mV) allowed where the search starts, so both swing figures are read at the first
+  point. In the record OUT reaches about 10 mV from VSS and 35 mV from VDD.
+- **Supply current.** The supply current is 3.3x the 150 uA design figure. The ac and loop guards
+  withhold their figures.
+
+For context only, in scratch copies of the decks:
+
+- With the current guard widened to 1 mA: ac read gain_db 72.2 and ugf_mhz 41.1; loop read
+  pm_deg 58.3.
+- With the wake band centred on 0.49904 V: wake_us 0.129.
+
+These are not figures of the rows.
+
+The probe-list test fails on this tree, as it should until the leaves' nets are listed. It
+reports 27 internal nets that are neither probed nor isolated:
+
+- xbias: det, dx1, dx2, kg, kp, nc1, nr, nrb, pc1, sn;
+- xout: rn, rp;
+- xpdsw: a, a1, ad, m1, my, n1, nx;
+- xsum: ma, mb, pa, pb, sn1, sp1, vsn, vsp.
+
+The settling error of tmax 20 ns on the real circuit was measured on the tree above, with the
+band re-centred on 0.49904 V in a scratch copy of the wake deck:
+
+| tmax | wake_us | run time |
+|---|---|---|
+| 20 ns | 0.1289 | 5.5 s |
+| 10 ns | 0.1281 | 6.7 s |
+| 5 ns | 0.1277 | 12.0 s |
+| 2 ns | 0.1277 | 26.6 s |
+
+So 20 ns reads about 1% long. The deck keeps 20 ns (R11).
