@@ -48,6 +48,10 @@ set num_threads=1
 set probes_vdd = ( xdut.pde xdut.pdl xdut.vbp xdut.vbnc xdut.gp )
 set probes_vss = ( xdut.pdeb xdut.pdlb xdut.vbn xdut.vbpc xdut.tail xdut.dp xdut.dn xdut.gn )
 * Nets inside the leaves (bias, inpair, summing, output, pdsw): added here by the circuit's designer.
+* summing: pa, pb through the cascodes (vbpc at VSS) to ma and gp; ma, vsp, sp1 by ties; mb, vsn,
+* sn1 by ties. output: rp, rn follow gp, gn through the nulling resistors. inpair has no inner net.
+set probes_vdd = ( $probes_vdd xdut.xsum.pa xdut.xsum.pb xdut.xsum.ma xdut.xsum.vsp xdut.xsum.sp1 xdut.xout.rp )
+set probes_vss = ( $probes_vss xdut.xsum.mb xdut.xsum.vsn xdut.xsum.sn1 xdut.xout.rn )
 set isolated = ( xdut.xout.cp xdut.xout.cn )
 * ==== END PROBE LIST ====
 

@@ -3,7 +3,7 @@
 * op_vbp_margin_v, op_idd_ua, out_dc_v. pm_deg and fc_mhz are printed only if the guards hold:
 *  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (design review R5);
 *  - the supply current of the amplifier's own VDD source is within 2x of the design figure
-*    (150 uA at tt): 75 uA to 300 uA (R5).
+*    (216 uA at tt with OUT at VDD/2, schematic): 108 uA to 432 uA (R5).
 * Loop break: Lbrk (1 MH) carries OUT's DC level to INN, so the .op is the buffer's own; the AC
 * source drives the break node through Cbrk (1 F). Their resonance is at 0.16 mHz, far below
 * the 1 Hz start; at 1 Hz Lbrk is 6 MOhm against the 10 kOhm load, so OUT's loading is unchanged.
@@ -41,7 +41,7 @@ let op_vbp_margin_v = v(vdd) - v(xdut.vbp)
 let op_idd_ua = -i(vsup)*1e6
 let out_dc_v = v(out)
 print op_vbp_margin_v op_idd_ua out_dc_v
-let op_ok = (op_vbp_margin_v ge 0.3) and (op_idd_ua ge 75) and (op_idd_ua le 300)
+let op_ok = (op_vbp_margin_v ge 0.3) and (op_idd_ua ge 108) and (op_idd_ua le 432)
 set op_ok = $&op_ok
 
 ac dec 40 1 1g
