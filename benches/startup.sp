@@ -1,0 +1,177 @@
+* startup: Sciburst bias start-up, from PD's fall and from a 100 us supply ramp (R5, R10). Hand-written.
+*
+* Three copies of the whole amplifier, each a unit-gain buffer (INN = OUT), INP at 0.5 V through
+* 1 kOhm, OUT loaded by 10 kOhm to VDD/2 (20 kOhm to VDD and 20 kOhm to VSS) and 5 pF, PD through
+* 1 kOhm with 1 ns edges. The bias cell so sees its real loads (the whole amplifier's gates).
+*   A: PD low at 0, rises at 1 us (sleep edge), falls at 100 us (wake after 99 us in power-down);
+*   B: PD low; VDD ramps from 0 to {vdd} over 0..100 us;
+*   C: PD low; started in its operating state by .ic (reference for the final current, R5).
+* Figures (time from the event at 100 us: PD's fall for A, the end of the ramp for B):
+*   settle_us         the larger of A's and B's time until the bias core current (the resistor
+*                     branch, device xbias.xm2) reaches and stays within 5% of its final value
+*                     (last sample outside the band, then the next sample; tmax 20 ns).
+*                     Printed as the run's remaining length (4 us) instead unless
+*                     startup_frac_pct < 1, final_match_pct < 1 and C's current lies within
+*                     3.3..30 uA (3x of the 10 uA design: the reference really runs).
+*   settle_wake_us, settle_ramp_us   the two times
+*   startup_frac_pct  start-up branch current at the end (kick MK + detector MXP + latch sense
+*                     MSP), in % of the core current; the worse of A and B
+*   final_match_pct   |I_core(A or B) - I_core(C)| / I_core(C) at the end, in %; the worse of A, B
+*   icore_ua          C's core current at the end
+*   kick_release_pct  A: VDD - vbp when the kick gate kg falls through VDD/2, in % of its final
+*                     value (R10: the kick holds until vbp is within 10% of its final value)
+*   gap_wake_ns       A: last tie release (pde fall, pdeb rise) to first Miller-switch close
+*                     (pdl fall, pdlb rise); gap_sleep_ns: last Miller-switch open to first tie
+*                     engaged (pdsw break-before-make, R6); -1 if a crossing is missing
+* Nets: vbp, vbn, pde, pdeb, pdl, pdlb as named in the top; kg, sn, det inside xbias.
+* Currents are device probes of the bias schematic (xbias.xm2, xmk, xmxp, xmsp): they hold for
+* the schematic only (bias page of the block docs, open points).
+.include netlist/sciburst.spice
+
+* copy A: wake from power-down
+VDDA vdda 0 {vdd}
+VPDA pda_s 0 PWL(0 0 1u 0 1.001u {vdd} 100u {vdd} 100.001u 0)
+RPDA pda_s pda 1k
+VINA ina_s 0 0.5
+RINA ina_s ina 1k
+XA vdda 0 ina outa outa pda sciburst
+RLAH vdda outa 20k
+RLAL outa 0 20k
+CLA outa 0 5p
+
+* copy B: supply ramp with PD low
+VDDB vddb 0 PWL(0 0 100u {vdd})
+VPDB pdb_s 0 0
+RPDB pdb_s pdbin 1k
+VINB inb_s 0 0.5
+RINB inb_s inb 1k
+XB vddb 0 inb outb outb pdbin sciburst
+RLBH vddb outb 20k
+RLBL outb 0 20k
+CLB outb 0 5p
+
+* copy C: reference, started in its operating state
+VDDC vddc 0 {vdd}
+VPDC pdc_s 0 0
+RPDC pdc_s pdc 1k
+VINC inc_s 0 0.5
+RINC inc_s inc 1k
+XC vddc 0 inc outc outc pdc sciburst
+RLCH vddc outc 20k
+RLCL outc 0 20k
+CLC outc 0 5p
+.ic v(xc.vbp)={vdd-0.8} v(xc.vbn)=0.77 v(xc.xbias.kg)=0 v(xc.xbias.sn)={vdd} v(xc.xbias.det)=0
+
+.control
+set num_threads=1
+save v(vdda) v(xa.vbp) v(xa.pde) v(xa.pdeb) v(xa.pdl) v(xa.pdlb) v(xa.xbias.kg)
+save @m.xa.xbias.xm2.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xm2.msky130_fd_pr__nfet_01v8[id] @m.xc.xbias.xm2.msky130_fd_pr__nfet_01v8[id]
+save @m.xa.xbias.xmk.msky130_fd_pr__nfet_01v8[id] @m.xa.xbias.xmxp.msky130_fd_pr__pfet_01v8[id] @m.xa.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xb.xbias.xmk.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xmxp.msky130_fd_pr__pfet_01v8[id] @m.xb.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 10n 104u 0 20n
+let tev = 100e-6
+let tend = 104e-6
+* the supply, read from copy A's source (control lines take no parameters)
+let vd = v(vdda)[length(v(vdda)) - 1]
+let dk = v(xa.xbias.kg) - vd/2
+let dpd = v(xa.pde) - vd/2
+let dpdb = v(xa.pdeb) - vd/2
+let dpdl = v(xa.pdl) - vd/2
+let dpdlb = v(xa.pdlb) - vd/2
+let ia = abs(@m.xa.xbias.xm2.msky130_fd_pr__nfet_01v8[id])
+let ib = abs(@m.xb.xbias.xm2.msky130_fd_pr__nfet_01v8[id])
+let ic = abs(@m.xc.xbias.xm2.msky130_fd_pr__nfet_01v8[id])
+let sua = abs(@m.xa.xbias.xmk.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xa.xbias.xmxp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xa.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
+let sub = abs(@m.xb.xbias.xmk.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xb.xbias.xmxp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
+* final values: averages over the last 0.5 us; a failed measure leaves the sentinel -1
+let ifa = -1
+let ifb = -1
+let ifc = -1
+let sfa = -1
+let sfb = -1
+meas tran ifa avg ia from=103.5u to=104u
+meas tran ifb avg ib from=103.5u to=104u
+meas tran ifc avg ic from=103.5u to=104u
+meas tran sfa avg sua from=103.5u to=104u
+meas tran sfb avg sub from=103.5u to=104u
+let okread = (ifa gt 0) and (ifb gt 0) and (ifc gt 0) and (sfa ge 0) and (sfb ge 0)
+if okread
+  * last sample after the event outside the 5% band, then the first sample after it
+  let outa = (time ge tev) and (abs(ia - ifa) gt 0.05*ifa)
+  let outb = (time ge tev) and (abs(ib - ifb) gt 0.05*ifb)
+  let lasta = vecmax(time * outa)
+  let lastb = vecmax(time * outb)
+  let nexta = vecmin(time * (time gt lasta) + tend * (time le lasta))
+  let nextb = vecmin(time * (time gt lastb) + tend * (time le lastb))
+  let sa = abs((nexta - tev) * (lasta ge tev))
+  let sb = abs((nextb - tev) * (lastb ge tev))
+  let fraca = 100 * sfa / ifa
+  let fracb = 100 * sfb / ifb
+  let frac = max(fraca, fracb)
+  let matcha = 100 * abs(ifa - ifc) / ifc
+  let matchb = 100 * abs(ifb - ifc) / ifc
+  let match = max(matcha, matchb)
+  let sane = (ifc gt 3.3e-6) and (ifc lt 30e-6)
+  let good = (frac lt 1) and (match lt 1) and sane
+  let settle = 1e6 * (max(sa, sb) * good + (tend - tev) * (1 - good))
+  let swake = 1e6 * sa
+  let sramp = 1e6 * sb
+  let icua = 1e6 * ifc
+else
+  echo "startup: a final value could not be measured"
+  let settle = 1e6 * (tend - tev)
+  let swake = -1
+  let sramp = -1
+  let frac = -1
+  let match = -1
+  let icua = -1
+end
+echo "settle_us = $&settle"
+echo "settle_wake_us = $&swake"
+echo "settle_ramp_us = $&sramp"
+echo "startup_frac_pct = $&frac"
+echo "final_match_pct = $&match"
+echo "icore_ua = $&icua"
+* Crossings: a meas runs only once vector arithmetic has shown that its crossing exists, so no
+* measure can fail and leave a stale value; a missing crossing prints -1.
+let after = time ge tev
+let nlast = length(time) - 1
+* kick release (A): the kick gate falls through VDD/2 after the wake
+let relpct = -1
+let krel = (vecmax(dk * after) gt 0) and (dk[nlast] lt 0)
+if krel
+  meas tran trel when dk=0 fall=last
+  meas tran vbprel find v(xa.vbp) at=trel
+  meas tran vbpfin avg v(xa.vbp) from=103.5u to=104u
+  let relpct = 100 * (vd - vbprel) / (vd - vbpfin)
+end
+echo "kick_release_pct = $&relpct"
+* pdsw phases (A): wake at 100 us (pde falls, pdeb rises, then pdl falls, pdlb rises),
+* sleep at 1 us (pdl rises, pdlb falls, then pde rises, pdeb falls)
+let wmask = (time ge 99.5u) and (time le 100u)
+let smask = (time ge 0.5u) and (time le 1u)
+let emask = (time ge 1.5u) and (time le 2u)
+let ew = (vecmax(dpd * wmask) gt 0) and (vecmin(dpdb * wmask) lt 0) and (vecmax(dpdl * wmask) gt 0) and (vecmin(dpdlb * wmask) lt 0)
+let ew = ew and (dpd[nlast] lt 0) and (dpdb[nlast] gt 0) and (dpdl[nlast] lt 0) and (dpdlb[nlast] gt 0)
+let es = (vecmin(dpd * smask) lt 0) and (vecmax(dpdb * smask) gt 0) and (vecmin(dpdl * smask) lt 0) and (vecmax(dpdlb * smask) gt 0)
+let es = es and (vecmax(dpd * emask) gt 0) and (vecmin(dpdb * emask) lt 0) and (vecmax(dpdl * emask) gt 0) and (vecmin(dpdlb * emask) lt 0)
+let gapw = -1
+let gaps = -1
+if ew
+  meas tran t1 when dpd=0 fall=1 from=100u
+  meas tran t2 when dpdb=0 rise=1 from=100u
+  meas tran t3 when dpdl=0 fall=1 from=100u
+  meas tran t4 when dpdlb=0 rise=1 from=100u
+  let gapw = 1e9 * (min(t3, t4) - max(t1, t2))
+end
+if es
+  meas tran s1 when dpd=0 rise=1 from=1u to=2u
+  meas tran s2 when dpdb=0 fall=1 from=1u to=2u
+  meas tran s3 when dpdl=0 rise=1 from=1u to=2u
+  meas tran s4 when dpdlb=0 fall=1 from=1u to=2u
+  let gaps = 1e9 * (min(s1, s2) - max(s3, s4))
+end
+echo "gap_wake_ns = $&gapw"
+echo "gap_sleep_ns = $&gaps"
+.endc
+.end
