@@ -3,8 +3,12 @@
 * op_idd_ua, servo_loop_1hz. gain_db and ugf_mhz are printed only if the guards hold:
 *  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (vbp sits near VDD - 0.6 V when running,
 *    at VDD when the bias is dead or powered down) (design review R5);
-*  - the supply current of the amplifier's own VDD source is within 2x of its design figure,
-*    216 uA at tt with OUT at VDD/2 and no load current (schematic, scratch run before the first sign-off): 108 uA to 432 uA (R5);
+*  - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
+*    cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 10..40, the design being
+*    about 20 (210 uA over 10.4 uA at tt, schematic). The reference current is read across the bias
+*    resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
+*    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
+*    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
 *  - the servo's loop gain is at most 0.1 at 1 Hz, the lowest frequency read (R8).
 * Gain is v(OUT)/(v(INP) - v(INN)) at the pins, so the servo's residue on INN cancels.
 * gain_db is read at 1 Hz, the sweep's first point (DC for a dominant pole above 10 Hz).
@@ -46,13 +50,16 @@ xdut vdd 0 inp inn out pd sciburst
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(inp) v(inn) v(xdut.vbp) vsup#branch
+save v(vdd) v(out) v(inp) v(inn) v(xdut.vbp) vsup#branch v(xdut.xbias.nr) v(xdut.xbias.nrb)
 op
 let op_vbp_margin_v = v(vdd) - v(xdut.vbp)
 let op_idd_ua = -i(vsup)*1e6
 let out_dc_v = v(out)
 print op_vbp_margin_v op_idd_ua out_dc_v
-let op_ok = (op_vbp_margin_v ge 0.3) and (op_idd_ua ge 108) and (op_idd_ua le 432)
+let op_ibias_ua = (v(xdut.xbias.nr) - v(xdut.xbias.nrb))/8.9e3*1e6
+let op_ratio = op_idd_ua/op_ibias_ua
+print op_ibias_ua op_ratio
+let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 10) and (op_ratio le 40)
 * carry the .op verdict into the ac plot as a variable (vectors stay in their own plot)
 set op_ok = $&op_ok
 

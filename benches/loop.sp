@@ -2,8 +2,12 @@
 * Hand-written. Prints pm_deg and fc_mhz (the loop gain's unity crossing), and the guard quantities
 * op_vbp_margin_v, op_idd_ua, out_dc_v. pm_deg and fc_mhz are printed only if the guards hold:
 *  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (design review R5);
-*  - the supply current of the amplifier's own VDD source is within 2x of the design figure
-*    (216 uA at tt with OUT at VDD/2, schematic): 108 uA to 432 uA (R5).
+*  - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
+*    cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 10..40, the design being
+*    about 20 (210 uA over 10.4 uA at tt, schematic). The reference current is read across the bias
+*    resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
+*    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
+*    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
 * Loop break: Lbrk (1 MH) carries OUT's DC level to INN, so the .op is the buffer's own; the AC
 * source drives the break node through Cbrk (1 F). Their resonance is at 0.16 mHz, far below
 * the 1 Hz start; at 1 Hz Lbrk is 6 MOhm against the 10 kOhm load, so OUT's loading is unchanged.
@@ -35,13 +39,16 @@ xdut vdd 0 inp inn out pd sciburst
 
 .control
 set num_threads=1
-save v(vdd) v(out) v(brk) v(xdut.vbp) vsup#branch
+save v(vdd) v(out) v(brk) v(xdut.vbp) vsup#branch v(xdut.xbias.nr) v(xdut.xbias.nrb)
 op
 let op_vbp_margin_v = v(vdd) - v(xdut.vbp)
 let op_idd_ua = -i(vsup)*1e6
 let out_dc_v = v(out)
 print op_vbp_margin_v op_idd_ua out_dc_v
-let op_ok = (op_vbp_margin_v ge 0.3) and (op_idd_ua ge 108) and (op_idd_ua le 432)
+let op_ibias_ua = (v(xdut.xbias.nr) - v(xdut.xbias.nrb))/8.9e3*1e6
+let op_ratio = op_idd_ua/op_ibias_ua
+print op_ibias_ua op_ratio
+let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 10) and (op_ratio le 40)
 set op_ok = $&op_ok
 
 ac dec 40 1 1g
