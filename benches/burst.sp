@@ -12,7 +12,8 @@
 * rail), d_nets_failed, e_err_mv; and a line "burst: D fails NET ..." for each failing net.
 * Every value is read by meas at a fixed time inside the run, which cannot fail; each is set to a
 * sentinel first, so a meas that failed anyway would count as a failed check, never pass on a stale
-* value. A probed net that does not exist stops the run with an error (no figure). tmax 20 ns.
+* value. A probed net that does not exist is an ngspice error ("no such vector"), which voids the run
+* under signoff (no figure); in a plain ngspice run it counts as a failed net. tmax 20 ns.
 
 .include netlist/sciburst.spice
 

@@ -46,6 +46,11 @@ def run_deck(tmp_path, bench, vdd, params=None, replace=None, deck_edit=None, in
         include = str(tmp_path / "standin.spice")
         (tmp_path / "standin.spice").write_text(standin(params, replace))
     deck = deck.replace(INCLUDE, f".include {include}")
+    if bench == "burst":
+        # the stand-in models the top's inter-block nets only: drop the leaves' nets (xdut.xINST.NET)
+        # from the probe list here; tests/test_probe_list.py holds that list to the real netlist
+        deck = re.sub(r"^(set probes_v(?:dd|ss) = .*)$",
+                      lambda m: re.sub(r"\s+xdut\.x\w+\.\w+", "", m.group(1)), deck, flags=re.M)
     title, rest = deck.split("\n", 1)
     deck = f"{title}\n.param vdd={vdd}\n.options reltol=1e-4\n{rest}"
     if deck_edit:
@@ -113,8 +118,9 @@ def test_ac_out_dc_follows_vdd(tmp_path):
 @pytest.mark.parametrize("bench", ["ac", "loop"])
 @pytest.mark.parametrize("params,why", [
     ({"vbp_drop": 0.1}, "bias not started"),
-    ({"iq_on": "30u"}, "supply current under half"),
-    ({"iq_on": "400u"}, "supply current over twice"),
+    ({"iq_on": "30u"}, "supply current under half of the design ratio to the reference"),
+    ({"iq_on": "400u"}, "supply current over twice the design ratio to the reference"),
+    ({"iref": "0"}, "no reference current"),
 ])
 def test_ac_loop_guard_withholds_figures(tmp_path, bench, params, why):
     fig, log = run_deck(tmp_path, bench, 1.8, params)
@@ -122,6 +128,14 @@ def test_ac_loop_guard_withholds_figures(tmp_path, bench, params, why):
     assert "op_vbp_margin_v" in fig and "op_idd_ua" in fig, log[-2000:]
     for name in ("gain_db", "ugf_mhz", "pm_deg", "fc_mhz"):
         assert name not in fig, f"{name} printed although {why}"
+
+
+@pytest.mark.parametrize("bench", ["ac", "loop"])
+def test_ac_loop_guard_follows_the_reference(tmp_path, bench):
+    # a slow corner: the reference and the supply current both at 0.45x, the ratio kept (20)
+    fig, log = run_deck(tmp_path, bench, 1.8, {"iq_on": "67.4u", "iref": "3.37u"})
+    assert one(fig, "op_ratio", log) == pytest.approx(20.0, rel=0.01)
+    assert ("gain_db" in fig) if bench == "ac" else ("pm_deg" in fig), log[-2000:]
 
 
 @pytest.mark.parametrize("a0db,gbw,f2", AC_CASES + [(80, 10e6, 8e6)])

@@ -24,3 +24,34 @@ the bias cell existed; those figures are not sign-off figures.
    45 uA a device. Fix: cascodes at L=2 (same density), sinks widened to W/L 12, the class-AB rest
    current raised to 80 uA (MD1/MD3 at 1/16 of MP/MN). Result (same bench, scratch bias): 75.4 dB at
    ff_hot, 77.9-82.0 dB elsewhere.
+5. **Supply current 490 uA at tt and a -0.96 mV offset** (signoff sim, tt, schematic, the first whole
+   circuit). Cause: the bias cell was drawn to the first-cut vbp unit (W=4 L=2) while the signal path
+   had moved to W=8 L=1, so every PMOS source ran at about 2.3x its design current. Fix: the bias
+   cell's PMOS diodes, mirror and sense devices use the W=8 L=1 unit. After it: 207 uA (iq) and
+   -0.06 mV (offset) at tt.
+6. **Cascode biases placed for the wrong devices** (op at ff_hot, signoff sim ac, schematic: gain 69 dB,
+   NMOS cascode MNC2 at -34 mV saturation margin, the sink below it with 0.3 V to spare). Cause: the
+   vbnc and vbpc diodes were sized for L=0.5 cascode units, while the summing stage's cascodes are at
+   L=2 (same W/L, different threshold) and its sinks are wider. Fix: MDN at L=1 (W/L 0.42), MDP at
+   W=0.55. ac then read 76.1 dB at ff_hot, 80.9 at tt and 76.5 at ss_cold.
+7. **Power-down current 1.03 uA at ff_hot** (ipd, schematic; limit 1 uA). Cause: in power-down gp is
+   tied to VDD and gn to VSS, and the class-AB PMOS MB1 (lvt, W/L 64, L=0.5) sits between them at
+   VSG = 0 with 1.98 V across it: 0.44 uA of subthreshold leakage; the mirror branch's copy MB3 (ma at
+   VDD, mb at VSS) leaked as much. No tie can remove that path: the output pair needs gp and gn on
+   opposite rails. Fix: MB1, MB3 and their stack partner MD2 at L=1.5 with MB1's rest current halved
+   to 5 uA (W/L 32, same density), MB2 taking 15 uA. ipd then read 0.15 uA at ff_hot.
+8. **The ac and loop guards refused a correct operating point at ss_cold.** The guard held the supply
+   current to 2x of its tt value, but the beta multiplier's current spans 0.45x (ss_cold) to 1.5x
+   (ff_hot) of tt by design. Fix: the guard holds the ratio of the supply current to the bias
+   reference current (read across the bias resistor) to 2x of its design value; a zero-current
+   operating point still fails it.
+9. **The held Miller charge moves by 30-47 mV** (wake, tt and ff_hot, schematic). A longer N-side
+   switch made it worse (76 mV), so it is the switch's channel charge injected at turn-off, not leakage.
+   Wake-up is 0.19 us at tt regardless; the figure is printed by wake and left open (docs/blocks and
+   the second-review cases).
+
+Tool facts met here (not design failures): nfet_01v8 at W=0.42 with L of 8 or more is a broken model
+bin at ss (it conducted 25 uA at L=20), and a long-L PMOS (pfet_01v8, L=20, W=0.42) stops a plain
+ngspice run at ss with "Pclm is not positive" outside signoff's own start-up settings; ngspice-45's
+`meas avg` puts its window one sample late (0.2905 read on a ramp whose average is 0.3000), so the
+benches average with `integ`.

@@ -192,3 +192,17 @@ the kit under `$PDK_ROOT`.
 - The generator knows Ro and Vomin only: offset, noise, area and matching are outside its targets.
 - The fine search can take several equal steps across a wide bracket (it never grows its step); the
   cold source run shows the worst seen here, 12 simulations.
+
+## What the schematics took
+
+The first cut set the plan's figures (gm1 about 150 uS, Cc 2 pF, gm_out at least 0.9 mS, per-side Rz)
+and the summing stage's unit currents. The sizes in the schematics then moved by simulation of the
+whole amplifier, not by this tool: the reasons are beside each device in `xschem/src/*.devices` and
+the failures that moved them are in the design notes. Where they differ from the tool's answer:
+
+| item | tool (this page) | schematic | why it moved |
+|---|---|---|---|
+| Cc | 2 pF total | 1.5 pF (0.75 pF a side) | phase margin was 73-84 deg with 2 pF; 1.5 pF keeps the UGF above 8 MHz at ss_hot with caps high |
+| PMOS source unit | W=10.27 L=1.62 for Ro/Vomin targets | W=8 L=1 (5 uA) | headroom above gp at ff_hot: near weak inversion, VDS(sat) under 0.2 V |
+| NMOS sink | W=1.25 L=1.25 a unit | W=24 L=2 (30 uA, W/L 12) | area for matching; low VDS(sat) under the L=2 cascode |
+| Rz | 1.95-7.3 kOhm by rule | res_high_po_0p69 L=4 plus the switch | the loop bench's phase margin (63-72 deg at the corners run) |
