@@ -3,8 +3,8 @@
 * op_vbp_margin_v, op_idd_ua, out_dc_v. pm_deg and fc_mhz are printed only if the guards hold:
 *  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (design review R5);
 *  - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
-*    cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 10..40, the design being
-*    about 20 (210 uA over 10.4 uA at tt, schematic). The reference current is read across the bias
+*    cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 7.3..29.2, the design being
+*    14.6 (168.8 uA over 11.58 uA at tt, buffer at 0.5 V; signoff sim, schematic). The reference current is read across the bias
 *    resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
 *    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
 *    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
@@ -48,7 +48,7 @@ print op_vbp_margin_v op_idd_ua out_dc_v
 let op_ibias_ua = (v(xdut.xbias.nr) - v(xdut.xbias.nrb))/8.9e3*1e6
 let op_ratio = op_idd_ua/op_ibias_ua
 print op_ibias_ua op_ratio
-let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 10) and (op_ratio le 40)
+let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 7.3) and (op_ratio le 29.2)
 set op_ok = $&op_ok
 
 ac dec 40 1 1g

@@ -90,7 +90,7 @@ Bgn gn VSS V = 0.6*v(en)
 
 xout VSS OUT en sb_miller cc={cc} ilk_p={ilk_p} ilk_n={ilk_n}
 * the bias cell's reference: iref across its 8.9 kOhm resistor (nets nr, nrb), read by the ac and
-* loop guards as the ratio of the supply current to it (150 uA / 7.5 uA = 20, the design ratio)
+* loop guards as the ratio of the supply current to it (150 uA / 7.5 uA = 20, inside both benches' bands)
 xbias VSS en sb_bias iref={iref}
 .model swsb sw vt=0 vh=0 ron=1m roff=1e12
 .ends sciburst
