@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias: beta-multiplier (constant-gm) reference with res_high_po, latched start-up, cascode-bias branches. Hand-written.} -400 -700 0 0 0.4 0.4 {}
 T {Core: M1 (2 NMOS units) : M2 (K = 4) with R1 in the source of M2; PMOS lvt mirror M4 (diode, vbp) / M3. 10 uA a branch at tt, 31 uA in the cell.} -400 -640 0 0 0.2 0.2 {}
-T {vbp and vbn are the gates of the diodes M4a/b and M1a/b, which are the amplifier's unit devices (PMOS lvt W=8 L=1, NMOS W=2 L=2, nf=1): 5 uA a unit at tt.} -400 -610 0 0 0.2 0.2 {}
+T {vbp and vbn are the gates of the diodes M4a/b and M1a/b, which are the amplifier's unit devices (PMOS lvt W=16 L=2, NMOS W=2 L=2, nf=1): 5 uA a unit at tt.} -400 -610 0 0 0.2 0.2 {}
 T {Start-up: the latch MSP/MSD/MSS + NOR (MIP1, MIP2, MIN1, MIN2) holds the kick MK on until the sense MSP (2 vbp units) beats MSD; the detector MXP/MXN re-arms it by DC whenever the bias is off (vbnc and vbn low).} -400 -580 0 0 0.2 0.2 {}
 T {Power-down (pd high): vbp->VDD, vbn->VSS, vbpc->VSS, vbnc->VDD are tied in pdsw; this cell lets them go there without current.} -400 -550 0 0 0.2 0.2 {}
 T {PD rails of the internal nets: nr VSS (MTR); nrb VSS (through R1, no current: MSWR open); nc1 VDD (MTN); pc1 VSS (MTP); det VDD (MTD; MXP is off with vbnc=VDD); sn VSS (MSS, gate det=VDD); kg VSS (MIN2); kp VDD (MIP1, gate sn=VSS).} -400 -520 0 0 0.2 0.2 {}
@@ -19,25 +19,25 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=vbp}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=vbn}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=vbpc}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4a L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M4a: diode, one amplifier PMOS unit (lvt W=8 L=1): vbp gives 5 uA a unit; lvt so the branch stacks at 1.62 V (review R1)} 40 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4a L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M4a: diode, one amplifier PMOS unit (lvt W=16 L=2): vbp gives 5 uA a unit; lvt so the branch stacks at 1.62 V (review R1)} 40 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vbp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4b L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4b L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {M4b: second diode unit, a repeated instance (no m=): the branch carries 2 units = 10 uA} 1040 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -30 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 1020 30 0 0 {name=l7 lab=vbp}
 C {lab_pin.sym} 1020 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M3a L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M3a L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {M3a: mirror unit of M4 into the M1 branch, 1:1 with M4 so both branches carry 10 uA} 2040 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 1980 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 2020 30 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 2020 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M3b L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M3b L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {M3b: second mirror unit (repeated instance)} 3040 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 2980 0 0 0 {name=l14 lab=vbp}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 1020 770 0 0 {name=l36 lab=nr}
 C {lab_pin.sym} 980 800 0 0 {name=l37 lab=pd}
 C {lab_pin.sym} 1020 830 0 0 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 800 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=MPN L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=MPN L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {MPN: one vbp unit, 5 uA into the vbnc diode} 2040 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 770 0 0 {name=l40 lab=VDD}
 C {lab_pin.sym} 1980 800 0 0 {name=l41 lab=vbp}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1020 1970 0 0 {name=l84 lab=det}
 C {lab_pin.sym} 980 2000 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 1020 2030 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1020 2000 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MSP L=1 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MSP L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {MSP: latch sense, 2 vbp units (10 uA at tt): flips the latch when its current beats MSD (about 3 uA), so the kick ends near the final vbp (105-130% of the final VSG over the corners)} 2040 1940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 1970 0 0 {name=l88 lab=VDD}
 C {lab_pin.sym} 1980 2000 0 0 {name=l89 lab=vbp}

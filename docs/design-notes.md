@@ -55,3 +55,20 @@ bin at ss (it conducted 25 uA at L=20), and a long-L PMOS (pfet_01v8, L=20, W=0.
 ngspice run at ss with "Pclm is not positive" outside signoff's own start-up settings; ngspice-45's
 `meas avg` puts its window one sample late (0.2905 read on a ramp whose average is 0.3000), so the
 benches average with `integ`.
+10. **Offset sigma 3.9 mV** (offset_stretch, 30 seeds at tt, schematic; the stretch limit is 3 mV).
+    Cause: the folded cascode's PMOS sources (W=32 L=1, gm 1.4x the pair's) and NMOS sinks (W=24 L=2,
+    gm 2x the pair's) referred their threshold mismatch to the input at more than the pair's own.
+    Fix: the vbp unit at W=16 L=2 (4x the area at the same density), sources at 5 units, sinks at
+    W=64 L=4. Offset sigma then read 2.88 mV.
+11. **Review finding R9 not met by the first cut**: each sink carried 30 uA at rest, but in a full
+    slew the sink that the mirror copies carries only the top source's current, which was 20 uA =
+    I_tail, so the output-side cascode reached cut-off at the extreme. Found by reading, while sizing
+    the sources for offset. Fix: top sources at 25 uA (1.25 I_tail), sinks 35 uA at rest.
+12. **Gain 70.8 dB at ff_hot after the R9 fix** (ac, ff_hot, schematic). Cause: the class-AB pair
+    split its branch 5/15 uA (MB1/MB2), so gn moved only 0.3x as far as gp (the ratio of their gm) and
+    the output NMOS, the larger transconductance, added little. Fix: MB1 at half the branch (W/L 64,
+    L=1) and MB2 at the other half; the output rest current back at 80 uA (iq's worst mismatch sample
+    213 uA). ac then read 75.8 dB at ff_hot.
+13. **Phase margin 55 deg at ff_hot and ff_cold after that** (loop, schematic). A larger Rz moved the
+    crossover up and gained no margin; a smaller MB1 gained 1 deg. The Miller caps at 0.8 pF a side
+    (from 0.72) gave 64 deg at both, with the UGF at ss_cold at 9.3 MHz (limit 8).

@@ -4,18 +4,27 @@ Hand-written. Schematic `xschem/bias.sch` (netlisted to `build/netlist/bias.spic
 Ports, in order: `VDD VSS pd pdb vbp vbn vbpc vbnc`. `pd` is high in power-down and `pdb` is its
 complement; both come from `pdsw` (in the top they are the nets `pde`/`pdeb`).
 
+## Changed after the first cut
+
+The first cut (described by the figures at the end of this page) used the plan's first PMOS unit,
+W=4 L=2, and cascode-bias diodes sized for L=0.5 cascodes. The signal path then moved to a PMOS unit of
+W=16 L=2 (lower VDS(sat), more area for the offset) and to L=2 cascodes, so the PMOS unit devices here
+(M4a/b, M3a/b, MPN, and MSP at two units) follow it, and the diodes were re-sized on the ac bench
+(MDN L=2 to 1, MDP W=0.42 to 0.55): see the design notes, entries 5 and 6. The sizes below are the
+current ones; the figures at the end are the first cut's unless they say otherwise.
+
 ## Topology
 
 - **Core (beta multiplier).** M1 (two NMOS units, diode, gate `vbn`) against M2 (K = 4, W=16 L=2)
   with R1 (res_high_po, W=1.41 um, L=38.5 um) in the source of M2. PMOS lvt mirror: M4 (two units,
   diode, gate `vbp`) on the M2 side, M3 (two units) into M1. Each branch carries 10.4 uA at tt.
 - **Outputs.** `vbp` and `vbn` are the gates of the diodes themselves: M4a/M4b are the amplifier's
-  PMOS unit (pfet_01v8_lvt W=4 L=2 nf=1) and M1a/M1b its NMOS unit (nfet_01v8 W=2 L=2 nf=1), so every
+  PMOS unit (pfet_01v8_lvt W=16 L=2 nf=2) and M1a/M1b its NMOS unit (nfet_01v8 W=2 L=2 nf=1), so every
   unit in the other cells carries half a branch, 5 uA at tt.
-- **vbnc.** One vbp unit (MPN) into the diode MDN (W=0.42 L=2). MDN's W/L is 1/19 of the NMOS
-  cascode unit's (W=2 L=0.5), so `vbnc` sits above the cascode's VGS by the sink's VDS.
-- **vbpc.** One vbn unit (MNP) out of the diode MDP (pfet_01v8_lvt W=0.42 L=0.6), 1/11 of the PMOS
-  cascode unit's W/L (W=4 L=0.5).
+- **vbnc.** One vbp unit (MPN) into the diode MDN (W=0.42 L=1). MDN's W/L is about 1/10 of the NMOS
+  cascode unit's (W/L 4), so `vbnc` sits above the cascode's VGS by the sink's VDS.
+- **vbpc.** One vbn unit (MNP) out of the diode MDP (pfet_01v8_lvt W=0.55 L=0.6), about 1/9 of the PMOS
+  cascode unit's W/L (8).
 - **Start-up.** A latch holds a kick on until the core is up:
   - kick MK (W=0.42 L=1) sinks current from `vbp` while its gate `kg` is high;
   - `kg` = NOR(`sn`, `pd`) (MIP1, MIP2, MIN1, MIN2), so the kick is off in power-down;
@@ -31,24 +40,24 @@ complement; both come from `pdsw` (in the top they are the nets `pde`/`pdeb`).
 
 | device | size | why |
 |---|---|---|
-| M4a, M4b, M3a, M3b, MPN | pfet_01v8_lvt W=4 L=2 | the amplifier's PMOS unit; lvt so the branches stack at 1.62 V (review R1) |
+| M4a, M4b, M3a, M3b, MPN | pfet_01v8_lvt W=16 L=2 nf=2 | the amplifier's PMOS unit; lvt so the branches stack at 1.62 V (review R1) |
 | M1a, M1b, MNP | nfet_01v8 W=2 L=2 | the amplifier's NMOS unit |
 | M2 | nfet_01v8 W=16 L=2 nf=4 | K = 4: in square law gm1 = 1/R and a loop gain of 2/3 at the operating point |
 | R1 | res_high_po_1p41 L=38.5 | about 9.1 kOhm; L tuned for 10.4 uA a branch (5 uA a unit) at tt |
-| MDN | nfet_01v8 W=0.42 L=2 | sink VDS 0.29 V at tt, at least 74 mV above vdsat at five corners |
-| MDP | pfet_01v8_lvt W=0.42 L=0.6 | source VSD 0.36 V at tt, at least 57 mV above vdsat at five corners |
+| MDN | nfet_01v8 W=0.42 L=1 | sink VDS 0.29 V at tt, at least 74 mV above vdsat at five corners |
+| MDP | pfet_01v8_lvt W=0.55 L=0.6 | source VSD 0.36 V at tt, at least 57 mV above vdsat at five corners |
 | MSWR | nfet_01v8 W=4 L=0.15 | series switch at the R branch's VSS end; about 150 Ohm by hand estimate, under 2% of R1; no VDS when open, so L=0.15 leaks nothing |
 | MSWN / MSWP | nfet W=1 / pfet W=4, L=0.35 | series switches of the cascode branches; L=0.35 because L=0.15 leaked (design notes below) |
 | MTR, MTN, MTP, MTD | W=0.42 L=0.35 | power-down ties of inner nets; minimum size, L for leakage |
 | MK | nfet_01v8 W=0.42 L=1 | kick: 45-65 uA peak (4-6x a branch) slews `vbp` in tens of ns |
-| MSP | pfet_01v8_lvt W=8 L=2 nf=2 | two vbp units: the latch flips near the final `vbp` |
+| MSP | pfet_01v8_lvt W=32 L=2 nf=4 | two vbp units: the latch flips near the final `vbp` |
 | MSD, MSS | nfet_01v8 W=0.55 L=20 | weak hold and set (about 3 uA); W=0.55 because W=0.42 with L of 8 or more is a broken model bin at ss |
 | MXP | pfet_01v8 W=0.42 L=20 | weak detector pull-up; one device (a stack of long devices misbehaved, below) |
 | MXN | nfet_01v8 W=0.42 L=1 | pulls `det` down within ~100 ns once `vbn` is up |
 | MIP1, MIP2 / MIN1, MIN2 | 0.84 / 0.42, L=0.5 | NOR; MIP1 (gate `sn`) sits above MIP2 so `kp` is tied to VDD in power-down |
 
 **The PMOS source unit's VSD.** The brief asked for 0.25 V at tt with saturation margin at the corners.
-The models put the unit's (W=4 L=2 at 5 uA) vdsat at 0.285 V at tt, 0.194 V at ss_cold and 0.389 V at
+In the first cut the models put that unit's (W=4 L=2 at 5 uA) vdsat at 0.285 V at tt, 0.194 V at ss_cold and 0.389 V at
 ff_hot: 0.25 V is in triode at tt, with the current 12% down and the output resistance 10x lower than
 at 0.5 V (scratch sweep at tt). MDP therefore puts the source at 0.36 V at tt, which keeps at least
 57 mV above vdsat at every corner. The NMOS sink needs less: 0.29 V at tt against 0.185 V.
