@@ -31,8 +31,8 @@ instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
 
 | bench | set-up | figures | guards |
 |---|---|---|---|
-| `ac` | Open loop. INP at 0.5 V carries AC 1. An integrator servo holds OUT at VDD/2: it integrates v(OUT) - VDD/2 and drives INN through 1 kOhm. Its unity gain is at 10 nHz, and a leak gives it a DC gain of 1e6. Sweep 1 Hz to 1 GHz, 40 points a decade. | `gain_db` = 20 log of v(OUT)/(v(INP) - v(INN)) at the pins, read at 1 Hz. The servo's residue cancels in this ratio. `ugf_mhz` is the first 0 dB crossing of that gain, read only if the gain starts above 0 dB and ends below it. `out_dc_v` is OUT's operating point. | .op: `op_vbp_margin_v` = VDD - v(xdut.vbp) >= 0.3 V, and `op_idd_ua` within 75-300 uA (2x of the 150 uA design figure) (R5). `servo_loop_1hz` = the servo's loop gain at 1 Hz, at most 0.1, which puts its crossover a decade below the lowest frequency read (R8). |
-| `loop` | Unity-gain buffer. The loop is broken at INN: a 1 MH inductor carries OUT's DC level to the break node, and AC 1 enters that node through 1 F. | `pm_deg` = 180 + phase of T = -v(OUT)/v(brk) at the first \|T\| = 1, with the phase continuous from 1 Hz (`cph`). `fc_mhz` is that crossing. `out_dc_v`. | The .op guard of `ac`. |
+| `ac` | Open loop. INP at 0.5 V carries AC 1. An integrator servo holds OUT at VDD/2: it integrates v(OUT) - VDD/2 and drives INN through 1 kOhm. Its unity gain is at 10 nHz, and a leak gives it a DC gain of 1e6. Sweep 1 Hz to 1 GHz, 40 points a decade. | `gain_db` = 20 log of v(OUT)/(v(INP) - v(INN)) at the pins, read at 1 Hz. The servo's residue cancels in this ratio. `ugf_mhz` is the first 0 dB crossing of that gain, read only if the gain starts above 0 dB and ends below it. `out_dc_v` is OUT's operating point. | .op: `op_vbp_margin_v` = VDD - v(xdut.vbp) >= 0.3 V, and the ratio `op_ratio` = `op_idd_ua` / `op_ibias_ua` (the supply current over the bias reference current, read across the bias resistor) within 2x of its design value at tt, 16.3 (8.15-32.6) (R5). A ratio because the reference itself spans 0.45x to 1.5x of tt over the corners (design notes, entry 8). `servo_loop_1hz` = the servo's loop gain at 1 Hz, at most 0.1, which puts its crossover a decade below the lowest frequency read (R8). |
+| `loop` | Unity-gain buffer. The loop is broken at INN: a 1 MH inductor carries OUT's DC level to the break node, and AC 1 enters that node through 1 F. | `pm_deg` = 180 + phase of T = -v(OUT)/v(brk) at the first \|T\| = 1, with the phase continuous from 1 Hz (`cph`). `fc_mhz` is that crossing. `out_dc_v`. | The .op guard of `ac`, with loop's own design ratio 14.6 (7.3-29.2). |
 | `swing` | Inverting gain of -1: Rin = Rf = 100 kOhm. The input source (1 kOhm) drives x, the outer node of Rin. The ramp runs outward from the centre to each side in turn: hold at 0.5 V; down to ideal -0.15 V in 135 us; back; 30 us of recovery; up to ideal VDD + 0.15 V in 270 us. Record written with `wrdata` to `swing.txt`. Runs at 1.62 V (the rows' `at`). | `benches/swing_post.py`: ideal = v(INP) - (Rf/Rin)(v(x) - v(INP)). On the excursion to each extreme, from 0.4 V (0.6 V) outward, it finds the first point where \|OUT - ideal\| >= 1% of \|ideal - 0.5\|, interpolated between samples. `low_mv` = OUT there, in mV above VSS. `high_mv` = VDD - OUT there. Also `low_ideal_v` and `high_ideal_v`. | None in the deck. The post script prints no figure and exits 1 when the record is missing or garbled, when the ramp doesn't pass 0.4 V or 0.6 V, or when the error never reaches 1%. A dead amplifier fails at the search's first point. |
 | `wake` | Buffer. PD is low for 0-10 us, high for 10-110 us, and falls at 110 us. The run ends at 116 us. | `wake_us`: from PD's fall (the edge's midpoint, 110.0005 us) until OUT stays within 0.5 mV of 0.5 V. This is the last exit from the band, searched to the end and interpolated. If OUT ends outside the band, `wake_us` is the run's remaining length (6 us) and `settled` = 0. `hold_err_mv` is the larger magnitude of the changes of v(cp) - v(OUT) and v(cn) - v(OUT), from 9.99 us to 109.99 us; `hold_cp_mv` and `hold_cn_mv` are the signed changes. | None. |
 | `iq` | Buffer at 0.5 V, unloaded, PD low. Transient to 15 us. | `idd_ua` = average of Vsup's current over 10-15 us. `iq_drift_pct` = the change between the window's halves. `iq_out_v`. | `iq_vbp_margin_v` = the least VDD - vbp over the window, at least 0.3 V. |
@@ -133,6 +133,10 @@ The stand-in is integrated with Gear; the real circuit uses the trapezoidal defa
 the real circuit is given under "On the schematic" below.
 
 ### On the schematic
+
+The runs below were on the first whole circuit, whose bias cell still used the first-cut PMOS unit
+(design notes, entry 5): they show the benches reading a faulty circuit, not the circuit as it is now.
+The figures of the current circuit, from `.ci/run` on a clean clone, are in the README.
 
 Each deck ran once at tt with `signoff sim signoff/sciburst.toml BENCH --corner tt` on a copy of
 the working tree. The copy was HEAD 6092a72 plus the files not yet committed: the bias and pdsw
