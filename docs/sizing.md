@@ -202,7 +202,8 @@ the failures that moved them are in the design notes. Where they differ from the
 
 | item | tool (this page) | schematic | why it moved |
 |---|---|---|---|
-| Cc | 2 pF total | 1.5 pF (0.75 pF a side) | phase margin was 73-84 deg with 2 pF; 1.5 pF keeps the UGF above 8 MHz at ss_hot with caps high |
-| PMOS source unit | W=10.27 L=1.62 for Ro/Vomin targets | W=8 L=1 (5 uA) | headroom above gp at ff_hot: near weak inversion, VDS(sat) under 0.2 V |
-| NMOS sink | W=1.25 L=1.25 a unit | W=24 L=2 (30 uA, W/L 12) | area for matching; low VDS(sat) under the L=2 cascode |
-| Rz | 1.95-7.3 kOhm by rule | res_high_po_0p69 L=4 plus the switch | the loop bench's phase margin (63-72 deg at the corners run) |
+| Cc | 2 pF total | 1.6 pF (0.8 pF a side) | phase margin was 73-84 deg with 2 pF; 0.72 pF a side gave 58 deg at ff, 0.88 pF left 8.6 MHz at ss_cold |
+| PMOS source unit | W=10.27 L=1.62 for Ro/Vomin targets | W=16 L=2 (5 uA) | headroom above gp at ff_hot (near weak inversion) and area for the offset sigma |
+| top sources | 20 uA | 25 uA | review R9: 1.25 I_tail (design notes, entry 11) |
+| NMOS sink | W=1.25 L=1.25 a unit | W=64 L=4 (35 uA, W/L 16) | area and low gm for the offset; VDS(sat) near 0.18 V at ff_hot under the L=2 cascode |
+| Rz | 1.95-7.3 kOhm by rule | res_high_po_0p69 L=13 (about 6.1 kOhm) plus the switch | the loop bench's phase margin (63-79 deg over the corners) |
