@@ -13,8 +13,9 @@ first sign-off run), against 76 dB at 0.5 V. No row of the specification goes th
 holds the inputs at 0.5 V.
 
 Fix: the pair's n-well is on VDD. The body effect lifts the pair's VSG by about 0.15 V, which the
-pair's source (the tail) needs anyway, so the pair stays saturated at 0 V. The same bench then read
-76.0 dB and 14.2 MHz at ff_hot with the inputs at 0 V. The case stays as two rows of the project's own
+pair's source (the tail) needs anyway, so the pair stays saturated at 0 V. The same scratch bench then read
+76.0 dB and 14.2 MHz at ff_hot with the inputs at 0 V; in the clean-clone CI run at commit 18d3f70 the
+rows read 75.8 dB and 19.8 MHz at ff_hot, and 74.8 dB and 9.89 MHz at their worst corner (ss_cold). The case stays as two rows of the project's own
 configuration, dc_gain_cm0 and ugf_cm0: the ac bench with vcm = 0, at every corner.
 
 Case 2: the P-side held plate lifted above VDD in power-down
@@ -24,9 +25,10 @@ side. The case assumed gp at VDD - 0.35 V at ff_hot; the output PMOS here runs a
 gp sits near VDD - 0.55 V, and with OUT pulled to VDD/2 in power-down the P-side plate rose to about
 1.84 V, below VDD (1.98 V). Its switch is a transmission gate whose PMOS half is a standard-threshold
 device, gated at VDD in power-down: it stays off even a little above VDD. The wake bench at ff_hot
-(schematic) read hold_err_mv 8 mV on the P side and 47 mV on the N side. A longer N-side switch made
-the N-side figure worse (76 mV), which shows that the loss is the switch's channel charge injected at
+(schematic, scratch bias, before the first sign-off run) read hold_err_mv 8 mV on the P side and 47 mV
+on the N side; after the P-side switch grew to W=40 it read 24 mV and 51 mV (signoff sim, the design of
+commit 18d3f70). A longer N-side switch made the N-side figure worse (76 mV), which points to the switch's channel charge injected at
 turn-off, not leakage over the 100 us.
 
-Kept as a figure: wake prints hold_err_mv at every corner; the wake row itself (0.16 us at ff_hot)
-is what the held charge serves. The suggested transmission gate on OUT was not built.
+Kept as a figure: wake prints hold_err_mv at every corner; the wake row itself (0.28 us at ff_hot,
+0.29 us at worst, CI run at 18d3f70) is what the held charge serves. The suggested transmission gate on OUT was not built.
