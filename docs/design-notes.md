@@ -1,8 +1,13 @@
 # Sciburst design notes: failures met, their causes and fixes
 
-Each entry names the run that showed it. "Scratch bias" means the signal path simulated in plain
-ngspice with a bench-local stand-in for the bias cell (ideal 5 uA references into unit diodes) before
-the bias cell existed; those figures are not sign-off figures.
+Each entry names the run that showed it. Runs:
+- "scratch bias": the signal path in plain ngspice with a bench-local stand-in for the bias cell
+  (ideal 5 uA references into unit diodes), before the bias cell existed; the benches' decks with
+  the top's include pointed at the scratch netlists. Entries 1-4; the design between commits e51f0d3
+  and d9bfe28. Not sign-off figures.
+- "signoff sim": `signoff sim signoff/sciburst.toml BENCH --corner C` on the schematic, on the
+  working tree just before the commit that carries the entry's fix: entries 5-8 before c50f6be,
+  entry 9 on c50f6be, entries 10-13 before 2a9aa1f (entry 13's last figures before f4eb72a).
 
 1. **The power-down pin and the early phase were one net.** The plan names the pin `PD` and the early
    phase `pd`; ngspice folds case, so in the top netlist they are the same node and the PD buffer's
