@@ -10,6 +10,13 @@ T {pde = PD AND PDd = NOR(a, ad); pdl = PD OR PDd = NAND(a, ad), with a = not PD
 T {The gap is set by MD1n/MD2n and MD1p/MD2p (wake: MD1n then MD2p; sleep: MD1p then MD2n); ~9 ns at tt. To change it, scale the L of all four together (delay roughly follows L).} -400 -580 0 0 0.2 0.2 {}
 T {The early phase is named pde/pdeb, as in the top: ngspice names are case-blind, so a port pd would be the pin PD.} -400 -550 0 0 0.2 0.2 {}
 T {PD rails of the internal nets (PD high): a VSS, a1 VDD, ad VSS, nx VDD, n1 VDD, m1 VDD, my VSS (MA1t). Logic L=0.35 everywhere for leakage; ties W=1 L=0.35.} -400 -520 0 0 0.2 0.2 {}
+T {Every internal net of the amplifier in power-down (PD high), its rail and its tie (design review R4; burst check D probes each):} -400 -1000 0 0 0.2 0.2 {}
+T {top: vbp VDD (MTVBP), vbn VSS (MTVBN), vbpc VSS (MTVBPC), vbnc VDD (MTVBNC), tail VSS (MTTAIL), gp VDD (MTGP), gn VSS (MTGN); pde VDD, pdeb VSS, pdl VDD, pdlb VSS (this buffer's outputs)} -400 -980 0 0 0.2 0.2 {}
+T {top: dp, dn VSS through summing's NMOS cascodes (gate vbnc = VDD) to mb and gn} -400 -960 0 0 0.2 0.2 {}
+T {summing: ma VDD (MT1), mb VSS (MT2), vsp VDD (MT3), sp1 VDD (MT4), vsn VSS (MT5), sn1 VSS (MT6); pa VDD through MC1 to ma, pb VDD through MC2 to gp (gate vbpc = VSS)} -400 -940 0 0 0.2 0.2 {}
+T {output: rp VDD through RZP from gp, rn VSS through RZN from gn; cp, cn are the isolated plates of the Miller caps: they float and keep their charge} -400 -920 0 0 0.2 0.2 {}
+T {bias: nr VSS (MTR), nrb VSS (through R1), nc1 VDD (MTN), pc1 VSS (MTP), det VDD (MTD), sn VSS (MSS), kg VSS (MIN2), kp VDD (MIP1)} -400 -900 0 0 0.2 0.2 {}
+T {pdsw: a VSS, a1 VDD, ad VSS, nx VDD, n1 VDD, m1 VDD, my VSS; inpair has no inner net} -400 -880 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=PD}
@@ -187,7 +194,7 @@ C {lab_pin.sym} 1980 2400 0 0 {name=l106 lab=pdeb}
 C {lab_pin.sym} 2020 2430 0 0 {name=l107 lab=vbnc}
 C {lab_pin.sym} 2020 2400 0 0 {name=l108 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2400 0 0 {name=MTTAIL L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MTTAIL: tie the pair's common source and n-well to VSS (its PMOS source is off in PD)} 3040 2340 0 0 0.15 0.15 {}
+T {MTTAIL: tie the pair's common source to VSS (its PMOS source is off in PD; the pair's n-well is on VDD)} 3040 2340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 2370 0 0 {name=l109 lab=tail}
 C {lab_pin.sym} 2980 2400 0 0 {name=l110 lab=pde}
 C {lab_pin.sym} 3020 2430 0 0 {name=l111 lab=VSS}
