@@ -77,3 +77,11 @@ benches average with `integ`.
 13. **Phase margin 55 deg at ff_hot and ff_cold after that** (loop, schematic). A larger Rz moved the
     crossover up and gained no margin; a smaller MB1 gained 1 deg. The Miller caps at 0.8 pF a side
     (from 0.72) gave 64 deg at both, with the UGF at ss_cold at 9.3 MHz (limit 8).
+14. **The P-side Miller switch was 2-3.5 kOhm** (its operating point in the loop bench at tt, ff_hot,
+    ff_cold; signoff sim, schematic, before f4eb72a), against the plan's 10% of Rz. Cause: gp sits
+    near 1.1 V at tt, where neither half of the transmission gate is well on (NMOS lvt at VGS 0.7 V,
+    standard PMOS at VSG 1.1 V against a threshold near 1.0 V). Fix: both halves at W=80 (444 ohm at
+    tt, 248 at ff_hot), then the two nulling resistors set again on the loop bench at ff, where the
+    margin is least: the P side at 4.2 kOhm, the N side at 8.5 kOhm (2.9 kOhm on the N side gave
+    59 deg, 8.5 kOhm 65 deg). The wider switch injects more channel charge when it opens: hold_err_mv
+    rose to 76 mV at ss_cold (wake 0.23 us there).
