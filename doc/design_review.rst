@@ -26,8 +26,8 @@ gp sits near VDD - 0.55 V, and with OUT pulled to VDD/2 in power-down the P-side
 1.84 V, below VDD (1.98 V). Its switch is a transmission gate whose PMOS half is a standard-threshold
 device, gated at VDD in power-down: it stays off even a little above VDD. The wake bench at ff_hot
 (schematic, scratch bias, before the first sign-off run) read hold_err_mv 8 mV on the P side and 47 mV
-on the N side; after the P-side switch grew to W=40 it read 24 mV and 51 mV (signoff sim, the design of
-commit 18d3f70). A longer N-side switch made the N-side figure worse (76 mV), which points to the switch's channel charge injected at
+on the N side; after the P-side switch grew to W=80 (design notes, entry 14) it read 34 mV and 51 mV
+(signoff sim, the design of the commit that carries entry 14), and 76 mV at ss_cold. A longer N-side switch made the N-side figure worse (76 mV), which points to the switch's channel charge injected at
 turn-off, not leakage over the 100 us.
 
 Kept as a figure: wake prints hold_err_mv at every corner; the wake row itself (0.28 us at ff_hot,
