@@ -14,8 +14,8 @@ holds the inputs at 0.5 V.
 
 Fix: the pair's n-well is on VDD. The body effect lifts the pair's VSG by about 0.15 V, which the
 pair's source (the tail) needs anyway, so the pair stays saturated at 0 V. The same scratch bench then read
-76.0 dB and 14.2 MHz at ff_hot with the inputs at 0 V; in the clean-clone CI run at commit 18d3f70 the
-rows read 75.8 dB and 19.8 MHz at ff_hot, and 74.8 dB and 9.89 MHz at their worst corner (ss_cold). The case stays as two rows of the project's own
+76.0 dB and 14.2 MHz at ff_hot with the inputs at 0 V; in the clean-clone CI run at commit ec1bc62 the
+rows read 75.8 dB and 19.9 MHz at ff_hot, and 74.8 dB and 9.59 MHz at their worst corner (ss_cold). The case stays as two rows of the project's own
 configuration, dc_gain_cm0 and ugf_cm0: the ac bench with vcm = 0, at every corner.
 
 Case 2: the P-side held plate lifted above VDD in power-down
@@ -30,5 +30,5 @@ on the N side; after the P-side switch grew to W=80 (design notes, entry 14) it 
 (signoff sim, the design of the commit that carries entry 14), and 76 mV at ss_cold. A longer N-side switch made the N-side figure worse (76 mV), which points to the switch's channel charge injected at
 turn-off, not leakage over the 100 us.
 
-Kept as a figure: wake prints hold_err_mv at every corner; the wake row itself (0.28 us at ff_hot,
-0.29 us at worst, CI run at 18d3f70) is what the held charge serves. The suggested transmission gate on OUT was not built.
+Kept as a figure: wake prints hold_err_mv at every corner; the wake row itself (0.29 us at ff_hot,
+0.29 us at worst, CI run at ec1bc62) is what the held charge serves. The suggested transmission gate on OUT was not built.

@@ -28,7 +28,7 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 18d3f70 with an empty
+Every figure below comes from one run: `.ci/run` on a clean clone of commit ec1bc62 with an empty
 HOME, all cells simulated as schematics (xschem netlists with junction areas and the top's estimated
 wire loads; no layout exists yet). "tt" is the typical corner (1.8 V, 27 C); "worst" is the worst of
 the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) where the row runs at all of them. The signoff
@@ -37,25 +37,25 @@ verdict of that run was SIGNOFF OPEN: every row met except model_wake, whose mod
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
 | dc_gain: open-loop gain, rated load, OUT at VDD/2 | at least 70 dB | 81.5 dB | 74.0 dB (ss_cold) | met, schematic |
-| ugf: unity-gain frequency | at least 8 MHz | 14.2 MHz | 9.03 MHz (ss_cold) | met, schematic |
-| phase_margin: unity-gain buffer | at least 55 deg | 72.3 deg | 62.9 deg (ff_hot) | met, schematic |
-| swing_low at 1.62 V (gain -1, 100 kOhm) | at most 150 mV | 12.1 mV | 20.7 mV (ff_hot) | met, schematic |
+| ugf: unity-gain frequency | at least 8 MHz | 14.2 MHz | 8.76 MHz (ss_cold) | met, schematic |
+| phase_margin: unity-gain buffer | at least 55 deg | 74.7 deg | 64.8 deg (ff_hot) | met, schematic |
+| swing_low at 1.62 V (gain -1, 100 kOhm) | at most 150 mV | 12.5 mV | 20.9 mV (ff_hot) | met, schematic |
 | swing_high at 1.62 V | at most 150 mV | 35.4 mV | 44.8 mV (ss_hot) | met, schematic |
-| wake: PD fall to 0.1% of 0.5 V | at most 2 us | 0.288 us | 0.288 us (tt) | met, schematic |
-| wake_stretch | at most 1 us | 0.288 us | 0.288 us (tt) | met (stretch), schematic |
+| wake: PD fall to 0.1% of 0.5 V | at most 2 us | 0.295 us | 0.295 us (tt) | met, schematic |
+| wake_stretch | at most 1 us | 0.295 us | 0.295 us (tt) | met (stretch), schematic |
 | iq at tt, 30 mismatch samples | at most 260 uA | 172-213 uA | 213 uA (sample 16) | met, schematic |
-| ipd at ff_hot | at most 1 uA | - | 0.249 uA (ff_hot) | met, schematic |
+| ipd at ff_hot | at most 1 uA | - | 0.213 uA (ff_hot) | met, schematic |
 | offset_stretch: sigma of 30 samples at tt | at most 3 mV | 2.88 mV | - | met (stretch), schematic |
 | function_tt: burst cycle, failed checks | 0 | 0 | - | met, schematic |
 | function: burst cycle at every corner | 0 | 0 | 0 | met, schematic |
-| startup: bias within 5% of final | at most 1 us | 0.167 us | 0.170 us (ff_cold) | met, schematic |
+| startup: bias within 5% of final | at most 1 us | 0.164 us | 0.170 us (ss_cold) | met, schematic |
 | model_wake: model against transistors | at most 15% | - | - | not built (pending) |
 | dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 81.9 dB | 74.8 dB (ss_cold) | met, schematic |
-| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 15.3 MHz | 9.89 MHz (ss_cold) | met, schematic |
+| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 15.2 MHz | 9.59 MHz (ss_cold) | met, schematic |
 
 Not built yet, and standing in `signoff/pending`: the layout (so no row is yet on an extracted
 netlist, as the specification requires), the numpy model and its row, the datasheet, the crossing
-runs, the layout fault and the model-moving circuit fault. CI took 63 s in that run (8 cores).
+runs, the layout fault and the model-moving circuit fault. CI took 60 s in that run (8 cores).
 
 ## Running it
 
@@ -85,4 +85,5 @@ with pytest and numpy, and the SKY130 kit under `$PDK_ROOT`.
 | `signoff/` | `sciburst.toml` (cells, benches, faults, project rows), `sciburst.limits.toml` (the locked rows, an exact copy), `pending` |
 | `sizing/` | the sizing tool (current-mirror generator, first-cut equations) |
 | `tests/` | pytest: sizing, bench measurements on a behavioural stand-in, the power-down probe list; `tests/faults/` holds the planted faults |
-| `docs/` | design notes (failures, causes, fixes), the review table, sizing, benches, blocks |
+| `docs/` | design notes (failures, causes, fixes), the review table, sizing, benches, blocks (bias, pdsw) |
+| `doc/design_review.rst` | the cases of the second review of the plan, as run here |
