@@ -24,16 +24,16 @@ PINS = {
 PORT_SYM = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}
 
 
+# The kit symbols a leaf may use: the 1.8 V devices, res_high_po and cap_mim_m3_1.
+FAMILY = {"nfet_01v8": "nfet", "nfet_01v8_lvt": "nfet", "pfet_01v8": "pfet", "pfet_01v8_lvt": "pfet",
+          "cap_mim_m3_1": "cap"}
+FAMILY.update({f"res_high_po_{w}": "res" for w in ("0p35", "0p69", "1p41", "2p85", "5p73")})
+
+
 def family(dtype):
-    if dtype.startswith("nfet"):
-        return "nfet"
-    if dtype.startswith("pfet"):
-        return "pfet"
-    if dtype.startswith("res_high_po"):
-        return "res"
-    if dtype == "cap_mim_m3_1":
-        return "cap"
-    raise ValueError(f"unknown device type {dtype}")
+    if dtype not in FAMILY:
+        raise ValueError(f"unknown device type {dtype}")
+    return FAMILY[dtype]
 
 
 def parse(path):
