@@ -73,7 +73,7 @@ The tests, as CI runs them (`make netlist`, pytest, then `signoff run` on every 
 project's sign-off and the project writes no check of its own for what it judges. Its last line is
 the verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means everything that failed stands
 in `signoff/pending`, which CI prints. The other tools: ngspice, xschem (the kit's xschemrc), Python 3
-with pytest and numpy, and the SKY130 kit under `$PDK_ROOT`.
+with pytest, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 

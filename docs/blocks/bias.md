@@ -104,7 +104,7 @@ with the loop's slow mode (a time constant of roughly 150 ns at tt, read off a s
 
 **Operating point and leakage**: scratch decks outside the repository (this cell and pdsw with
 stand-in gate loads of kit devices: 8 cascoded PMOS and NMOS unit stacks, 3 + 6 plain units), the
-netlist of this schematic, uncommitted working tree; transient averages for the currents:
+netlist of this schematic, uncommitted working tree on HEAD 9f13a94; transient averages for the currents:
 
 | corner | branch (uA) | PMOS unit (uA) | NMOS unit (uA) | source VSD / vdsat (V) | sink VDS / vdsat (V) | cell current (uA) | detector MXP (nA) | PD current, 2 us-100 us after PD (nA) |
 |---|---|---|---|---|---|---|---|---|

@@ -59,6 +59,10 @@ NOR's inner node `nx` sits between two off PMOS, as in any CMOS gate.
 
 ## Figures
 
+These are the first cut's figures, with the bias cell and the signal path as they stood at HEAD 9f13a94;
+this cell's devices have not changed since. The phase gaps of the current circuit are printed by the
+startup bench in every CI run.
+
 **Phase gaps**, bench `startup` (`benches/startup.sp`, copy A: sleep edge at 1 us, wake at 100 us;
 crossings at VDD/2), schematic, uncommitted working tree on HEAD 9f13a94:
 
@@ -71,7 +75,7 @@ crossings at VDD/2), schematic, uncommitted working tree on HEAD 9f13a94:
 | ff_cold | 5.2 | 5.5 |
 
 **Currents**: scratch decks outside the repository (this cell and bias, stand-in gate loads; the
-netlist of this schematic), uncommitted working tree, transient averages: PD high 0.027 nA (tt),
+netlist of this schematic), uncommitted working tree on HEAD 9f13a94, transient averages: PD high 0.027 nA (tt),
 0.021 nA (ss_cold), 0.069 nA (ss_hot), 0.13 nA (ff_hot), 0.029 nA (ff_cold); PD low 0.02-0.06 nA.
 2 us after PD rises the seven tied nets and the cell's inner nets are within 1 mV of their rails at
 tt, ss_cold and ff_hot (same decks).
