@@ -1,31 +1,5 @@
-* startup: Sciburst bias start-up, from PD's fall and from a 100 us supply ramp (R5, R10). Hand-written.
-*
-* Three copies of the whole amplifier, each a unit-gain buffer (INN = OUT), INP at 0.5 V through
-* 1 kOhm, OUT loaded by 10 kOhm to VDD/2 (20 kOhm to VDD and 20 kOhm to VSS) and 5 pF, PD through
-* 1 kOhm with 1 ns edges. The bias cell so sees its real loads (the whole amplifier's gates).
-*   A: PD low at 0, rises at 1 us (sleep edge), falls at 100 us (wake after 99 us in power-down);
-*   B: PD low; VDD ramps from 0 to {vdd} over 0..100 us;
-*   C: PD low; started in its operating state by .ic (reference for the final current, R5).
-* Figures (time from the event at 100 us: PD's fall for A, the end of the ramp for B):
-*   settle_us         the larger of A's and B's time until the bias core current (the resistor
-*                     branch, device xbias.xm2) reaches and stays within 5% of its final value
-*                     (last sample outside the band, then the next sample; tmax 20 ns).
-*                     Printed as the run's remaining length (4 us) instead unless
-*                     startup_frac_pct < 1, final_match_pct < 1 and C's current lies within
-*                     3.3..30 uA (3x of the 10 uA design: the reference really runs).
-*   settle_wake_us, settle_ramp_us   the two times
-*   startup_frac_pct  start-up branch current at the end (kick MK + detector MXP + latch sense
-*                     MSP), in % of the core current; the worse of A and B
-*   final_match_pct   |I_core(A or B) - I_core(C)| / I_core(C) at the end, in %; the worse of A, B
-*   icore_ua          C's core current at the end
-*   kick_release_pct  A: VDD - vbp when the kick gate kg falls through VDD/2, in % of its final
-*                     value (R10: the kick holds until vbp is within 10% of its final value)
-*   gap_wake_ns       A: last tie release (pde fall, pdeb rise) to first Miller-switch close
-*                     (pdl fall, pdlb rise); gap_sleep_ns: last Miller-switch open to first tie
-*                     engaged (pdsw break-before-make, R6); -1 if a crossing is missing
-* Nets: vbp, vbn, pde, pdeb, pdl, pdlb as named in the top; kg, sn, det inside xbias.
-* Currents are device probes of the bias schematic (xbias.xm2, xmk, xmxp, xmsp): they hold for
-* the schematic only (bias page of the block docs, open points).
+* startup: Sciburst bias start-up from PD's fall and from a 100 us supply ramp (R5, R10)
+* Hand-written; three buffered copies A (wake), B (ramp), C (.ic reference); doc/benches.md, startup.
 .include netlist/sciburst.spice
 
 * copy A: wake from power-down
@@ -65,9 +39,8 @@ CLC outc 0 5p
 .control
 set num_threads=1
 save v(vdda) v(xa.vbp) v(xa.pde) v(xa.pdeb) v(xa.pdl) v(xa.pdlb) v(xa.xbias.kg)
-save @m.xa.xbias.xm2.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xm2.msky130_fd_pr__nfet_01v8[id] @m.xc.xbias.xm2.msky130_fd_pr__nfet_01v8[id]
-save @m.xa.xbias.xmk.msky130_fd_pr__nfet_01v8[id] @m.xa.xbias.xmxp.msky130_fd_pr__pfet_01v8[id] @m.xa.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xb.xbias.xmk.msky130_fd_pr__nfet_01v8[id] @m.xb.xbias.xmxp.msky130_fd_pr__pfet_01v8[id] @m.xb.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xa.xbias.nr) v(xa.xbias.nrb) v(xb.xbias.nr) v(xb.xbias.nrb) v(xc.xbias.nr) v(xc.xbias.nrb)
+save v(xa.xbias.det) v(xb.xbias.kg) v(xb.xbias.det)
 tran 10n 104u 0 20n
 let tev = 100e-6
 let tend = 104e-6
@@ -78,11 +51,13 @@ let dpd = v(xa.pde) - vd/2
 let dpdb = v(xa.pdeb) - vd/2
 let dpdl = v(xa.pdl) - vd/2
 let dpdlb = v(xa.pdlb) - vd/2
-let ia = abs(@m.xa.xbias.xm2.msky130_fd_pr__nfet_01v8[id])
-let ib = abs(@m.xb.xbias.xm2.msky130_fd_pr__nfet_01v8[id])
-let ic = abs(@m.xc.xbias.xm2.msky130_fd_pr__nfet_01v8[id])
-let sua = abs(@m.xa.xbias.xmk.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xa.xbias.xmxp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xa.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
-let sub = abs(@m.xb.xbias.xmk.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xb.xbias.xmxp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xb.xbias.xmsp.msky130_fd_pr__pfet_01v8_lvt[id])
+* core current: across R1 (xbias.nr - xbias.nrb) over its 8.9 kOhm nominal (node voltages only)
+let ia = (v(xa.xbias.nr) - v(xa.xbias.nrb))/8.9e3
+let ib = (v(xb.xbias.nr) - v(xb.xbias.nrb))/8.9e3
+let ic = (v(xc.xbias.nr) - v(xc.xbias.nrb))/8.9e3
+* start-up branch state: the kick's gate drive (kg, MK's VGS) and the set's (det, MSS's VGS)
+let sua = max(v(xa.xbias.kg), v(xa.xbias.det))
+let sub = max(v(xb.xbias.kg), v(xb.xbias.det))
 * final values: averages over the last 0.5 us; a failed measure leaves the sentinel -1
 let ifa = -1
 let ifb = -1
@@ -94,7 +69,7 @@ meas tran ifb avg ib from=103.5u to=104u
 meas tran ifc avg ic from=103.5u to=104u
 meas tran sfa avg sua from=103.5u to=104u
 meas tran sfb avg sub from=103.5u to=104u
-let okread = (ifa gt 0) and (ifb gt 0) and (ifc gt 0) and (sfa ge 0) and (sfb ge 0)
+let okread = (ifa gt 0) and (ifb gt 0) and (ifc gt 0) and (sfa gt -1) and (sfb gt -1)
 if okread
   * last sample after the event outside the 5% band, then the first sample after it
   let outa = (time ge tev) and (abs(ia - ifa) gt 0.05*ifa)
@@ -105,14 +80,12 @@ if okread
   let nextb = vecmin(time * (time gt lastb) + tend * (time le lastb))
   let sa = abs((nexta - tev) * (lasta ge tev))
   let sb = abs((nextb - tev) * (lastb ge tev))
-  let fraca = 100 * sfa / ifa
-  let fracb = 100 * sfb / ifb
-  let frac = max(fraca, fracb)
+  let drive = 1e3 * max(sfa, sfb)
   let matcha = 100 * abs(ifa - ifc) / ifc
   let matchb = 100 * abs(ifb - ifc) / ifc
   let match = max(matcha, matchb)
   let sane = (ifc gt 3.3e-6) and (ifc lt 30e-6)
-  let good = (frac lt 1) and (match lt 1) and sane
+  let good = (drive lt 100) and (match lt 1) and sane
   let settle = 1e6 * (max(sa, sb) * good + (tend - tev) * (1 - good))
   let swake = 1e6 * sa
   let sramp = 1e6 * sb
@@ -122,14 +95,14 @@ else
   let settle = 1e6 * (tend - tev)
   let swake = -1
   let sramp = -1
-  let frac = -1
+  let drive = -1
   let match = -1
   let icua = -1
 end
 echo "settle_us = $&settle"
 echo "settle_wake_us = $&swake"
 echo "settle_ramp_us = $&sramp"
-echo "startup_frac_pct = $&frac"
+echo "kick_drive_mv = $&drive"
 echo "final_match_pct = $&match"
 echo "icore_ua = $&icua"
 * Crossings: a meas runs only once vector arithmetic has shown that its crossing exists, so no
