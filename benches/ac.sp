@@ -1,18 +1,5 @@
 * Sciburst bench ac: open-loop gain and unity-gain frequency, rated load, OUT servoed to VDD/2
-* Hand-written. Prints gain_db, ugf_mhz, out_dc_v and the guard quantities op_vbp_margin_v,
-* op_idd_ua, servo_loop_1hz. gain_db and ugf_mhz are printed only if the guards hold:
-*  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (vbp sits near VDD - 0.6 V when running,
-*    at VDD when the bias is dead or powered down) (design review R5);
-*  - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
-*    cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 8.15..32.6, the design being
-*    16.3 (188.9 uA over 11.58 uA at tt with OUT at VDD/2; signoff sim, schematic). The reference current is read across the bias
-*    resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
-*    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
-*    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
-*  - the servo's loop gain is at most 0.1 at 1 Hz, the lowest frequency read (R8).
-* Gain is v(OUT)/(v(INP) - v(INN)) at the pins, so the servo's residue on INN cancels.
-* gain_db is read at 1 Hz, the sweep's first point (DC for a dominant pole above 10 Hz).
-* ugf_mhz is the first 0 dB crossing of that gain, if the gain starts above 0 dB and ends below.
+* Hand-written; set-up, figures and guards: doc/benches.md, ac.
 
 .include netlist/sciburst.spice
 

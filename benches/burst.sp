@@ -1,19 +1,5 @@
 * Sciburst bench burst: the whole amplifier through a burst cycle; prints the count of failed checks
-* Hand-written. Unity-gain buffer (OUT to INN through 1 kOhm), INP through 1 kOhm, rated load, PD
-* through 1 kOhm, 1 ns edges on PD and on the input steps. Timeline (us):
-*   0-10 PD high (starts in power-down) | 10 PD falls (first wake) | 14 INP 0.5 -> 0.25 V
-*   18 INP -> 0.5 V | 22 PD rises | 32 PD falls (second wake) | 35 end
-* Checks, each failure counting one:
-*   A at 12 us: |OUT - 0.5 V| <= 0.5 mV             B at 16 us: |OUT - 0.25 V| <= 0.5 mV
-*   C at 20 us: |OUT - 0.5 V| <= 0.5 mV             E at 34 us: |OUT - 0.5 V| <= 0.5 mV
-*   D at 24 us: |OUT - VDD/2| <= 1 mV (high impedance; the load holds VDD/2), one failure; and each
-*     net of the probe list within 20 mV of its rail, one failure a net.
-* Prints fails, a_err_mv, b_err_mv, c_err_mv, d_out_err_mv, d_worst_mv (the probe furthest from its
-* rail), d_nets_failed, e_err_mv; and a line "burst: D fails NET ..." for each failing net.
-* Every value is read by meas at a fixed time inside the run, which cannot fail; each is set to a
-* sentinel first, so a meas that failed anyway would count as a failed check, never pass on a stale
-* value. A probed net that does not exist is an ngspice error ("no such vector"), which voids the run
-* under signoff (no figure); in a plain ngspice run it counts as a failed net. tmax 20 ns.
+* Hand-written; set-up, figures and guards: doc/benches.md, burst.
 
 .include netlist/sciburst.spice
 
@@ -53,7 +39,7 @@ set probes_vss = ( xdut.pdeb xdut.pdlb xdut.vbn xdut.vbpc xdut.tail xdut.dp xdut
 * sn1 by ties. output: rp, rn follow gp, gn through the nulling resistors. inpair has no inner net.
 set probes_vdd = ( $probes_vdd xdut.xsum.pa xdut.xsum.pb xdut.xsum.ma xdut.xsum.vsp xdut.xsum.sp1 xdut.xout.rp )
 set probes_vss = ( $probes_vss xdut.xsum.mb xdut.xsum.vsn xdut.xsum.sn1 xdut.xout.rn )
-* bias and pdsw: the rails their schematics' notes give (docs/blocks/bias.md, docs/blocks/pdsw.md).
+* bias and pdsw: the rails their schematics' notes give (doc/blocks/bias.md, doc/blocks/pdsw.md).
 set probes_vdd = ( $probes_vdd xdut.xbias.nc1 xdut.xbias.det xdut.xbias.kp xdut.xpdsw.a1 xdut.xpdsw.nx xdut.xpdsw.n1 xdut.xpdsw.m1 )
 set probes_vss = ( $probes_vss xdut.xbias.nr xdut.xbias.nrb xdut.xbias.pc1 xdut.xbias.sn xdut.xbias.kg xdut.xpdsw.a xdut.xpdsw.ad xdut.xpdsw.my )
 set isolated = ( xdut.xout.cp xdut.xout.cn )

@@ -1,12 +1,5 @@
 * Sciburst bench ipd: power-down supply current, rated load, 100 us with PD high
-* Hand-written. Prints idd_ua (the row ipd, at ff_hot) and ipd_out_v (OUT at the end, which a
-* high-impedance output leaves at the load's VDD/2).
-* Unity-gain buffer (OUT to INN through 1 kOhm), INP at 0.5 V through 1 kOhm, rated load. PD through
-* 1 kOhm with 1 ns edges: low for 5 us (running, so power-down is entered from the running state),
-* high from 5 us to the end at 105 us: 100 us in power-down. idd_ua is the average current of the
-* amplifier's own VDD source over the last 10 us (95-105 us), the integral over the window divided
-* by its length (ngspice's meas avg misplaces its window by a sample). The meas cannot fail: fixed
-* times inside the run. tmax 50 ns.
+* Hand-written; set-up, figures and guards: doc/benches.md, ipd.
 
 .include netlist/sciburst.spice
 

@@ -1,14 +1,5 @@
 * Sciburst bench iq: quiescent supply current, unity-gain buffer at 0.5 V, unloaded, PD low
-* Hand-written. Prints idd_ua (the row iq: tt, 30 mismatch samples, one a run; signoff sets the
-* seed) and the guard and context quantities iq_vbp_margin_v, iq_drift_pct, iq_out_v.
-* The supply current is that of the amplifier's own VDD source (Vsup) alone, taken from a transient
-* (a failed operating point would pass as a transient one): 10 us to settle from the .op, bias
-* start-up included, then the average over 10-15 us (design review R11), computed as the integral
-* over the window divided by its length (ngspice's meas avg misplaces its window by a sample).
-* idd_ua is printed only if the bias has started: VDD - v(xdut.vbp) >= 0.3 V over the whole window
-* (vbp sits near VDD - 0.6 V when running, at VDD when the bias is dead) (R5).
-* iq_drift_pct: the change between the window's two halves, as a share of the average (settling).
-* The window's meas cannot fail: fixed times inside the run. tmax 50 ns.
+* Hand-written; set-up, figures and guards: doc/benches.md, iq.
 
 .include netlist/sciburst.spice
 

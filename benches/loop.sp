@@ -1,19 +1,5 @@
 * Sciburst bench loop: phase margin of the unity-gain buffer, rated load, loop broken at INN
-* Hand-written. Prints pm_deg and fc_mhz (the loop gain's unity crossing), and the guard quantities
-* op_vbp_margin_v, op_idd_ua, out_dc_v. pm_deg and fc_mhz are printed only if the guards hold:
-*  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (design review R5);
-*  - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
-*    cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 7.3..29.2, the design being
-*    14.6 (168.8 uA over 11.58 uA at tt, buffer at 0.5 V; signoff sim, schematic). The reference current is read across the bias
-*    resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
-*    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
-*    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
-* Loop break: Lbrk (1 MH) carries OUT's DC level to INN, so the .op is the buffer's own; the AC
-* source drives the break node through Cbrk (1 F). Their resonance is at 0.16 mHz, far below
-* the 1 Hz start; at 1 Hz Lbrk is 6 MOhm against the 10 kOhm load, so OUT's loading is unchanged.
-* Loop gain T = -v(OUT)/v(brk): the returned signal over the injected one, sign-corrected so that
-* T = +A0 at low frequency. pm_deg = 180 + phase(T) at the first |T| = 1 crossing, with the phase
-* continuous from 1 Hz (cph), so a phase beyond -180 degrees reads as a negative margin.
+* Hand-written; set-up, figures and guards: doc/benches.md, loop.
 
 .include netlist/sciburst.spice
 

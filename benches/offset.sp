@@ -1,13 +1,5 @@
 * Sciburst bench offset: input offset of the unity-gain buffer at 0.5 V, rated load
-* Hand-written. Prints vos_mv (the row offset_stretch: tt, 30 mismatch samples, sigma; signoff sets
-* the seed, one sample a run) and the guard quantity os_vbp_margin_v.
-* Unity-gain buffer (OUT to INN through 1 kOhm), INP at 0.5 V through 1 kOhm, rated load, PD low.
-* vos = v(OUT) - v(INP pin), averaged over 8-10 us after 8 us of settling from the .op (bias
-* start-up included), as the integral over the window divided by its length (ngspice's meas avg
-* misplaces its window by a sample); mV. It holds the mismatch offset, the systematic offset and
-* the finite gain's error (OUT - INP = -(OUT - ref)/A0 for a reference ref).
-* vos_mv is printed only if the bias has started: VDD - v(xdut.vbp) >= 0.3 V over the window (R5).
-* The meas cannot fail: fixed times inside the run. tmax 50 ns.
+* Hand-written; set-up, figures and guards: doc/benches.md, offset.
 
 .include netlist/sciburst.spice
 

@@ -1,18 +1,5 @@
 * Sciburst bench wake: wake-up after 100 us in power-down, and the Miller caps' hold error
-* Hand-written. Unity-gain buffer (OUT to INN through 1 kOhm), INP at 0.5 V through 1 kOhm, rated
-* load, PD through 1 kOhm with 1 ns edges: low 0-10 us (running), high 10-110 us, falls at 110 us;
-* the run ends at 116 us, 6 us after the fall.
-* Prints:
-*  wake_us: from PD's fall (the source edge's midpoint, 110.0005 us; the 1 kOhm into the PD pin
-*    adds picoseconds) until OUT stays within 0.5 mV (0.1%) of 0.5 V: the last exit from the band,
-*    searched to the record's end and interpolated between the two samples around it. If OUT is
-*    outside the band at the end, wake_us is the run's remaining length (6 us), which fails the row.
-*  hold_err_mv: the change of the voltage across each Miller cap, v(cp) - v(OUT) and v(cn) - v(OUT)
-*    (cp, cn: the isolated plates xdut.xout.cp and xdut.xout.cn), from 10 ns before PD rises to
-*    10 ns before PD falls; the larger magnitude, mV. hold_cp_mv and hold_cn_mv are the two signed.
-*  settled: 1 if OUT ends inside the band, 0 if not.
-* No meas here can fail: the settling search is vector arithmetic, and the meas read at fixed times
-* inside the run. tmax 20 ns; the PWL corners are breakpoints that resolve the edges (R11).
+* Hand-written; set-up, figures and guards: doc/benches.md, wake.
 
 .include netlist/sciburst.spice
 

@@ -1,34 +1,114 @@
-Sciburst: cases from the second review of the plan
-===================================================
+Sciburst design review: failing cases, fixes and what covers them
+==================================================================
 
-The second review read the plan and the specification; nothing was simulated for it. Each case below
-was run here on the shortest bench that shows it, and is kept only where it held for the plan.
+The findings of the plan's review (R1-R12), the two cases of its second review, and the layout and
+model findings (L1-L5), as the Sciburst design review of the plan states them. Severity: high where
+the failing case takes a row of the specification under its limit or hides a failure from the
+sign-off; medium where it narrows a margin or misleads a bench; low where it costs time only. Each
+covering test or run exists in the project; where the part that covers it is not built, the row says
+so and the part stands in ``signoff/pending``.
 
-Case 1: no input headroom with the inputs at ground at the fast hot corner
----------------------------------------------------------------------------
-Held. With the plan's pair (n-well on the common source) and both inputs at 0 V, the pair's VSG at
-ff_hot is about 0.35 V while the fold nodes sit near 0.25 V, leaving the pair about 0.1 V: the ac bench
-read 62 dB and 7.7 MHz at ff_hot (schematic, with a bench-local stand-in for the bias cell, before the
-first sign-off run), against 76 dB at 0.5 V. No row of the specification goes there, since every row
-holds the inputs at 0.5 V.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30
 
-Fix: the pair's n-well is on VDD. The body effect lifts the pair's VSG by about 0.15 V, which the
-pair's source (the tail) needs anyway, so the pair stays saturated at 0 V. The same scratch bench then read
-76.0 dB and 14.2 MHz at ff_hot with the inputs at 0 V; in the clean-clone CI run at commit ec1bc62 the
-rows read 75.8 dB and 19.9 MHz at ff_hot, and 74.8 dB and 9.59 MHz at their worst corner (ss_cold). The case stays as two rows of the project's own
-configuration, dc_gain_cm0 and ugf_cm0: the ac bench with vcm = 0, at every corner.
-
-Case 2: the P-side held plate lifted above VDD in power-down
--------------------------------------------------------------
-Did not hold as stated for this design, but its concern (the held charge is lost) did, on the other
-side. The case assumed gp at VDD - 0.35 V at ff_hot; the output PMOS here runs at a higher density, so
-gp sits near VDD - 0.55 V, and with OUT pulled to VDD/2 in power-down the P-side plate rose to about
-1.84 V, below VDD (1.98 V). Its switch is a transmission gate whose PMOS half is a standard-threshold
-device, gated at VDD in power-down: it stays off even a little above VDD. The wake bench at ff_hot
-(schematic, scratch bias, before the first sign-off run) read hold_err_mv 8 mV on the P side and 47 mV
-on the N side; after the P-side switch grew to W=80 (design notes, entry 14) it read 34 mV and 51 mV
-(signoff sim, the design of the commit that carries entry 14), and 76 mV at ss_cold. A longer N-side switch made the N-side figure worse (76 mV), which points to the switch's channel charge injected at
-turn-off, not leakage over the 100 us.
-
-Kept as a figure: wake prints hold_err_mv at every corner; the wake row itself (0.29 us at ff_hot,
-0.29 us at worst, CI run at ec1bc62) is what the held charge serves. The suggested transmission gate on OUT was not built.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - standard PMOS can't stack at 1.62 V: tail, P stack and output branch out of headroom at ss_cold
+     - high
+     - lvt PMOS for the pair, the stacks, MB1/MB3, MP and the bias mirror; stacks in weak inversion
+     - every row at ss_cold in ``signoff run signoff/sciburst.toml``; ``make crossings`` (doc/crossings.md, ss at -40 C)
+   * - R2
+     - one Rz for both sides leaves an RHP zero: phase margin about 46 deg at ff_cold
+     - high
+     - a nulling resistor per side (RZP, RZN), set on the loop bench
+     - row phase_margin at every corner; ``signoff/sciburst_core.toml`` (four corners, extracted); tests/test_sizing_equations.py
+   * - R3
+     - a Miller switch on OUT is near cut-off at mid-rail at ss_cold; the Miller path opens
+     - high
+     - one switch per cap on the gate side (P side a transmission gate, N side an NMOS); none on OUT
+     - rows dc_gain, ugf, phase_margin at every corner; swing transient; wake
+   * - R4
+     - the vbnc tie drives a diode fully on (0.1-0.5 mA in power-down); the mirror branch's top node floats
+     - high
+     - series power-down switches at the rail end of each bias branch; node A tied; no tie opens a VDD-VSS path
+     - row ipd; burst's tie checks (rows function_tt, function); tests/test_probe_list.py
+   * - R5
+     - settle time against the reference's own final value passes a start-up left on; ac/loop can linearise the zero-current state
+     - high
+     - startup prints the run's length unless the kick's drive is off, the final current matches an .ic run and lies in the design's band; ac/loop guards; reltol 1e-4
+     - row startup; ``[[fault]]`` startup_left_on (schematic and layout script); tests/test_bench_standin.py (guards)
+   * - R6
+     - with pdb leading pd, the gn-side switch closes before the gn tie opens and the held charge is lost
+     - medium
+     - break-before-make: early phase (ties) and late phase (Miller switches) from pdsw
+     - rows wake and function (second wake); startup bench prints gap_wake_ns and gap_sleep_ns
+   * - R7
+     - the 1 kOhm source makes the gain -100/101: the swing bench fails any amplifier
+     - medium
+     - ideal output from the voltage at the input resistor; search outward from 0.5 +- 0.1 V
+     - rows swing_low, swing_high; tests/test_bench_measure.py (ideal and clipping amplifiers)
+   * - R8
+     - a plain feedback L holds OUT at 0.5 V, where MN sinks the load: gain read at an excluded point
+     - medium
+     - integrator servo referenced to VDD/2, crossover a decade below the lowest frequency read
+     - ac prints out_dc_v; tests/test_bench_standin.py::test_ac_out_dc_follows_vdd
+   * - R9
+     - no vbn into summing, sinks under 1.2 I_tail: a cascode cuts off while the pair slews
+     - medium
+     - vbn enters summing; top sources 25 uA (1.25 I_tail)
+     - rows function_tt and function (burst steps); row wake
+   * - R10
+     - bias start about 0.85 us at ss_cold against a 1 us row
+     - medium
+     - budget C dV/I at ss_cold; the kick holds until vbp is at 90%
+     - row startup at every corner; startup prints kick_release_pct; row wake
+   * - R11
+     - fixed 1 ns steps over 115 us: 1-3 CPU-hours a CI run
+     - low
+     - tmax 20-50 ns with the sources' breakpoints; iq averaged over 5 us
+     - .ci/run prints its own run time
+   * - R12
+     - a 20 um2 pair gives about 2.5 mV sigma with sinks and sources; a 30-sample sigma can read 3.1 mV
+     - medium
+     - pair 40 um2 a device; large-area, low-gm sinks and sources
+     - row offset_stretch (30 seeds at tt)
+   * - second review, case 1
+     - with both inputs at 0 V at ff_hot the pair leaves the fold nodes 0.1 V: 62 dB and 7.7 MHz
+     - high
+     - the pair's n-well on VDD (body effect lifts VSG by about 0.15 V)
+     - project rows dc_gain_cm0 and ugf_cm0 at every corner (signoff/sciburst.toml)
+   * - second review, case 2
+     - the P-side held plate lifted above VDD in power-down
+     - none (did not hold)
+     - no fix: the plate stays below VDD (about 1.86 V at ff_hot) and the switch's PMOS half is standard-Vt; the held charge moves by charge injection instead (hold_err_mv)
+     - wake prints hold_err_mv at every corner; row wake
+   * - L1
+     - a circuit fault in the schematic alone is blind once every bench simulates the extraction
+     - high
+     - each circuit fault is planted in the schematic and in the layout script of the same net, built by ``make netlist layout``
+     - ``[[fault]]`` startup_left_on in signoff/sciburst.toml (tests/faults/startup_left_on.patch)
+   * - L2
+     - the model bench has no blocks to run once only the drawn cell is listed
+     - high
+     - the leaves stay as ``[[cell]]`` entries with schematics and no layout
+     - the ``[[cell]]`` entries of signoff/sciburst.toml; the model bench itself is not built (pending: model)
+   * - L3
+     - a serial wake model (delay, slew, small-signal step) misses by up to 56%
+     - high
+     - the model is driven by the bias block's current waveform and integrates release and slew large-signal
+     - not built (pending: model, sciburst:spec:model_wake)
+   * - L4
+     - MD1 and MD3 (2.5 um) can't be drawn at MP's and MN's 5 um finger width
+     - medium
+     - MP and MN at nf=16 (2.5 um fingers)
+     - LVS of the drawn cell in both configurations; iq and offset_stretch (30 seeds) on the extraction
+   * - L5
+     - the thinnest phase margin (ss, 1.62 V, -40 C, res and cap low) is never judged on the extraction in CI
+     - high
+     - that crossing is a fourth corner of the kind-analog configuration, whose row is the phase margin
+     - ``signoff run signoff/sciburst_core.toml`` in CI; doc/attempts/crossing-pm.md

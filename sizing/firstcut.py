@@ -8,10 +8,10 @@ I_tail 20 uA, a total gain budget of 75 dB with about 16 dB in the second stage 
 Steps:
 1. equations: gm1, slew, gm_out, per-side Rz (review R2), switch Ron budget;
 2. one ngspice operating point of the assumed cascode and pair devices, for the cascode gains and
-   the pair's output resistance (assumed sizes below; the lead's schematic may differ);
+   the pair's output resistance (assumed sizes below; the schematic may differ);
 3. Ro targets of the NMOS sink and PMOS source from the gain budget;
 4. the mirror generator on both, through the store;
-5. the same test circuit on the lead's unit devices, for comparison;
+5. the same test circuit on the first cut's unit devices, for comparison;
 6. the lines it would put in the schematics.
 """
 from __future__ import annotations
@@ -55,9 +55,10 @@ CASCODE_N = dict(w=10.0, l=0.5, i=30e-6)    # nfet_01v8 over the sink, source at
 CASCODE_P = dict(w=20.0, l=0.5, i=20e-6)    # pfet_01v8_lvt under the source
 PAIR = dict(w=10.0, l=4.0, i=10e-6)         # pfet_01v8_lvt, W*L = 40 um2 (plan), source 1.25 V
 
-# The lead's unit devices (from the lead's schematics, 5 uA a unit).
-LEAD_UNIT_N = ("nfet_01v8", 2.0, 2.0)
-LEAD_UNIT_P = ("pfet_01v8_lvt", 4.0, 2.0)
+# The unit devices of the schematic's first cut (5 uA a unit); the schematic has moved since
+# (doc/sizing.md, What the schematics took).
+FIRST_CUT_UNIT_N = ("nfet_01v8", 2.0, 2.0)
+FIRST_CUT_UNIT_P = ("pfet_01v8_lvt", 4.0, 2.0)
 UNIT_CURRENT_A = 5e-6
 
 
@@ -228,8 +229,8 @@ def main(argv: list[str] | None = None) -> int:
     store = Store(args.store)
     print(f"mirror generator (store {store.path}, {len(store)} points before this run; "
           f"Ro read at {plan.v_ro_v:g} V headroom, Vomin at 95% of the saturation line):")
-    jobs = [("sink", plan.sink_ib_a, rt["ro_sink"], LEAD_UNIT_N),
-            ("source", plan.source_ib_a, rt["ro_source"], LEAD_UNIT_P)]
+    jobs = [("sink", plan.sink_ib_a, rt["ro_sink"], FIRST_CUT_UNIT_N),
+            ("source", plan.source_ib_a, rt["ro_source"], FIRST_CUT_UNIT_P)]
     total = 0
     results: list[tuple[str, MirrorResult, tuple]] = []
     for name, ib, ro_t, unit in jobs:
@@ -250,27 +251,27 @@ def main(argv: list[str] | None = None) -> int:
             print(f"    search on {var}: start {sres.probes[0].x:g}; steps {seq or 'none'}")
     print(f"  mirror simulations this run: {total} (plus the 1 operating-point run above)")
 
-    print("the lead's unit devices in the same test circuit (repeated instances, 1:1):")
-    lead_ro = {}
+    print("the first cut's unit devices in the same test circuit (repeated instances, 1:1):")
+    first_cut_ro = {}
     for name, res, (device, wu, lu) in results:
         n = round(res.spec.ib_a / UNIT_CURRENT_A)
         spec = MirrorSpec(device, res.spec.ib_a, vdd_v=plan.vdd_v, corner=args.corner,
                           temp_c=plan.temp_c, v_ro_v=plan.v_ro_v, copies=n)
         gen = MirrorGenerator(spec, store)
         ro, vomin = gen.measure(wu, lu)
-        lead_ro[name] = ro
+        first_cut_ro[name] = ro
         print(f"  {name}: {n} x {device} W={wu:g} L={lu:g}: Ro {_u(ro, 'ohm')} "
               f"({_pct(ro, res.target.ro_ohm)} on target), Vomin {vomin:.3f} V "
               f"({_pct(vomin, res.target.vomin_v)}); {gen.simulations} simulations. Generator: "
               f"{res.spec.copies} x W={res.w_um:g} L={res.l_um:g} "
               f"(W {_pct(res.w_um * res.spec.copies, wu * n)}, L {_pct(res.l_um, lu)})")
 
-    if lead_ro.get("sink", 0) > 0 and lead_ro.get("source", 0) > 0:
-        r_n = rt["a_n"] / (1.0 / lead_ro["sink"] + 1.0 / rt["ro_pair"])
-        r_p = rt["a_p"] * lead_ro["source"]
+    if first_cut_ro.get("sink", 0) > 0 and first_cut_ro.get("source", 0) > 0:
+        r_n = rt["a_n"] / (1.0 / first_cut_ro["sink"] + 1.0 / rt["ro_pair"])
+        r_p = rt["a_p"] * first_cut_ro["source"]
         r1 = r_n * r_p / (r_n + r_p)
         a_db = eq.db(r1 * lp["gm1"]) + plan.gain_second_db
-        print(f"  with the lead's units and the cascode gains above: R_N {_u(r_n, 'ohm')}, R_P "
+        print(f"  with the first cut's units and the cascode gains above: R_N {_u(r_n, 'ohm')}, R_P "
               f"{_u(r_p, 'ohm')}, R1 {_u(r1, 'ohm')}: gain about {a_db:.1f} dB "
               f"(budget {plan.gain_total_db:g} dB; equation estimate, not a simulation)")
 

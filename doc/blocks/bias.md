@@ -56,7 +56,7 @@ current ones; the figures at the end are the first cut's unless they say otherwi
 | MXN | nfet_01v8 W=0.42 L=1 | pulls `det` down within ~100 ns once `vbn` is up |
 | MIP1, MIP2 / MIN1, MIN2 | 0.84 / 0.42, L=0.5 | NOR; MIP1 (gate `sn`) sits above MIP2 so `kp` is tied to VDD in power-down |
 
-**The PMOS source unit's VSD.** The brief asked for 0.25 V at tt with saturation margin at the corners.
+**The PMOS source unit's VSD.** The plan's first cut asked for 0.25 V at tt with saturation margin at the corners.
 In the first cut the models put that unit's (W=4 L=2 at 5 uA) vdsat at 0.285 V at tt, 0.194 V at ss_cold and 0.389 V at
 ff_hot: 0.25 V is in triode at tt, with the current 12% down and the output resistance 10x lower than
 at 0.5 V (scratch sweep at tt). MDP therefore puts the source at 0.36 V at tt, which keeps at least

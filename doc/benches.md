@@ -1,6 +1,6 @@
 # Sciburst benches
 
-Hand-written. Eight plain ngspice decks in `benches/` measure every row of the specification; the
+Hand-written. Nine plain ngspice decks in `benches/` measure every row of the specification; the
 configuration `signoff/sciburst.toml` names them, and the rows in `signoff/sciburst.limits.toml`
 say which figure each row judges. Each deck includes the top `netlist/sciburst.spice` and
 instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
@@ -55,6 +55,191 @@ The inter-block nets are listed now:
 The isolated plates `xdut.xout.cp` and `xdut.xout.cn` are excluded. The early phase is named
 `pde`/`pdeb` in the top, because SPICE names are case-blind and a net `pd` would be the pin PD. The
 leaves' internal nets are added by the circuit's designer.
+
+
+## Deck notes
+
+The explanations that open each deck, moved here; each deck keeps its title line and one short line.
+
+### ac
+
+```
+Hand-written. Prints gain_db, ugf_mhz, out_dc_v and the guard quantities op_vbp_margin_v,
+op_idd_ua, servo_loop_1hz. gain_db and ugf_mhz are printed only if the guards hold:
+ - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (vbp sits near VDD - 0.6 V when running,
+   at VDD when the bias is dead or powered down) (design review R5);
+ - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
+   cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 8.15..32.6, the design being
+   16.3 (188.9 uA over 11.58 uA at tt with OUT at VDD/2; signoff sim, schematic). The reference current is read across the bias
+   resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
+   2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
+   (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
+ - the servo's loop gain is at most 0.1 at 1 Hz, the lowest frequency read (R8).
+Gain is v(OUT)/(v(INP) - v(INN)) at the pins, so the servo's residue on INN cancels.
+gain_db is read at 1 Hz, the sweep's first point (DC for a dominant pole above 10 Hz).
+ugf_mhz is the first 0 dB crossing of that gain, if the gain starts above 0 dB and ends below.
+```
+
+### loop
+
+```
+Hand-written. Prints pm_deg and fc_mhz (the loop gain's unity crossing), and the guard quantities
+op_vbp_margin_v, op_idd_ua, out_dc_v. pm_deg and fc_mhz are printed only if the guards hold:
+ - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (design review R5);
+ - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
+   cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 7.3..29.2, the design being
+   14.6 (168.8 uA over 11.58 uA at tt, buffer at 0.5 V; signoff sim, schematic). The reference current is read across the bias
+   resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
+   2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
+   (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
+Loop break: Lbrk (1 MH) carries OUT's DC level to INN, so the .op is the buffer's own; the AC
+source drives the break node through Cbrk (1 F). Their resonance is at 0.16 mHz, far below
+the 1 Hz start; at 1 Hz Lbrk is 6 MOhm against the 10 kOhm load, so OUT's loading is unchanged.
+Loop gain T = -v(OUT)/v(brk): the returned signal over the injected one, sign-corrected so that
+T = +A0 at low frequency. pm_deg = 180 + phase(T) at the first |T| = 1 crossing, with the phase
+continuous from 1 Hz (cph), so a phase beyond -180 degrees reads as a negative margin.
+```
+
+### swing
+
+```
+Hand-written. Run by the configuration at VDD = 1.62 V (the rows' `at`). This deck writes the
+record swing.txt (time, v(x), v(inp), v(out), v(vdd)) into its run folder; the post script
+benches/swing_post.py searches it and prints low_mv and high_mv (see that script).
+Set-up: INP at 0.5 V through 1 kOhm; the ramp source drives node x through its 1 kOhm source
+impedance; Rin = 100 kOhm from x to INN, Rf = 100 kOhm from OUT to INN; rated load.
+The ideal output is taken from x, past the source impedance (design review R7):
+  ideal = v(INP) - (Rf/Rin) * (v(x) - v(INP)) = 2*v(INP) - v(x) for Rf = Rin.
+The ramp starts at the centre (x = 0.5 V, ideal 0.5 V) and runs outward to each side in turn, so
+each side is met coming from inside, never while recovering from a clipped state:
+  0-20 us hold at the centre; 20-155 us down to ideal = -0.15 V (x = 1.15 V), 4.8 mV/us;
+  155-165 us back to the centre; 165-195 us hold (recovery); 195-465 us up to
+  ideal = VDD + 0.15 V (x = 0.85 V - VDD), 4.7 mV/us at 1.62 V.
+At 4.8 mV/us the closed loop's lag (noise gain 2 over a 12 MHz GB: 27 ns) is 0.13 mV, against the
+1 mV error allowed where the search starts (100 mV from 0.5 V). tmax 50 ns: at least 9300 points.
+```
+
+### wake
+
+```
+Hand-written. Unity-gain buffer (OUT to INN through 1 kOhm), INP at 0.5 V through 1 kOhm, rated
+load, PD through 1 kOhm with 1 ns edges: low 0-10 us (running), high 10-110 us, falls at 110 us;
+the run ends at 116 us, 6 us after the fall.
+Prints:
+ wake_us: from PD's fall (the source edge's midpoint, 110.0005 us; the 1 kOhm into the PD pin
+   adds picoseconds) until OUT stays within 0.5 mV (0.1%) of 0.5 V: the last exit from the band,
+   searched to the record's end and interpolated between the two samples around it. If OUT is
+   outside the band at the end, wake_us is the run's remaining length (6 us), which fails the row.
+ hold_err_mv: the change of the voltage across each Miller cap, v(cp) - v(OUT) and v(cn) - v(OUT)
+   (cp, cn: the isolated plates xdut.xout.cp and xdut.xout.cn), from 10 ns before PD rises to
+   10 ns before PD falls; the larger magnitude, mV. hold_cp_mv and hold_cn_mv are the two signed.
+ settled: 1 if OUT ends inside the band, 0 if not.
+No meas here can fail: the settling search is vector arithmetic, and the meas read at fixed times
+inside the run. tmax 20 ns; the PWL corners are breakpoints that resolve the edges (R11).
+```
+
+### iq
+
+```
+Hand-written. Prints idd_ua (the row iq: tt, 30 mismatch samples, one a run; signoff sets the
+seed) and the guard and context quantities iq_vbp_margin_v, iq_drift_pct, iq_out_v.
+The supply current is that of the amplifier's own VDD source (Vsup) alone, taken from a transient
+(a failed operating point would pass as a transient one): 10 us to settle from the .op, bias
+start-up included, then the average over 10-15 us (design review R11), computed as the integral
+over the window divided by its length (ngspice's meas avg misplaces its window by a sample).
+idd_ua is printed only if the bias has started: VDD - v(xdut.vbp) >= 0.3 V over the whole window
+(vbp sits near VDD - 0.6 V when running, at VDD when the bias is dead) (R5).
+iq_drift_pct: the change between the window's two halves, as a share of the average (settling).
+The window's meas cannot fail: fixed times inside the run. tmax 50 ns.
+```
+
+### ipd
+
+```
+Hand-written. Prints idd_ua (the row ipd, at ff_hot) and ipd_out_v (OUT at the end, which a
+high-impedance output leaves at the load's VDD/2).
+Unity-gain buffer (OUT to INN through 1 kOhm), INP at 0.5 V through 1 kOhm, rated load. PD through
+1 kOhm with 1 ns edges: low for 5 us (running, so power-down is entered from the running state),
+high from 5 us to the end at 105 us: 100 us in power-down. idd_ua is the average current of the
+amplifier's own VDD source over the last 10 us (95-105 us), the integral over the window divided
+by its length (ngspice's meas avg misplaces its window by a sample). The meas cannot fail: fixed
+times inside the run. tmax 50 ns.
+```
+
+### offset
+
+```
+Hand-written. Prints vos_mv (the row offset_stretch: tt, 30 mismatch samples, sigma; signoff sets
+the seed, one sample a run) and the guard quantity os_vbp_margin_v.
+Unity-gain buffer (OUT to INN through 1 kOhm), INP at 0.5 V through 1 kOhm, rated load, PD low.
+vos = v(OUT) - v(INP pin), averaged over 8-10 us after 8 us of settling from the .op (bias
+start-up included), as the integral over the window divided by its length (ngspice's meas avg
+misplaces its window by a sample); mV. It holds the mismatch offset, the systematic offset and
+the finite gain's error (OUT - INP = -(OUT - ref)/A0 for a reference ref).
+vos_mv is printed only if the bias has started: VDD - v(xdut.vbp) >= 0.3 V over the window (R5).
+The meas cannot fail: fixed times inside the run. tmax 50 ns.
+```
+
+### burst
+
+```
+Hand-written. Unity-gain buffer (OUT to INN through 1 kOhm), INP through 1 kOhm, rated load, PD
+through 1 kOhm, 1 ns edges on PD and on the input steps. Timeline (us):
+  0-10 PD high (starts in power-down) | 10 PD falls (first wake) | 14 INP 0.5 -> 0.25 V
+  18 INP -> 0.5 V | 22 PD rises | 32 PD falls (second wake) | 35 end
+Checks, each failure counting one:
+  A at 12 us: |OUT - 0.5 V| <= 0.5 mV             B at 16 us: |OUT - 0.25 V| <= 0.5 mV
+  C at 20 us: |OUT - 0.5 V| <= 0.5 mV             E at 34 us: |OUT - 0.5 V| <= 0.5 mV
+  D at 24 us: |OUT - VDD/2| <= 1 mV (high impedance; the load holds VDD/2), one failure; and each
+    net of the probe list within 20 mV of its rail, one failure a net.
+Prints fails, a_err_mv, b_err_mv, c_err_mv, d_out_err_mv, d_worst_mv (the probe furthest from its
+rail), d_nets_failed, e_err_mv; and a line "burst: D fails NET ..." for each failing net.
+Every value is read by meas at a fixed time inside the run, which cannot fail; each is set to a
+sentinel first, so a meas that failed anyway would count as a failed check, never pass on a stale
+value. A probed net that does not exist is an ngspice error ("no such vector"), which voids the run
+under signoff (no figure); in a plain ngspice run it counts as a failed net. tmax 20 ns.
+```
+
+### startup
+
+Three copies of the whole amplifier, each a unity-gain buffer (INN = OUT), INP at 0.5 V through
+1 kOhm, OUT loaded by 10 kOhm to VDD/2 (20 kOhm to VDD and 20 kOhm to VSS) and 5 pF, PD through
+1 kOhm with 1 ns edges, so that the bias cell sees its real loads (the whole amplifier's gates).
+
+- A: PD low at 0, rises at 1 us (sleep edge), falls at 100 us (wake after 99 us in power-down);
+- B: PD low; VDD ramps from 0 to `{vdd}` over 0..100 us;
+- C: PD low; started in its operating state by `.ic` (the reference for the final current, R5).
+
+Figures (time from the event at 100 us: PD's fall for A, the end of the ramp for B):
+
+- `settle_us`: the larger of A's and B's time until the bias core current reaches and stays within
+  5% of its final value (last sample outside the band, then the next sample; tmax 20 ns). The core
+  current is read from node voltages: across the bias resistor R1 (`xbias.nr` - `xbias.nrb`) over
+  its 8.9 kOhm nominal. Printed as the run's remaining length (4 us) instead unless
+  `kick_drive_mv` < 100, `final_match_pct` < 1 and C's current lies within 3.3..30 uA (3x of the
+  10 uA design: the reference really runs at its design current).
+- `settle_wake_us`, `settle_ramp_us`: the two times.
+- `kick_drive_mv`: the start-up branch's state at the end, the worse of A and B: the larger of the
+  kick's gate drive (`xbias.kg`, MK's VGS) and the set's (`xbias.det`, MSS's VGS), in mV.
+- `final_match_pct`: |I_core(A or B) - I_core(C)| / I_core(C) at the end, in %; the worse of A, B.
+- `icore_ua`: C's core current at the end.
+- `kick_release_pct`: A: VDD - vbp when the kick gate kg falls through VDD/2, in % of its final
+  value (R10: the kick holds until vbp is within 10% of its final value).
+- `gap_wake_ns`: A: last tie release (pde fall, pdeb rise) to first Miller-switch close (pdl fall,
+  pdlb rise); `gap_sleep_ns`: last Miller-switch open to first tie engaged (pdsw break-before-make,
+  R6); -1 if a crossing is missing.
+
+What the node reading proves, and what it doesn't. Device probes (`@m...[id]`) don't survive
+extraction, and the start-up branch has no resistor in series, so the bench reads the branch's
+state, not its current. A kick gate drive under 100 mV holds MK (W=0.42 L=1) in deep
+subthreshold, picoamperes at every corner, far under 1% of the 10 uA core; det under 100 mV does the
+same for the set MSS, so the sense MSP carries only leakage. The reading does not measure the
+detector MXP's standing current (a W=0.42 L=20 device, nanoamperes on the schematic's device
+probes before this change), and it does not show that MK's gate is wired to kg: LVS shows that
+against the schematic. A kick left on by a wiring slip (the planted fault startup_left_on, in the
+schematic and the layout script alike) shows instead as the core current: 40 uA at tt against
+the design's 11 uA, outside the 3.3..30 uA band, and the row fails there (schematic, signoff sim
+at tt, commit a7c6095).
 
 ## Tests
 

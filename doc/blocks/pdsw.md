@@ -5,8 +5,8 @@ Ports, in order: `VDD VSS PD pde pdeb pdl pdlb vbp vbn vbpc vbnc tail gp gn`.
 
 The early phase is named `pde`/`pdeb`, not `pd`/`pdb`: ngspice folds the case of names, so a port
 `pd` beside the port `PD` would be the same node and would short the pin to the buffer's output.
-The top already names the nets `pde`/`pdeb` for the same reason; the ports keep the positions of the
-brief.
+The top already names the nets `pde`/`pdeb` for the same reason; the ports keep the positions that the
+plan gives them (Sciburst architecture, section Blocks and ports).
 
 ## Topology
 

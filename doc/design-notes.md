@@ -52,7 +52,7 @@ Each entry names the run that showed it. Runs:
    operating point still fails it.
 9. **The held Miller charge moves by 30-47 mV** (wake, tt and ff_hot, schematic). A longer N-side
    switch made it worse (76 mV), so it is the switch's channel charge injected at turn-off, not leakage.
-   Wake-up is 0.19 us at tt regardless; the figure is printed by wake and left open (docs/blocks and
+   Wake-up is 0.19 us at tt regardless; the figure is printed by wake and left open (doc/blocks and
    the second-review cases).
 
 Tool facts met here (not design failures): nfet_01v8 at W=0.42 with L of 8 or more is a broken model
