@@ -5,7 +5,7 @@ keeps the method of Song and Kwack, "A Simulation-Based Analog Cell Synthesis wi
 Simulation Efficiency" (Journal of the Institute of Electronics Engineers of Korea, 1999): sub-circuit
 generators sized by repeated simulation of a small test circuit, a coarse search with growing steps,
 a fine search with shrinking steps once the error changes sign, and a store of past simulations that
-later runs start from. It gives the lead a first cut; it signs nothing off.
+later runs start from. It gives the schematic a first cut; it signs nothing off.
 
 ```
 python3 -m sizing                          # first cut + mirror generator, store in build/sizing/
@@ -75,7 +75,7 @@ area about 50 um2 at about 8.4 fF/um2, plus drains), I_tail 20 uA, gain budget 7
 16 dB in the second stage into 10 kOhm, Ron of each Miller switch at most 10% of its Rz. The MIM
 low corner is 1.78/2.00 of nominal.
 
-Run: `python3 -m sizing --store /tmp/h_sizing/store` (tt, 1.8 V, 27 C; uncommitted working tree);
+Run: `python3 -m sizing --store build/sizing/store` (tt, 1.8 V, 27 C; the sizing code of commit 54391ca);
 these lines come from the equations, no simulation:
 
 | quantity | equation | value |
@@ -96,7 +96,7 @@ capacitor value (1/gm_out)(1 + (CL + C_gates)/Cc) = 3.75/gm_out; with the capaci
 transconductance both split in two, the value that puts the LHP zero on the output pole is twice that,
 2/gm_out + (CL + C_gates)/(gm_out Cc_side) = 7.5/gm_out (7.32 kOhm here). 3.5/gm_out still gives
 an LHP zero, at 3.7x the output pole, so it is not wrong, only not "near the output pole". The
-tool prints both; which one the lead takes is for the loop bench to decide.
+tool prints both; which one the schematic takes is for the loop bench to decide.
 
 ## Ro targets of the summing stage's mirrors
 
@@ -106,26 +106,28 @@ One ngspice operating point (same run) of assumed devices: NMOS cascode `nfet_01
 parallel: R1 = R_N || R_P, with R_N = A_n (ro_sink || ro_pair) and R_P = A_p ro_source. The split is
 chosen so that both mirrors need the same Early voltage (Ro x I): R_N = 3.73 R1 = 22.1 MOhm, R_P =
 1.37 R1 = 8.07 MOhm, giving **Ro targets of 227 kOhm for the 30 uA sink and 341 kOhm for the 20 uA
-source** (6.81 V each). Vomin target: 0.2 V for both. Mirrors are sized as the lead draws them,
+source** (6.81 V each). Vomin target: 0.2 V for both. Mirrors are sized as the schematic draws them,
 one 5 uA unit an instance: 6 instances a side for the sink, 4 for the source.
 
 ## The generator's runs
 
-All at tt, 1.8 V, 27 C, Ro read at 0.4 V, on the test circuit above; uncommitted working tree. Times
-are wall-clock on the shared 8-core machine; the first two rows ran beside the fourth.
+All at tt, 1.8 V, 27 C, Ro read at 0.4 V, on the test circuit above, run one after another with the
+sizing code of commit 54391ca (the first run printed the units' old name, "the lead's units", which
+that commit renamed; its figures are the same). Times are wall-clock on the 8-core machine while
+other simulations ran beside them.
 
 | run | command | mirror simulations | other ngspice runs | wall time |
 |---|---|---|---|---|
-| cold, empty store | `python3 -m sizing --store /tmp/h_sizing/store` | 14 (sink 2, source 12) | 1 operating point, 2 for the lead's units | 94 s |
-| same target again | same command | 0 (both store hits) | 1 operating point | 4.5 s |
-| nearby target (76 dB budget: Ro +12%) | `python3 -m sizing --store /tmp/h_sizing/store --gain-db 76` | 6 (3 + 3), from the nearest stored points | 1 operating point | 35 s |
-| the same nearby target, empty store | `python3 -m sizing --store /tmp/h_sizing/store76 --gain-db 76` | 16 (6 + 10) | 1 operating point, 2 for the lead's units | 100 s |
+| cold, empty store | `python3 -m sizing --store build/sizing/store` | 14 (sink 2, source 12) | 1 operating point, 2 for the first cut's units | 61 s |
+| same target again | same command | 0 (both store hits) | 1 operating point | 3.2 s |
+| nearby target (76 dB budget: Ro +12%) | `python3 -m sizing --store build/sizing/store --gain-db 76` | 6 (3 + 3), from the nearest stored points | 1 operating point | 25 s |
+| the same nearby target, empty store | `python3 -m sizing --store build/sizing/store76 --gain-db 76` | 16 (6 + 10) | 1 operating point, 2 for the first cut's units | 60 s |
 
 Reuse cut the nearby target's mirror simulations from 16 to 6, and the repeat to none.
 
 Sizes (75 dB budget):
 
-| mirror | generator | Ro | Vomin | the lead's units | Ro | Vomin |
+| mirror | generator | Ro | Vomin | the first cut's units | Ro | Vomin |
 |---|---|---|---|---|---|---|
 | sink, 30 uA | 6 x `nfet_01v8` W=1.25 L=1.25 | 222 kOhm (target 227) | 0.190 V | 6 x W=2 L=2 | 323 kOhm (+42%) | 0.180 V (-10%) |
 | source, 20 uA | 4 x `pfet_01v8_lvt` W=10.27 L=1.62 | 345 kOhm (target 341) | 0.195 V | 4 x W=4 L=2 | 180 kOhm (-47%) | 0.255 V (+28%) |
@@ -134,17 +136,17 @@ Search paths (cold run): sink, Vomin already in band at the cold start, L 1 -> 1
 step). Source: W 1 -> 8.5 (coarse +0.5, +1, +2, +4); L 1 -> 1.62 (coarse +0.25, +0.5, then fine
 -0.25, +0.12) with W/L held; Vomin left its band, so W 13.77 -> 10.27 (coarse -0.5, -1, -2).
 
-How the lead's units differ:
+How the first cut's units differ:
 
-- Sink: the lead's unit is longer and wider (W +60%, L +60% against the generator's). It gives 42%
+- Sink: the first cut's unit is longer and wider (W +60%, L +60% against the generator's). It gives 42%
   more Ro than the gain budget needs and a Vomin 10% lower than 0.2 V, so it meets the purpose with
   margin; its larger area (24 against 9.4 um2 a side) also suits the offset budget (design review,
   finding R12), which these two targets do not see. The generator's sink is the smallest device
   that meets them, not a better one.
-- Source: the lead's unit is too narrow for 0.2 V at 5 uA (Vomin 0.255 V at tt, 55 mV more than
+- Source: the first cut's unit is too narrow for 0.2 V at 5 uA (Vomin 0.255 V at tt, 55 mV more than
   the target, taken from a branch whose headroom is tight at ss_cold) and gives about half the Ro
   that the equal-Early split asks for. The generator wants 2.6x the width at 0.8x the length.
-  With the lead's two units and the cascode gains above, the equations give R_N 30.8 MOhm, R_P
+  With the first cut's two units and the cascode gains above, the equations give R_N 30.8 MOhm, R_P
   4.27 MOhm, R1 3.75 MOhm and about 71 dB in total: 1 dB over the specification's 70 dB and 4 dB
   under the plan's 75 dB budget. This is an equation estimate, not a simulation of the amplifier.
 
@@ -159,8 +161,8 @@ Miller side (gp and gn each): cap_mim_m3_1 1 pF; Rz total 3.41 kOhm (plan's rule
 
 ## Tests
 
-`python3 -m pytest -q tests/test_sizing*.py` (uncommitted working tree): 70 passed, 1 warning, in
-about 5 s. The warning is deliberate: the one test that runs ngspice (a simple `nfet_01v8` mirror,
+`python3 -m pytest -q tests/test_sizing*.py` (commit 54391ca): 70 passed, 1 warning, in
+about 4 s. The warning is deliberate: the one test that runs ngspice (a simple `nfet_01v8` mirror,
 W=12 L=2 at 30 uA, tt) reports itself that way; it read Ro 314.3 kOhm and Vomin 0.179 V in about
 4.5 s. The other tests use no simulator: a known crossing (x^2 = 2 within 5%), steps up and down, a
 falling function, the step sequences (coarse doubles; fine starts under 1 um, never grows, shrinks),
