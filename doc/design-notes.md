@@ -85,3 +85,11 @@ benches average with `integ`.
     margin is least: the P side at 4.2 kOhm, the N side at 8.5 kOhm (2.9 kOhm on the N side gave
     59 deg, 8.5 kOhm 65 deg). The wider switch injects more channel charge when it opens: hold_err_mv
     rose to 76 mV at ss_cold (wake 0.23 us there).
+15. **Phase margin 54.8 deg at the crossing ss, 1.62 V, -40 C, res and cap low** (loop, schematic,
+    `signoff sim benches/crossings.toml loop --corner x_ss_cold_rclo --schematic` at 7d0aa42, after MP
+    and MN went to nf=16 for the drawn loop, L4). Cause: low res raises the beta multiplier's current
+    about 40% over ss_cold, the weak-inversion pair's gm1 follows it while the output stage gains only
+    its square root, and low cap takes 11% off Cc: the crossover moves to 14.8 MHz, near the output
+    pole. Fix: the nulling resistors at RZP L=11 (about 5 kOhm) and RZN L=27 (about 12.6 kOhm): 58.0 deg
+    there, every locked corner and crossing at 58.0 deg or more, ugf at ss_cold 9.27 MHz (from 8.65).
+    The sweep is in doc/attempts/crossing-pm.md; the crossing is a corner of signoff/sciburst_core.toml.
