@@ -1,0 +1,429 @@
+# sciburst_bias: layout of the bias leaf (schematic xschem/bias.sch, netlist build/netlist/bias.spice).
+# Run in the layout folder:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl
+# Writes sciburst_bias.mag and its generated device subcells into the current directory.
+#
+# Scheme (one simple, fixed pattern; every wire below is named by hand):
+#   row B  (below the channel): the beta multiplier and the small devices; terminals leave upwards:
+#          metal2 from the device terminal over the device, then metal1 up into the channel.
+#   channel: one horizontal metal2 track a net.
+#   row A  (above the channel): the three L=20 devices; terminals leave downwards on metal3.
+#   ports: metal3 risers from their tracks, left of row A, to metal2 pads on the top edge.
+# metal1 stubs (row B), metal3 stubs (row A) and metal2 tracks never share a layer, so no two
+# nets can touch in the channel.
+
+set CELL sciburst_bias
+cellname create $CELL
+load $CELL
+snap internal
+
+# ---------------------------------------------------------------- small drawing procs
+proc sn {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box [sn $x1]um [sn $y1]um [sn $x2]um [sn $y2]um
+    paint $layer
+}
+# straight vertical wire of width w
+proc vw {layer x y1 y2 w} { r $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2 }
+# via1 (metal1-metal2) centred at x y, both metals 0.26 wide and 0.32 tall
+proc via1 {x y} {
+    r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    r metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    r metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
+# via1 on a horizontal 0.23 um metal1 bar (gate bar): metal1 pad widened along the bar
+proc via1h {x y} {
+    r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    r metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    r metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
+# via1 and via2 landing on a horizontal metal2 track: the metal2 enclosure runs along the track
+proc via1t {x y} {
+    r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    r metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    r metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+}
+proc via2t {x y} {
+    r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    r metal2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
+    r metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+# via2 (metal2-metal3) centred at x y
+proc via2 {x y} {
+    r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    r metal2 [expr {$x-0.14}] [expr {$y-0.19}] [expr {$x+0.14}] [expr {$y+0.19}]
+    r metal3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+
+# ---------------------------------------------------------------- device placement
+# place a kit device with its FIXED_BBOX lower-left at x y (um); rot 90 turns it a quarter
+proc place {inst dev x y params {rot 0}} {
+    box [sn $x]um [sn $y]um [sn $x]um [sn $y]um
+    eval magic::gencell sky130::sky130_fd_pr__$dev $inst $params
+    if {$rot != 0} { select cell $inst; rotate $rot; select clear }
+}
+# size of a placed device (um): width height
+proc dsize {inst} {
+    lassign [instance list abutment $inst] x1 y1 x2 y2
+    return [list [expr {($x2-$x1)*0.005}] [expr {($y2-$y1)*0.005}]]
+}
+# move a placed device by dx dy (um)
+proc dmove {inst dx dy} {
+    select cell $inst
+    if {$dx > 0} { move e [sn $dx]um } elseif {$dx < 0} { move w [sn [expr {-$dx}]]um }
+    if {$dy > 0} { move n [sn $dy]um } elseif {$dy < 0} { move s [sn [expr {-$dy}]]um }
+    select clear
+}
+# row placement: the next device goes gap um right of the previous one; row B devices hang
+# from y = 0 (tops aligned, their terminals face the channel above), row A devices stand on RA
+set XC 0
+proc devB {gap inst dev params {rot 0}} {
+    global XC INSTB
+    lappend INSTB $inst
+    set XC [expr {$XC + $gap}]
+    place $inst $dev $XC 0 $params $rot
+    lassign [dsize $inst] w h
+    dmove $inst 0 [expr {-$h}]
+    set XC [expr {$XC + $w}]
+}
+proc devA {gap inst dev params} {
+    global XC RA
+    set XC [expr {$XC + $gap}]
+    place $inst $dev $XC $RA $params
+    lassign [dsize $inst] w h
+    set XC [expr {$XC + $w}]
+}
+
+# ---------------------------------------------------------------- terminal geometry
+# metal1 shapes of each placed device, read from its generated subcell, grouped into connected
+# shapes and moved into this cell's coordinates (um). Needs the subcells and this cell saved.
+proc readrects {file layers} {
+    set f [open $file]; set sec ""; set out {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> sec]} continue
+        if {[lsearch $layers $sec] >= 0 && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend out [list $a $b $c $d]
+        }
+    }
+    close $f
+    return $out
+}
+proc groups {rects} {
+    set g {}
+    foreach rr $rects { lappend g $rr }
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set n [llength $g]
+        for {set i 0} {$i < $n && !$changed} {incr i} {
+            for {set j [expr {$i+1}]} {$j < $n && !$changed} {incr j} {
+                lassign [lindex $g $i] a1 b1 c1 d1
+                lassign [lindex $g $j] a2 b2 c2 d2
+                if {$a1 <= $c2 && $a2 <= $c1 && $b1 <= $d2 && $b2 <= $d1} {
+                    set m [list [expr {min($a1,$a2)}] [expr {min($b1,$b2)}] [expr {max($c1,$c2)}] [expr {max($d1,$d2)}]]
+                    set g [lreplace $g $j $j]
+                    set g [lreplace $g $i $i $m]
+                    set changed 1
+                }
+            }
+        }
+    }
+    return $g
+}
+proc readgeom {cell} {
+    global G ORG
+    set f [open $cell.mag]; set tr {}
+    set inst ""
+    while {[gets $f line] >= 0} {
+        if {[regexp {^use (\S+) +(\S+)} $line -> cd inst]} { set CD($inst) $cd }
+        if {[regexp {^transform (.*)} $line -> t]} { set TR($inst) $t }
+    }
+    close $f
+    foreach inst [array names CD] {
+        lassign $TR($inst) a b c d e f
+        set out {}
+        foreach gg [groups [readrects $CD($inst).mag {metal1 viali}]] {
+            lassign $gg x1 y1 x2 y2
+            set X1 [expr {$a*$x1 + $b*$y1 + $c}]; set Y1 [expr {$d*$x1 + $e*$y1 + $f}]
+            set X2 [expr {$a*$x2 + $b*$y2 + $c}]; set Y2 [expr {$d*$x2 + $e*$y2 + $f}]
+            lappend out [list [expr {min($X1,$X2)*0.005}] [expr {min($Y1,$Y2)*0.005}] \
+                             [expr {max($X1,$X2)*0.005}] [expr {max($Y1,$Y2)*0.005}]]
+        }
+        set G($inst) $out
+        set ORG($inst) [list [expr {$c*0.005}] [expr {$f*0.005}]]
+    }
+}
+# MOSFET terminals (unrotated device): strips sorted by x; gate pads above (T) or below (B) the
+# strips; ring bars T/B (the generator's viagt/viagb metal1)
+proc mosterm {inst} {
+    global G ORG
+    set yc [lindex $ORG($inst) 1]
+    set strips {}; set padT {}; set padB {}; set ringT {}; set ringB {}
+    # the strips span the device's centre line (the generator draws about the cell origin)
+    foreach g $G($inst) { lassign $g x1 y1 x2 y2; if {$y1 < $yc && $y2 > $yc} { lappend strips $g } }
+    set sx1 1e9; set sx2 -1e9
+    foreach g $strips { set sx1 [expr {min($sx1,[lindex $g 0])}]; set sx2 [expr {max($sx2,[lindex $g 2])}] }
+    # a ring bar spans all strips, a gate pad does not
+    foreach g $G($inst) {
+        lassign $g x1 y1 x2 y2
+        if {$y1 < $yc && $y2 > $yc} continue
+        set ring [expr {$x1 <= $sx1 && $x2 >= $sx2}]
+        if {$y1 > $yc} { if {$ring} { set ringT $g } else { lappend padT $g } } \
+        else           { if {$ring} { set ringB $g } else { lappend padB $g } }
+    }
+    return [list [lsort -real -index 0 $strips] [lsort -real -index 0 $padT] [lsort -real -index 0 $padB] $ringT $ringB]
+}
+
+# ---------------------------------------------------------------- nets, tracks and stubs
+set YT 0.45 ;# row B: metal2 -> metal1 change of every stub, above row B's top (set again below)
+proc tracky {net} { global TRK; return $TRK($net) }
+proc landing {net x} { global LAND; lappend LAND($net) $x }
+# row B stub: metal2 from a via at (x, y) up to YT, then metal1 up to the net's track
+proc stubB {x y net} {
+    global YT
+    set t [tracky $net]
+    via1 $x $y
+    vw metal2 $x [expr {$y-0.16}] [expr {$YT+0.16}] 0.26
+    via1 $x $YT
+    vw metal1 $x [expr {$YT-0.16}] [expr {$t+0.16}] 0.26
+    via1t $x $t
+    landing $net $x
+}
+# row B stub straight on metal1 (from a ring bar at y)
+proc stubB1 {x y net} {
+    set t [tracky $net]
+    vw metal1 $x $y [expr {$t+0.16}] 0.26
+    via1t $x $t
+    landing $net $x
+}
+# row A stub: via1+via2 on the terminal at (x, y), metal3 down to the net's track
+proc stubA {x y net} {
+    set t [tracky $net]
+    via1 $x $y
+    via2 $x $y
+    vw metal3 $x [expr {$t-0.17}] [expr {$y+0.17}] 0.34
+    via2t $x $t
+    landing $net $x
+}
+# gate bar: joins the gate pads on one side (T/B) and runs out to x gx; returns its centre y
+proc gatebar {pads gx} {
+    set x1 $gx; set x2 $gx; set y1 0; set y2 0
+    foreach p $pads { lassign $p a b c d; set x1 [expr {min($x1,$a)}]; set x2 [expr {max($x2,$c)}]; set y1 $b; set y2 $d }
+    r metal1 [expr {$x1 < $gx ? $x1 : $gx - 0.16}] $y1 [expr {$x2 > $gx ? $x2 : $gx + 0.16}] $y2
+    return [expr {($y1+$y2)/2.0}]
+}
+# the gate via position of a row B device: left of its first strip, on the top gate bar
+proc gateposB {inst} {
+    lassign [mosterm $inst] strips padT padB ringT ringB
+    set s0 [lindex $strips 0]
+    set gx [expr {([lindex $s0 0] + [lindex $s0 2])/2.0 - 0.42}]
+    set gy [gatebar $padT $gx]
+    return [list $gx $gy]
+}
+# row B MOSFET: strips alternate s d s d ...; gate left of the strips; ring on metal1 to the right
+proc mosB {inst s d g b} {
+    lassign [mosterm $inst] strips padT padB ringT ringB
+    set i 0
+    foreach st $strips {
+        lassign $st x1 y1 x2 y2
+        stubB [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] [expr {$i % 2 ? $d : $s}]
+        incr i
+    }
+    if {$g ne "-"} { lassign [gateposB $inst] gx gy; via1h $gx $gy; stubB $gx $gy $g }
+    set sl [lindex $strips end]
+    set rx [expr {min(([lindex $sl 0]+[lindex $sl 2])/2.0 + 0.42, [lindex $ringT 2] - 0.13)}]
+    stubB1 $rx [lindex $ringT 1] $b
+}
+# row A MOSFET (long devices): gate via in the middle of the bottom gate pad; ring at the right end
+proc mosA {inst s d g b} {
+    lassign [mosterm $inst] strips padT padB ringT ringB
+    set i 0
+    foreach st $strips {
+        lassign $st x1 y1 x2 y2
+        stubA [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] [expr {$i % 2 ? $d : $s}]
+        incr i
+    }
+    set p [lindex $padB 0]
+    lassign $p x1 y1 x2 y2
+    set gx [expr {($x1+$x2)/2.0}]; set gy [expr {($y1+$y2)/2.0}]
+    r metal1 [expr {$gx-0.16}] [expr {$gy-0.13}] [expr {$gx+0.16}] [expr {$gy+0.13}]
+    stubA $gx $gy $g
+    set rx [expr {$gx + 2.0}]
+    set ry [expr {([lindex $ringB 1]+[lindex $ringB 3])/2.0}]
+    r metal1 [expr {$rx-0.16}] [expr {$ry-0.13}] [expr {$rx+0.16}] [expr {$ry+0.13}]
+    stubA $rx $ry $b
+}
+
+# resistor (turned a quarter, body horizontal): two heads and the ring bar on top
+proc resB {inst n1 n2 b} {
+    global G
+    set bars {}; set heads {}
+    foreach g $G($inst) {
+        lassign $g x1 y1 x2 y2
+        if {$x2 - $x1 > 10} { lappend bars $g } else { lappend heads $g }
+    }
+    set heads [lsort -real -index 0 $heads]
+    set bars [lsort -real -index 1 $bars]
+    foreach h $heads n [list $n1 $n2] {
+        lassign $h x1 y1 x2 y2
+        stubB [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] $n
+    }
+    lassign [lindex $bars end] x1 y1 x2 y2
+    stubB1 [expr {($x1+$x2)/2.0}] $y1 $b
+}
+
+# ================================================================ devices
+# w is one finger's width (schematic W / nf). guard 1: each device has its own tap ring
+# (NMOS p-tap on VSS, PMOS n-tap on VDD); viagt / viagb put metal1 on the ring's top / bottom.
+set PB "guard 1 viagt 100 botc 0"
+set PA "guard 1 viagb 100 topc 0"
+set gs 0.5   ;# gap between devices of one type: n-wells overlap and merge, taps 0.28 apart
+set gx 1.6   ;# gap between a PMOS and an NMOS ring
+
+# ---- row B, left to right, tops on y = 0. PMOS first (one n-well), then NMOS.
+set XC 0.265 ;# the n-well reaches 0.265 um out of a PMOS ring
+devB 0   XMSP  pfet_01v8_lvt "w 8 l 2 nf 4 $PB"      ;# MSP W=32 L=2 nf=4: start-up sense, two vbp units, beside the mirror
+devB $gs XMPN  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPN W=16 L=2 nf=2: vbnc source, a vbp unit next to the mirror
+devB $gs XM4a  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M4a W=16 L=2 nf=2: mirror diode, outer unit
+devB $gs XM3a  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M3a: mirror output, inner unit
+devB $gs XM3b  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M3b: inner unit
+devB $gs XM4b  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M4b: outer unit (M4 a-b around M3 a-b: the M3/M4 units together, symmetric)
+devB $gs XMDP  pfet_01v8_lvt "w 0.55 l 0.6 nf 1 $PB" ;# MDP W=0.55 L=0.6: vbpc diode
+devB $gs XMSWP pfet_01v8 "w 4 l 0.35 nf 1 $PB"       ;# MSWP W=4 L=0.35: vbpc branch PD switch, beside MDP (net pc1)
+devB $gs XMTN  pfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTN W=0.42 L=0.35: nc1 tie
+devB $gs XMTD  pfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTD W=0.42 L=0.35: det tie
+devB $gs XMIP1 pfet_01v8 "w 0.84 l 0.5 nf 1 $PB"     ;# MIP1 W=0.84 L=0.5: NOR pull-up (sn)
+devB $gs XMIP2 pfet_01v8 "w 0.84 l 0.5 nf 1 $PB"     ;# MIP2 W=0.84 L=0.5: NOR pull-up (pd), next to MIP1 (net kp)
+devB $gx XMK   nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MK W=0.42 L=1: kick; first NMOS, next to the PMOS rings (VDD) and under the VDD track
+devB $gs XMIN1 nfet_01v8 "w 0.42 l 0.5 nf 1 $PB"     ;# MIN1 W=0.42 L=0.5: NOR pull-down (sn), short kg to MK
+devB $gs XMIN2 nfet_01v8 "w 0.42 l 0.5 nf 1 $PB"     ;# MIN2 W=0.42 L=0.5: NOR pull-down (pd)
+devB $gs XMXN  nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MXN W=0.42 L=1: detector pull-down
+devB $gs XMTP  nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTP W=0.42 L=0.35: pc1 tie
+devB $gs XMDN  nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MDN W=0.42 L=1: vbnc diode
+devB $gs XMSWN nfet_01v8 "w 1 l 0.35 nf 1 $PB"       ;# MSWN W=1 L=0.35: vbnc branch PD switch, beside MDN (net nc1)
+devB $gs XMNP  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNP W=2 L=2: vbpc sink, a vbn unit beside the M1 units
+devB $gs XM1a  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# M1a W=2 L=2: beta-multiplier diode, left unit
+devB $gs XM2   nfet_01v8 "w 4 l 2 nf 4 $PB"          ;# M2 W=16 L=2 nf=4 (K=4): between the M1 units, one row
+devB $gs XM1b  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# M1b: right unit
+devB $gs XMSWR nfet_01v8 "w 4 l 0.15 nf 1 $PB"       ;# MSWR W=4 L=0.15: R branch PD switch at R1's VSS end (nrb)
+devB $gs XMTR  nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTR W=0.42 L=0.35: nr tie
+devB $gs XR1   res_high_po_1p41 "w 1.41 l 38.5 guard 1 viagl 100 viagr 100" 90 ;# R1 1.41 x 38.5: one straight body, in the beta-multiplier row
+set xBend $XC
+
+# row B's lowest point (n-well and tap rings included) goes to y = 0: move row B up by that
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+set YB [sn [expr {-$by1*0.005}]]
+foreach i $INSTB { dmove $i 0 $YB }
+set YT [expr {$YB + 0.45}] ;# row B: metal2 -> metal1 change of every stub, above row B's top
+
+# one n-well over the PMOS group of row B (the devices' own wells merge into it)
+lassign [instance list abutment XMSP] a b c d
+set nwx1 [expr {$a*0.005 - 0.265}]
+set nwy1 1e9
+foreach i {XMSP XMPN XM4a XM3a XM3b XM4b XMDP XMSWP XMTN XMTD XMIP1 XMIP2} {
+    lassign [instance list abutment $i] a b c d
+    set nwy1 [expr {min($nwy1, $b*0.005 - 0.265)}]
+    set nwx2 [expr {$c*0.005 + 0.265}]
+}
+r nwell $nwx1 $nwy1 $nwx2 [expr {$YB + 0.265}]
+
+# ---- channel: one metal2 track a net, bottom to top (kg right under VDD, see MK)
+set nets {pd pdb vbpc nc1 pc1 vbn vbp kp sn kg VDD VSS det vbnc nr nrb}
+set k 0
+foreach n $nets { set TRK($n) [expr {$YB + 1.1 + 0.5*$k}]; incr k }
+set ytop_trk [expr {$YB + 1.1 + 0.5*($k-1)}]
+foreach n $nets { puts "TRACK $n y=$TRK($n)" }
+
+# ---- row A (above the channel): the L=20 devices; left of them the port risers
+set RA [expr {$ytop_trk + 0.75}]
+set XC 18.6
+devA 0   XMXP pfet_01v8 "w 0.42 l 20 nf 1 $PA"       ;# MXP W=0.42 L=20: detector pull-up (weak)
+devA $gx XMSD nfet_01v8 "w 0.55 l 20 nf 1 $PA"       ;# MSD W=0.55 L=20: latch hold
+devA $gs XMSS nfet_01v8 "w 0.55 l 20 nf 1 $PA"       ;# MSS W=0.55 L=20: latch set, beside MSD (net sn)
+
+# ---- read the device terminals (subcells and this cell must be on disk for that)
+foreach c [cellname list children $CELL] { load $c; save $c }
+load $CELL
+save $CELL
+readgeom $CELL
+
+# ================================================================ wiring (s d g b as in bias.spice)
+# row B
+mosB XMSP  VDD sn   vbp  VDD
+mosB XMPN  VDD vbnc vbp  VDD
+mosB XM4a  VDD vbp  vbp  VDD
+mosB XM3a  VDD vbn  vbp  VDD
+mosB XM3b  VDD vbn  vbp  VDD
+mosB XM4b  VDD vbp  vbp  VDD
+mosB XMDP  pc1 vbpc vbpc VDD
+mosB XMSWP VDD pc1  pd   VDD
+mosB XMTN  VDD nc1  pdb  VDD
+mosB XMTD  VDD det  pdb  VDD
+mosB XMIP1 VDD kp   sn   VDD
+mosB XMIP2 kp  kg   pd   VDD
+mosB XMK   VSS vbp  -    VSS
+# MK gate -> kg   (the gate bar of MK, a via, metal2 over MK, metal1 up to the kg track;
+#                  the VDD track is the next track up: "stubB $gx $gy VDD" wires the gate to VDD)
+lassign [gateposB XMK] gx gy
+via1h $gx $gy
+stubB $gx $gy kg
+mosB XMIN1 VSS kg   sn   VSS
+mosB XMIN2 VSS kg   pd   VSS
+mosB XMXN  VSS det  vbn  VSS
+mosB XMTP  VSS pc1  pd   VSS
+mosB XMDN  nc1 vbnc vbnc VSS
+mosB XMSWN VSS nc1  pdb  VSS
+mosB XMNP  VSS vbpc vbn  VSS
+mosB XM1a  VSS vbn  vbn  VSS
+mosB XM2   nr  vbp  vbn  VSS
+mosB XM1b  VSS vbn  vbn  VSS
+mosB XMSWR VSS nrb  pdb  VSS
+mosB XMTR  VSS nr   pd   VSS
+resB XR1   nrb nr   VSS
+# row A
+mosA XMXP  VDD det  vbnc VDD
+mosA XMSD  VSS sn   kg   VSS
+mosA XMSS  VSS sn   det  VSS
+
+# ---- ports: metal3 riser from the track, metal2 pad on the top edge (left of row A)
+set ports {VDD 1.2 2.0 VSS 3.8 2.0 pd 6.0 0.8 pdb 8.2 0.8 vbp 10.4 0.8 vbn 12.6 0.8 vbpc 14.8 0.8 vbnc 17.0 0.8}
+foreach {n x w} $ports { landing $n $x }
+
+# ---- tracks: metal2, 0.3 wide, over the span of their landings
+foreach n $nets {
+    set xs [lsort -real $LAND($n)]
+    r metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$TRK($n) - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$TRK($n) + 0.15}]
+}
+# probed internal nets: labels on their tracks
+foreach n {det kg kp nc1 nr nrb pc1 sn} {
+    set x [expr {[lindex [lsort -real $LAND($n)] 0] - 0.15}]
+    box [sn [expr {$x-0.1}]]um [sn [expr {$TRK($n)-0.1}]]um [sn [expr {$x+0.1}]]um [sn [expr {$TRK($n)+0.1}]]um
+    label $n n metal2
+}
+
+select top cell
+lassign [box values] bx1 by1 bx2 by2
+set ytop [expr {$by2*0.005}]
+foreach {n x w} $ports {
+    via2t $x $TRK($n)
+    vw metal3 $x [expr {$TRK($n)-0.17}] [expr {$ytop-0.43}] 0.34
+    via2 $x [expr {$ytop-0.6}]
+    r metal2 [expr {$x-$w/2}] [expr {$ytop-1.2}] [expr {$x+$w/2}] $ytop
+    box [sn [expr {$x-$w/2}]]um [sn [expr {$ytop-1.2}]]um [sn [expr {$x+$w/2}]]um [sn $ytop]um
+    label $n n metal2
+}
+
+# ---- the lower-left corner of the bounding box must be (0, 0)
+select top cell
+puts "BLOCK $CELL bbox [box values] (internal units of 5 nm)"
+lassign [box values] bx1 by1 bx2 by2
+if {$bx1 != 0 || $by1 != 0} { puts "BLOCK ERROR: lower-left corner is not at (0, 0)" }
+select clear
+
+foreach c [cellname list children $CELL] { load $c; save $c }
+load $CELL
+save $CELL
+quit -noprompt

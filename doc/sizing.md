@@ -208,4 +208,4 @@ the failures that moved them are in the design notes. Where they differ from the
 | PMOS source unit | W=10.27 L=1.62 for Ro/Vomin targets | W=16 L=2 (5 uA) | headroom above gp at ff_hot (near weak inversion) and area for the offset sigma |
 | top sources | 20 uA | 25 uA | review R9: 1.25 I_tail (design notes, entry 11) |
 | NMOS sink | W=1.25 L=1.25 a unit | W=64 L=4 (35 uA, W/L 16) | area and low gm for the offset; VDS(sat) near 0.18 V at ff_hot under the L=2 cascode |
-| Rz | 1.95-7.3 kOhm by rule | res_high_po_0p69, P side L=9 (about 4.2 kOhm), N side L=18 (about 8.5 kOhm), each plus its switch | the loop bench's phase margin at ff, the least (design notes, entry 14) |
+| Rz | 1.95-7.3 kOhm by rule | res_high_po_0p69, P side L=11 (about 5 kOhm), N side L=27 (about 12.6 kOhm), each plus its switch | the loop bench's phase margin at ff, the least (design notes, entry 14), then at the crossing ss, 1.62 V, -40 C, res and cap low (entry 15; L=9 and 18 before) |
