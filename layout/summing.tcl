@@ -1,0 +1,329 @@
+# sciburst_summing: the folded-cascode summing stage with the class-AB bias of the output
+# (schematic xschem/summing.sch) but for the translinear diodes MD1 and MD3, which the output block
+# draws beside MP and MN (plan, matching table); their nets sp1 and sn1 are ports here.
+# Run in the output folder with the kit's magicrc:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/summing.tcl
+#
+# Floor, bottom to top (all devices with their gate contacts on top, rows top-aligned):
+#   p-tap ring on VSS around the N rows (and a p-tap strip across, under N2):
+#     N6..N3  MN1/MN2  (4/4 units of nf 2), ABAB / BABA / ABAB / BABA, a dummy at each row end
+#     N2      MNC1/MNC2 (7/2 units of nf 2), ABABABAB, dummies
+#     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MSP MT2 MT5 MT6 (MD4 at MB2's 4 um finger, L 1)
+#   n-well on VDD with its n-tap ring around the P rows (and an n-tap strip across, under P2):
+#     P3      [dummy MD2 MB1 dummy] [dummy MB3 dummy] MSN MT1 MT3 MT4 (MD2 at MB1's 8 um finger, L 1)
+#     P2      MC1/MC2 (8/2 units of nf 2), ABABABABAB, dummies
+#     P1      MS1/MS2 (8/2 units of nf 2), ABABABABAB, dummies
+#   ports (metal2) on the top edge.
+# Wiring: metal1 on each source/drain strip; one metal2 bus a net a row, horizontal, over the strips
+# (or below a short device, its strips carried down in metal1); gate contacts joined by a metal1 bar,
+# onto the row's gate bus (metal2) for that net; one metal3 riser a net, vertical, joining the net's
+# buses across rows and rising to its port. dp and dn take neighbouring risers of the same length;
+# gp and gn keep risers and buses apart.
+
+set cell sciburst_summing
+if {[file exists $cell.mag]} {file delete $cell.mag}
+load $cell
+snap internal
+
+proc um {v} { return [format "%.3fum" $v] }
+proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
+proc sq {layer x y s} { set h [expr {$s/2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc via1 {x y} { sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26 }
+proc via2 {x y} { sq metal2 $x $y 0.38; sq metal3 $x $y 0.40; sq via2 $x $y 0.28 }
+
+# place a kit device so that the centre of its diffusion lands on (cx, cy); yoff is the diffusion
+# centre's y in the generated cell (gate contacts on top only).
+proc place {name dev cx cy yoff args} {
+    global cell
+    box 0 0 0 0
+    magic::gencell sky130::$dev $name {*}$args
+    set d [instance list celldef $name]
+    load $d
+    select top cell
+    set cb [box values]
+    load $cell
+    select cell $name
+    move to [um [expr {$cx + [lindex $cb 0]*0.005}]] [um [expr {$cy - $yoff + [lindex $cb 1]*0.005}]]
+    select clear
+}
+
+# tap ring (centre lines x1..x2, y1..y2, width w): diffusion, contact, li, mcon, metal1 all round
+proc tapring {kind x1 y1 x2 y2 w} {
+    set d [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set c [expr {$kind eq "n" ? "nsc" : "psc"}]
+    foreach {l ww} [list $d $w locali $w $c 0.17 metal1 $w mcon 0.17] {
+        set h [expr {$ww/2.0}]
+        rect $l [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y1+$h}]
+        rect $l [expr {$x1-$h}] [expr {$y2-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
+        rect $l [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x1+$h}] [expr {$y2+$h}]
+        rect $l [expr {$x2-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
+    }
+}
+
+# ---- rows: kind, strip buses (top to bottom, 0.8 um pitch from 1.2 um under the row's top),
+# gate buses (the first at the gate contacts' top edge, then 0.8 um up), deepest finger
+set rowdefs {
+    N6 n {VSS dn dp} {mb} 4
+    N5 n {VSS dn dp} {mb} 4
+    N4 n {VSS dn dp} {mb} 4
+    N3 n {VSS dn dp} {mb} 4
+    N2 n {VSS dn dp mb gn} {vbnc} 7
+    N1 n {VSS gp sn1 vsn vsp ma mb gn} {vsn vbn pd} 4
+    P3 p {VDD gp vsn sp1 vsp ma mb gn} {vsp vbp pdb} 8
+    P2 p {VDD pa pb ma gp} {vbpc} 8
+    P1 p {VDD pa pb} {vbp} 8
+}
+set ringw 0.41       ;# tap ring width
+set rx1 0.395        ;# rings' left centre line: n-well edge at x = 0
+set rx2 64.4         ;# rings' right centre line
+set space 0.8        ;# between the metal of one row and the next
+proc padtop {kind} { return [expr {$kind eq "n" ? 0.39 : 0.435}] }
+
+set rows {}
+set strips {}
+set y [expr {$ringw/2.0}]               ;# p-tap ring, bottom side (outer edge at y = 0)
+set pring_y1 $y
+set yfree [expr {$y + $ringw/2.0 + $space}]
+foreach {r kind buses gates w} $rowdefs {
+    if {$r eq "P3"} {
+        # close the p-tap ring above N1, then the n-well and its n-tap ring
+        set pring_y2 [expr {$yfree + $ringw/2.0}]
+        set nwell_y1 [expr {$pring_y2 + $ringw/2.0 + 0.6}]
+        set nring_y1 [expr {$nwell_y1 + 0.19 + $ringw/2.0}]
+        set yfree [expr {$nring_y1 + $ringw/2.0 + $space}]
+    }
+    if {$r in {N2 P2}} {
+        # a tap strip across the region, tied to its ring: every diffusion within 15 um of a tap (LU.2/3)
+        lappend strips [expr {$r eq "N2" ? "p" : "n"}] [expr {$yfree + $ringw/2.0}]
+        set yfree [expr {$yfree + $ringw + $space}]
+    }
+    set depth [expr {max($w, 1.2 + 0.8*([llength $buses]-1) + 0.2)}]
+    set yt [expr {$yfree + $depth + 0.13}]
+    dict set rows $r [dict create kind $kind yt $yt buses $buses gates $gates]
+    set yfree [expr {$yt + [padtop $kind] + 0.8*([llength $gates]-1) + 0.2 + $space}]
+}
+set nring_y2 [expr {$yfree - $space + 0.6 + $ringw/2.0}]
+set nwell_y2 [expr {$nring_y2 + $ringw/2.0 + 0.19}]
+set ytop [expr {$nwell_y2 + 0.9}]        ;# the block's top edge: the ports' upper edges
+
+proc busy {r net} {
+    global rows
+    set i [lsearch -exact [dict get $rows $r buses] $net]
+    if {$i < 0} { error "row $r has no bus $net" }
+    return [expr {[dict get $rows $r yt] - 1.2 - 0.8*$i}]
+}
+proc gatey {r net} {
+    global rows
+    set i [lsearch -exact [dict get $rows $r gates] $net]
+    if {$i < 0} { error "row $r has no gate bus $net" }
+    set kind [dict get $rows $r kind]
+    return [expr {[dict get $rows $r yt] + [padtop $kind] + 0.8*$i}]
+}
+# x points where each bus is tapped: key "ROW NET" (strip bus) or "ROW g:NET" (gate bus)
+set taps {}
+proc tap {key x} { global taps; dict lappend taps $key $x }
+
+# dev NAME ROW FLAVOR W L NF CX STRIPS GATE
+#   W is the finger width; STRIPS names the net of each source/drain strip, left to right (NF+1);
+#   GATE is the gate's net, or dummyL / dummyR: a dummy whose gate is tied to its left / right strip
+#   and whose strips sit on the row's rail.
+proc dev {name r flavor w l nf cx strips gate} {
+    global rows
+    set yt [dict get $rows $r yt]
+    set n [string match nfet* $flavor]
+    set yoff [expr {$n ? -0.155 : -0.18}]
+    set pb [expr {$yt + ($n ? 0.16 : 0.205)}]
+    set pt [expr {$pb + 0.23}]
+    place $name sky130_fd_pr__$flavor $cx [expr {$yt - $w/2.0}] $yoff w $w l $l nf $nf guard 0 topc 1 botc 0
+    set p [expr {$l + 0.29}]
+    set ybot [expr {$yt - $w}]
+    if {[llength $strips] != $nf + 1} { error "$name: [expr {$nf+1}] strips expected" }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ($k - $nf/2.0)*$p}]
+        set net [lindex $strips $k]
+        set y [busy $r $net]
+        if {$y - 0.16 < $ybot} {
+            rect metal1 [expr {$x-0.115}] [expr {$y-0.16}] [expr {$x+0.115}] [expr {$ybot+0.1}]
+        }
+        via1 $x $y
+        tap "$r $net" $x
+    }
+    set hp [expr {$l/2.0 - 0.02}]
+    set gx0 [expr {$cx + (0.5 - $nf/2.0)*$p}]
+    set gxn [expr {$cx + ($nf - 0.5 - $nf/2.0)*$p}]
+    if {$gate eq "dummyL" || $gate eq "dummyR"} {
+        set k [expr {$gate eq "dummyL" ? 0 : $nf}]
+        set xs [expr {$cx + ($k - $nf/2.0)*$p}]
+        rect metal1 [expr {$xs-0.115}] [expr {$yt-0.3}] [expr {$xs+0.115}] $pt
+        rect metal1 [expr {min($xs-0.115, $gx0-$hp)}] $pb [expr {max($xs+0.115, $gx0+$hp)}] $pt
+        return
+    }
+    rect metal1 [expr {$gx0-$hp}] $pb [expr {$gxn+$hp}] $pt
+    set yg [gatey $r $gate]
+    if {abs($yg - $pt) < 0.001} {
+        for {set k 0} {$k < $nf} {incr k} {
+            set gx [expr {$gx0 + $k*$p}]
+            via1 $gx $pt
+            tap "$r g:$gate" $gx
+        }
+    } else {
+        rect metal1 [expr {$gx0-0.16}] $pb [expr {$gx0+0.16}] [expr {$yg+0.16}]
+        via1 $gx0 $yg
+        tap "$r g:$gate" $gx0
+    }
+}
+
+# half width of a device's diffusion, and a cursor that lays devices left to right
+proc half {l nf} { return [expr {($l + 0.29)*$nf/2.0 + 0.145}] }
+set cur 0
+proc at {x} { global cur; set cur $x }
+proc next {l nf {gap 0.71}} {
+    global cur
+    set h [half $l $nf]
+    set c [expr {$cur + $h}]
+    set cur [expr {$c + $h + $gap}]
+    return $c
+}
+
+# a row of interdigitated units of nf 2: PATTERN of A and B, a dummy (nf 1) at each end on RAIL
+proc unitrow {r flavor w l pattern sA sB gate rail prefix} {
+    global cur
+    at 1.7
+    dev ${prefix}_DL $r $flavor $w $l 1 [next $l 1] [list $rail $rail] dummyL
+    set i 0
+    foreach u [split $pattern ""] {
+        set s [expr {$u eq "A" ? $sA : $sB}]
+        dev ${prefix}_$u$i $r $flavor $w $l 2 [next $l 2] $s $gate
+        incr i
+    }
+    dev ${prefix}_DR $r $flavor $w $l 1 [next $l 1] [list $rail $rail] dummyR
+}
+
+# ---- devices ----
+set nf nfet_01v8
+set nl nfet_01v8_lvt
+set pl pfet_01v8_lvt
+# MN1 (A, drain dn) / MN2 (B, drain dp): 64/4 each, 8 units of 4/4 nf 2 each over four rows,
+# rows alternating ABAB / BABA (common centroid of the four rows); sinks of the fold, L 4 for low gm.
+unitrow N6 $nf 4 4 ABAB {VSS dn VSS} {VSS dp VSS} mb VSS XMN6
+unitrow N5 $nf 4 4 BABA {VSS dn VSS} {VSS dp VSS} mb VSS XMN5
+unitrow N4 $nf 4 4 ABAB {VSS dn VSS} {VSS dp VSS} mb VSS XMN4
+unitrow N3 $nf 4 4 BABA {VSS dn VSS} {VSS dp VSS} mb VSS XMN3
+# MNC1 (A: dn -> mb) / MNC2 (B: dp -> gn): 56/2 each, 4 units of 7/2 nf 2 each, interdigitated
+unitrow N2 $nf 7 2 ABABABAB {dn mb dn} {dp gn dp} vbnc VSS XMNC
+# N1: translinear diode MD4 (4/1) at MB2's finger width beside it, dummies at the array's ends;
+# MB4 the copy of MB2 for the mb branch; MSP sets vsp's current; MT2/5/6 the power-down ties.
+at 1.7
+dev XN1_DL N1 $nl 4 1 1 [next 1 1] {VSS VSS} dummyL
+dev XMD4   N1 $nl 4 1 1 [next 1 1] {sn1 vsn} vsn
+dev XMB2   N1 $nl 4 1 2 [next 1 2] {gn gp gn} vsn
+dev XN1_DR N1 $nl 4 1 1 [next 1 1 1.5] {VSS VSS} dummyR
+dev XN1_EL N1 $nl 4 1 1 [next 1 1] {VSS VSS} dummyL
+dev XMB4   N1 $nl 4 1 2 [next 1 2] {mb ma mb} vsn
+dev XN1_ER N1 $nl 4 1 1 [next 1 1 1.5] {VSS VSS} dummyR
+dev XMSP   N1 $nf 2 2 1 [next 2 1 1.5] {VSS vsp} vbn
+dev XMT2   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS mb} pd
+dev XMT5   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsn} pd
+dev XMT6   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS sn1} pd
+# P3: translinear diode MD2 (32/1, 8 um fingers) at the end of MB1's array (64/1, nf 8); MB3 the copy
+# of MB1 for the ma/mb branch; MSN sets vsn's current; MT1/3/4 the power-down ties.
+at 1.7
+dev XP3_DL P3 $pl 8 1 1 [next 1 1] {VDD VDD} dummyL
+dev XMD2   P3 $pl 8 1 4 [next 1 4] {sp1 vsp sp1 vsp sp1} vsp
+dev XMB1   P3 $pl 8 1 8 [next 1 8] {gp gn gp gn gp gn gp gn gp} vsp
+dev XP3_DR P3 $pl 8 1 1 [next 1 1 1.5] {VDD VDD} dummyR
+dev XP3_EL P3 $pl 8 1 1 [next 1 1] {VDD VDD} dummyL
+dev XMB3   P3 $pl 8 1 8 [next 1 8] {ma mb ma mb ma mb ma mb ma} vsp
+dev XP3_ER P3 $pl 8 1 1 [next 1 1 1.5] {VDD VDD} dummyR
+dev XMSN   P3 $pl 8 2 2 [next 2 2 1.5] {VDD vsn VDD} vbp
+dev XMT1   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD ma} pdb
+dev XMT3   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD vsp} pdb
+dev XMT4   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD sp1} pdb
+# MC1 (A: pa -> ma) / MC2 (B: pb -> gp): 80/2 each, 5 units of 8/2 nf 2 each, interdigitated
+unitrow P2 $pl 8 2 ABABABABAB {pa ma pa} {pb gp pb} vbpc VDD XMC
+# MS1 (A: drain pa) / MS2 (B: drain pb): 80/2 each, 5 units of 8/2 nf 2 each, interdigitated
+unitrow P1 $pl 8 2 ABABABABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS
+
+# ---- wells and taps ----
+set h [expr {$ringw/2.0}]
+rect nwell 0 $nwell_y1 [expr {$rx2 + $h + 0.19}] $nwell_y2
+tapring n $rx1 $nring_y1 $rx2 $nring_y2 $ringw
+tapring p $rx1 $pring_y1 $rx2 $pring_y2 $ringw
+foreach {kind ys} $strips {
+    set d [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set c [expr {$kind eq "n" ? "nsc" : "psc"}]
+    foreach {l ww} [list $d $ringw locali $ringw $c 0.17 metal1 $ringw mcon 0.17] {
+        rect $l $rx1 [expr {$ys-$ww/2.0}] $rx2 [expr {$ys+$ww/2.0}]
+    }
+}
+# the rails' buses reach the rings' left side
+dict for {r d} $rows {
+    foreach rail {VDD VSS} {
+        if {[lsearch -exact [dict get $d buses] $rail] >= 0 && [dict exists $taps "$r $rail"]} {
+            via1 $rx1 [busy $r $rail]
+            tap "$r $rail" $rx1
+        }
+    }
+}
+
+# ---- risers (metal3), left to right; those of ports rise to the top edge ----
+set risers {
+    VSS 2.5 port   dn 5.0 port   dp 7.5 port   mb 10.0 -   gp 12.5 port   vsp 15.0 -   gn 17.5 port
+    vsn 20.0 -   sn1 22.5 port   vbn 25.0 port   pd 27.5 port   vbnc 30.0 port   ma 32.5 -
+    sp1 35.0 port   pdb 37.5 port   VDD 40.0 port   vbp 42.5 port   vbpc 45.0 port   pa 47.5 -
+    pb 50.0 -
+}
+set probed {pa pb ma mb vsp vsn}
+set probe_labels {}
+foreach {net x kind} $risers {
+    set w [expr {$net in {VDD VSS} ? 0.8 : 0.4}]
+    set ys {}
+    dict for {key xs} $taps {
+        lassign $key r k
+        if {$k eq $net} { set y [busy $r $net] } elseif {$k eq "g:$net"} { set y [gatey $r $net] } else { continue }
+        via2 $x $y
+        tap $key $x
+        lappend ys $y
+    }
+    if {$ys eq {}} { error "riser $net: no bus" }
+    set y1 [expr {[::tcl::mathfunc::min {*}$ys] - 0.2}]
+    if {$kind eq "port"} {
+        set y2 [expr {$ytop - 0.2}]
+        rect metal3 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
+        via2 $x [expr {$ytop - 0.6}]
+        rect metal2 [expr {$x-$w/2}] [expr {$ytop - 1.0}] [expr {$x+$w/2}] $ytop
+        box [um [expr {$x-$w/2}]] [um [expr {$ytop - 0.4}]] [um [expr {$x+$w/2}]] [um $ytop]
+        label $net n metal2
+    } else {
+        set y2 [expr {[::tcl::mathfunc::max {*}$ys] + 0.2}]
+        if {$net in $probed} {
+            # the probed net is labelled on its riser, 0.6 um above its highest via, clear of vias
+            set y2 [expr {$y2 + 0.8}]
+            lappend probe_labels $net $x [expr {$y2 - 0.25}]
+        }
+        rect metal3 [expr {$x-$w/2}] $y1 [expr {$x+$w/2}] $y2
+    }
+}
+
+# ---- buses (metal2, 0.4 um), each from its leftmost to its rightmost tap ----
+dict for {key xs} $taps {
+    lassign $key r k
+    if {[string match g:* $k]} { set y [gatey $r [string range $k 2 end]] } else { set y [busy $r $k] }
+    set x1 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}]
+    set x2 [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}]
+    rect metal2 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+}
+
+foreach {net x y} $probe_labels {
+    box [um [expr {$x-0.15}]] [um [expr {$y-0.15}]] [um [expr {$x+0.15}]] [um [expr {$y+0.15}]]
+    label $net c metal3
+}
+
+# ---- save ----
+select clear
+foreach c [cellname list children $cell] { load $c; save $c }
+load $cell
+select top cell
+puts "BBOX $cell [box values]"
+save $cell
+quit -noprompt
