@@ -80,10 +80,10 @@ with pytest, and the SKY130 kit under `$PDK_ROOT`.
 | path | what |
 |---|---|
 | `xschem/*.sch` | the five leaf cells. inpair, summing and output are typed out by `xschem/src/make_sch.py` from the hand-written device lists `xschem/src/CELL.devices` (each device with the reason for its size); bias and pdsw are hand-written schematics |
-| `netlist/sciburst.spice` | the hand-written top, with the estimated wire loads |
-| `benches/` | plain ngspice decks, one per figure, and the swing bench's post script |
-| `signoff/` | `sciburst.toml` (cells, benches, faults, project rows), `sciburst.limits.toml` (the locked rows, an exact copy), `pending` |
+| `netlist/sciburst.spice` | the hand-written top (no wire loads: every bench simulates the drawn cell's extraction) |
+| `layout/` | Magic Tcl: one script a layout block (`bias`, `pdsw`, `inpair`, `summing`, `output`) with the kit's device generators, and `sciburst.tcl`, which places the blocks and wires them by explicit paths (`make layout`, into `build/layout/`) |
+| `benches/` | plain ngspice decks, one per figure, the swing bench's post script, and the crossing runs (`crossings.toml`, `crossings.py`; `make crossings`, outside CI) |
+| `signoff/` | `sciburst.toml` (the drawn cell, the leaves for block benches, benches, faults, project rows), `sciburst_core.toml` (the drawn cell's DRC, LVS and phase margin at its thinnest corners, with the layout fault), `sciburst.limits.toml` (the locked rows, an exact copy), `pending` |
 | `sizing/` | the sizing tool (current-mirror generator, first-cut equations) |
 | `tests/` | pytest: sizing, bench measurements on a behavioural stand-in, the power-down probe list; `tests/faults/` holds the planted faults |
-| `docs/` | design notes (failures, causes, fixes), the review table, sizing, benches, blocks (bias, pdsw) |
-| `doc/design_review.rst` | the cases of the second review of the plan, as run here |
+| `doc/` | design notes (failures, causes, fixes), the review table (`design_review.rst`), sizing, benches, the crossing table, blocks (bias, pdsw), attempts at limits |
