@@ -93,3 +93,17 @@ benches average with `integ`.
     pole. Fix: the nulling resistors at RZP L=11 (about 5 kOhm) and RZN L=27 (about 12.6 kOhm): 58.0 deg
     there, every locked corner and crossing at 58.0 deg or more, ugf at ss_cold 9.27 MHz (from 8.65).
     The sweep is in doc/attempts/crossing-pm.md; the crossing is a corner of signoff/sciburst_core.toml.
+16. **Probed inner nets lost their top-cell names on the extraction** (Magic extraction of a trial
+    top with a stand-in summing block, before 0d044e0): the top script labelled xbias_nr and the other
+    probed nets in the top cell, but the extraction named them xbias/nr. Cause: a label in the top cell
+    names a net only where it sits on top-cell paint; over a subcell's shape alone it names nothing.
+    Fix: the top script paints the block label's own rectangle (same layer, same net) in the top cell
+    under each top label; the extraction then reads xbias_nr, which is what a bench's probe becomes.
+17. **Latch-up distance in the summing block** (Magic DRC, LU.2 and LU.3, 60 places, first cut of
+    layout/summing.tcl): with one tap ring round each region, diffusions in the middle of the 64 um
+    wide rows lay up to 18 um from a tap (the rule asks under 15 um). Fix: one tap strip across each
+    region, under N2 (p-tap, VSS) and under P2 (n-tap, VDD), tied to its ring.
+18. **The output block's nulling resistors no longer fitted one row** after RZP went to L=11 and RZN
+    to L=27 for the crossing (entry 15): LVS of the block read L=9 and L=18 in the layout. Fix: one
+    row a resistor (RZN the full width, RZP above it), the rows above moved up 2.35 um; the block is
+    59.7 x 50.75 um.
