@@ -9,10 +9,10 @@
 #     N6..N3  MN1/MN2  (4/4 units of nf 2), ABAB / BABA / ABAB / BABA, a dummy at each row end
 #     N2      MNC1/MNC2 (7/2 units of nf 2), ABABABAB, dummies
 #     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MSP MT2 MT5 MT6 (MD4 at MB2's 4 um finger, L 1)
-#   n-well on VDD with its n-tap ring around the P rows (and an n-tap strip across, under P2):
+#   n-well on VDD with its n-tap ring around the P rows (and an n-tap strip across, under P1):
 #     P3      [dummy MD2 MB1 dummy] [dummy MB3 dummy] MSN MT1 MT3 MT4 (MD2 at MB1's 8 um finger, L 1)
 #     P2      MC1/MC2 (8/2 units of nf 2), ABABABABAB, dummies
-#     P1      MS1/MS2 (8/2 units of nf 2), ABABABABAB, dummies
+#     P1, P0  MS1/MS2 (12/3 units of nf 2), ABABA / BABAB (common centroid of the two rows), dummies
 #   ports (metal2) on the top edge.
 # Wiring: metal1 on each source/drain strip; one metal2 bus a net a row, horizontal, over the strips
 # (or below a short device, its strips carried down in metal1); gate contacts joined by a metal1 bar,
@@ -71,7 +71,8 @@ set rowdefs {
     N1 n {VSS gp sn1 vsn vsp ma mb gn} {vsn vbn pd} 4
     P3 p {VDD gp vsn sp1 vsp ma mb gn} {vsp vbp pdb} 8
     P2 p {VDD pa pb ma gp} {vbpc} 8
-    P1 p {VDD pa pb} {vbp} 8
+    P1 p {VDD pa pb} {vbp} 12
+    P0 p {VDD pa pb} {vbp} 12
 }
 set ringw 0.41       ;# tap ring width
 set rx1 0.395        ;# rings' left centre line: n-well edge at x = 0
@@ -92,7 +93,7 @@ foreach {r kind buses gates w} $rowdefs {
         set nring_y1 [expr {$nwell_y1 + 0.19 + $ringw/2.0}]
         set yfree [expr {$nring_y1 + $ringw/2.0 + $space}]
     }
-    if {$r in {N2 P2}} {
+    if {$r in {N2 P1}} {
         # a tap strip across the region, tied to its ring: every diffusion within 15 um of a tap (LU.2/3)
         lappend strips [expr {$r eq "N2" ? "p" : "n"}] [expr {$yfree + $ringw/2.0}]
         set yfree [expr {$yfree + $ringw + $space}]
@@ -241,8 +242,10 @@ dev XMT3   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD vsp} pdb
 dev XMT4   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD sp1} pdb
 # MC1 (A: pa -> ma) / MC2 (B: pb -> gp): 80/2 each, 5 units of 8/2 nf 2 each, interdigitated
 unitrow P2 $pl 8 2 ABABABABAB {pa ma pa} {pb gp pb} vbpc VDD XMC
-# MS1 (A: drain pa) / MS2 (B: drain pb): 80/2 each, 5 units of 8/2 nf 2 each, interdigitated
-unitrow P1 $pl 8 2 ABABABABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS
+# MS1 (A: drain pa) / MS2 (B: drain pb): 120/3 each, 5 units of 12/3 nf 2 each over two rows,
+# ABABA / BABAB: the sources set much of the offset sigma (their gm is 1.6 gm1)
+unitrow P1 $pl 12 3 ABABA {VDD pa VDD} {VDD pb VDD} vbp VDD XMS1
+unitrow P0 $pl 12 3 BABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS0
 
 # ---- wells and taps ----
 set h [expr {$ringw/2.0}]

@@ -107,3 +107,12 @@ benches average with `integ`.
     to L=27 for the crossing (entry 15): LVS of the block read L=9 and L=18 in the layout. Fix: one
     row a resistor (RZN the full width, RZP above it), the rows above moved up 2.35 um; the block is
     59.7 x 50.75 um.
+19. **offset_stretch missed on the extraction: 3.12 mV against 3 mV** (`signoff run
+    signoff/sciburst.toml`, extracted, tt, 30 samples, at 26937fd; 2.88 mV on the schematic before).
+    Cause: the top sources MS1/MS2 (pfet_01v8_lvt W=80 L=2, 27 uA) have a gm of 270 uS against the
+    pair's 166 uS, so their threshold mismatch reaches the input at 1.6 times its size; on 30 fixed
+    seeds of the schematic they made up 1.64 of 2.43 mV (in quadrature). Fix: MS1/MS2 at W=120 L=3
+    (same W/L, 2.25 times the area): 2.05 mV on the same seeds; the cost is gate area on vbp, which
+    the bias must charge on a wake: wake at ss_cold 0.24 to 0.34 us (schematic). W=160 L=4 gave
+    1.91 mV but 0.42 us. The summing block draws MS in two rows (ABABA / BABAB), its n-tap strip
+    moved under them. The runs are in doc/attempts/offset-stretch.md.
