@@ -82,8 +82,9 @@ def run_bench(bench, view):
 
 def commit():
     p = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # the table this script writes is left out: a rerun after the other view is still on this commit
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":(exclude)doc/crossings.md"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return p.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
