@@ -28,34 +28,53 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit ec1bc62 with an empty
-HOME, all cells simulated as schematics (xschem netlists with junction areas and the top's estimated
-wire loads; no layout exists yet). "tt" is the typical corner (1.8 V, 27 C); "worst" is the worst of
-the five corners (tt, ss_hot, ss_cold, ff_hot, ff_cold) where the row runs at all of them. The signoff
-verdict of that run was SIGNOFF OPEN: every row met except model_wake, whose model is not built.
+Every row figure below comes from one run: `.ci/run` on a clean clone of commit COMMIT with an
+empty HOME, which runs `signoff run signoff/sciburst.toml`: every bench simulates the extracted
+netlist of the drawn cell (Magic extraction with its wiring capacitance; the schematic is used for
+LVS only). "tt" is the typical corner (1.8 V, 27 C); "worst" is the worst of the five corners (tt,
+ss_hot, ss_cold, ff_hot, ff_cold) where the row runs at all of them. That run's verdict for
+`signoff/sciburst.toml` was SIGNOFF OPEN: every row met except model_wake, whose model is not built.
 
 | row | limit | tt | worst (where) | status |
 |---|---|---|---|---|
-| dc_gain: open-loop gain, rated load, OUT at VDD/2 | at least 70 dB | 81.5 dB | 74.0 dB (ss_cold) | met, schematic |
-| ugf: unity-gain frequency | at least 8 MHz | 14.2 MHz | 8.76 MHz (ss_cold) | met, schematic |
-| phase_margin: unity-gain buffer | at least 55 deg | 74.7 deg | 64.8 deg (ff_hot) | met, schematic |
-| swing_low at 1.62 V (gain -1, 100 kOhm) | at most 150 mV | 12.5 mV | 20.9 mV (ff_hot) | met, schematic |
-| swing_high at 1.62 V | at most 150 mV | 35.4 mV | 44.8 mV (ss_hot) | met, schematic |
-| wake: PD fall to 0.1% of 0.5 V | at most 2 us | 0.295 us | 0.295 us (tt) | met, schematic |
-| wake_stretch | at most 1 us | 0.295 us | 0.295 us (tt) | met (stretch), schematic |
-| iq at tt, 30 mismatch samples | at most 260 uA | 172-213 uA | 213 uA (sample 16) | met, schematic |
-| ipd at ff_hot | at most 1 uA | - | 0.213 uA (ff_hot) | met, schematic |
-| offset_stretch: sigma of 30 samples at tt | at most 3 mV | 2.88 mV | - | met (stretch), schematic |
-| function_tt: burst cycle, failed checks | 0 | 0 | - | met, schematic |
-| function: burst cycle at every corner | 0 | 0 | 0 | met, schematic |
-| startup: bias within 5% of final | at most 1 us | 0.164 us | 0.170 us (ss_cold) | met, schematic |
+| dc_gain: open-loop gain, rated load, OUT at VDD/2 | at least 70 dB | 82.7 dB | 71.9 dB (ss_cold) | met, extracted |
+| ugf: unity-gain frequency | at least 8 MHz | 16.4 MHz | 8.40 MHz (ss_cold) | met, extracted |
+| phase_margin: unity-gain buffer | at least 55 deg | 71.9 deg | 57.6 deg (ff_hot) | met, extracted |
+| swing_low at 1.62 V (gain -1, 100 kOhm) | at most 150 mV | 12.9 mV | 21.5 mV (ff_hot) | met, extracted |
+| swing_high at 1.62 V | at most 150 mV | 35.5 mV | 45.7 mV (ss_hot) | met, extracted |
+| wake: PD fall to 0.1% of 0.5 V | at most 2 us | 0.404 us | 0.404 us (tt) | met, extracted |
+| wake_stretch | at most 1 us | 0.404 us | 0.404 us (tt) | met (stretch), extracted |
+| iq at tt, 30 mismatch samples | at most 260 uA | 180-211 uA | 211 uA (sample 30) | met, extracted |
+| ipd at ff_hot | at most 1 uA | - | 0.280 uA (ff_hot) | met, extracted |
+| offset_stretch: sigma of 30 samples at tt | at most 3 mV | 2.37 mV | - | met (stretch), extracted |
+| function_tt: burst cycle, failed checks | 0 | 0 | - | met, extracted |
+| function: burst cycle at every corner | 0 | 0 | 0 | met, extracted |
+| startup: bias within 5% of final | at most 1 us | 0.251 us | 0.271 us (ss_cold) | met, extracted |
 | model_wake: model against transistors | at most 15% | - | - | not built (pending) |
-| dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 81.9 dB | 74.8 dB (ss_cold) | met, schematic |
-| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 15.2 MHz | 9.59 MHz (ss_cold) | met, schematic |
+| dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 83.1 dB | 72.7 dB (ss_cold) | met, extracted |
+| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 17.8 MHz | 9.23 MHz (ss_cold) | met, extracted |
 
-Not built yet, and standing in `signoff/pending`: the layout (so no row is yet on an extracted
-netlist, as the specification requires), the numpy model and its row, the datasheet, the crossing
-runs, the layout fault and the model-moving circuit fault. CI took 60 s in that run (8 cores).
+The planted faults of that run: startup_left_on (the start-up kick wired on, in the bias schematic
+and in `layout/bias.tcl`) fails spec:startup on the extraction; pair_drain_via_missing (a missing
+via on a pair finger's drain in `layout/inpair.tcl`) fails LVS in `signoff/sciburst_core.toml`.
+
+The drawn cell, from `signoff run signoff/sciburst_core.toml` in the same CI run: 409.8 um wide and
+127.5 um tall, 52272 um2 (the figure sciburst.area_um2); wiring capacitance 2470 fF
+(sciburst.wiring_fF); zero DRC errors in Magic and in KLayout, LVS matched, and phase margin on the
+extraction at least 56.8 deg over tt, ss_cold, ff_hot and the crossing ss, 1.62 V, -40 C, res and cap
+low (the least, 56.8 deg, at that crossing): SIGNOFF PASS. The cell is one row of blocks under a
+wiring channel, which leaves empty area above the shorter blocks.
+
+The crossings beyond the five corners (`make crossings`, outside CI, both views in
+`doc/crossings.md`, commit 0bc1494): every row met on the schematic and on the extraction. The
+thinnest: phase margin 56.85 deg (extracted) at ss, 1.62 V, -40 C, res and cap low; ugf 11.07 MHz
+(extracted) at ff, 1.62 V, -40 C, res and cap high; wake 0.497 us (extracted) at ff, 1.62 V, 85 C,
+res and cap high.
+
+Not built yet, and standing in `signoff/pending`: the numpy model and its row model_wake, the
+datasheet, and the circuit fault that must move a figure of the model. CI took CITIME s in that run
+(8 cores); most of it is the startup_left_on fault at ff_cold, where the faulted amplifier rings and
+the 104 us start-up transient runs on a nanosecond time step.
 
 ## Running it
 
@@ -64,16 +83,22 @@ every tie checked, second wake), printing its figures:
 
     make burst
 
-The tests, as CI runs them (`make netlist`, pytest, then `signoff run` on every configuration in
-`signoff/`):
+The drawn cell (Magic, into `build/layout/`), and the tests as CI runs them (`make netlist layout`,
+pytest, then `signoff run` on every configuration in `signoff/`):
 
+    make layout
     make test
+
+Outside CI, each block's shortest bench at the crossings, written to `doc/crossings.md`:
+
+    make crossings                  # schematic
+    make crossings VIEW=extracted   # the drawn cell's extraction
 
 `signoff` is a tool this project needs (installed on the machine; `signoff help`): it is the
 project's sign-off and the project writes no check of its own for what it judges. Its last line is
 the verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means everything that failed stands
-in `signoff/pending`, which CI prints. The other tools: ngspice, xschem (the kit's xschemrc), Python 3
-with pytest, and the SKY130 kit under `$PDK_ROOT`.
+in `signoff/pending`, which CI prints. The other tools: ngspice, xschem (the kit's xschemrc), Magic (the
+kit's magicrc), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -81,7 +106,7 @@ with pytest, and the SKY130 kit under `$PDK_ROOT`.
 |---|---|
 | `xschem/*.sch` | the five leaf cells. inpair, summing and output are typed out by `xschem/src/make_sch.py` from the hand-written device lists `xschem/src/CELL.devices` (each device with the reason for its size); bias and pdsw are hand-written schematics |
 | `netlist/sciburst.spice` | the hand-written top (no wire loads: every bench simulates the drawn cell's extraction) |
-| `layout/` | Magic Tcl: one script a layout block (`bias`, `pdsw`, `inpair`, `summing`, `output`) with the kit's device generators, and `sciburst.tcl`, which places the blocks and wires them by explicit paths (`make layout`, into `build/layout/`) |
+| `layout/` | Magic Tcl: one script a layout block (`bias`, `pdsw`, `inpair`, `summing`, `output`) with the kit's device generators, `draw.tcl` (the drawing procs and terminal readers that `bias.tcl` and `pdsw.tcl` share), and `sciburst.tcl`, which places the blocks and wires them by explicit paths (`make layout`, into `build/layout/`) |
 | `benches/` | plain ngspice decks, one per figure, the swing bench's post script, and the crossing runs (`crossings.toml`, `crossings.py`; `make crossings`, outside CI) |
 | `signoff/` | `sciburst.toml` (the drawn cell, the leaves for block benches, benches, faults, project rows), `sciburst_core.toml` (the drawn cell's DRC, LVS and phase margin at its thinnest corners, with the layout fault), `sciburst.limits.toml` (the locked rows, an exact copy), `pending` |
 | `sizing/` | the sizing tool (current-mirror generator, first-cut equations) |
