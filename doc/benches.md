@@ -166,6 +166,13 @@ by its length (ngspice's meas avg misplaces its window by a sample). The meas ca
 times inside the run. tmax 50 ns.
 ```
 
+At the cold crossings idd_ua reads a few nA of either sign (-0.018 uA at x_ss_cold_rclo, extracted,
+`make crossings` at 0bc1494). At x_ff_cold_lv_rchi (extracted, 0bc1494) the VDD source read -4.4 nA
+while the other sources (mid-supply, INP, PD) together carried under 0.02 nA over the same window:
+the rest is displacement current of nodes that are still drifting 90 us after the edge, which is
+larger than the leakage at -40 C. The row reads ff_hot, where leakage is 0.28 uA and the drift is
+negligible beside it.
+
 ### offset
 
 ```

@@ -6,38 +6,73 @@ the crossings that the specification's ranges allow beyond the five locked corne
 is signoff's own verdict at that corner; ipd's row holds at ff_hot only, so its figure here
 is printed against the 1 uA limit by reading, not judged. Every figure names its run.
 
-## Schematic (run at commit a7c6095 with uncommitted changes)
+## Schematic (run at commit 0bc1494)
 
 | crossing | bench | figures | rows |
 |---|---|---|---|
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.1294, icore_ua 9.921 | startup met (0.1294 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 78.09, ugf_mhz 14.67 | dc_gain met (78.09 dB, at least 70) x_ss_cold_rclo; ugf met (14.67 MHz, at least 8) x_ss_cold_rclo; dc_gain_cm0 met (78.88 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (15.87 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 57.97 | phase_margin met (57.97 deg, at least 55) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.2203, hold_err_mv 95.67 | wake met (0.2203 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.2203 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.003148 | ipd met (0.003148 uA, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.681, high_mv 34.64 | swing_low met (9.681 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (34.64 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.1551, icore_ua 14.3 | startup met (0.1551 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 82.33, ugf_mhz 20.84 | dc_gain met (82.33 dB, at least 70) x_ss_hot_rclo; ugf met (20.84 MHz, at least 8) x_ss_hot_rclo; dc_gain_cm0 met (82.05 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (22.07 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 61.55 | phase_margin met (61.56 deg, at least 55) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.3051, hold_err_mv 105.6 | wake met (0.3051 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.3051 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.01909 | ipd met (0.01909 uA, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 18.57, high_mv 51.45 | swing_low met (18.57 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (51.45 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.04555, icore_ua 13.19 | startup met (0.04555 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 74.2, ugf_mhz 20.5 | dc_gain met (74.2 dB, at least 70) x_ff_hot_lv_rclo; ugf met (20.5 MHz, at least 8) x_ff_hot_lv_rclo; dc_gain_cm0 met (74.02 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (21.53 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 64.29 | phase_margin met (64.29 deg, at least 55) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.1957, hold_err_mv 83.01 | wake met (0.1957 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.1957 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2441 | ipd met (0.2441 uA, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 22.49, high_mv 40.56 | swing_low met (22.49 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (40.56 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.1679, icore_ua 11.16 | startup met (0.1679 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 71.86, ugf_mhz 11.92 | dc_gain met (71.86 dB, at least 70) x_ff_hot_lv_rchi; ugf met (11.92 MHz, at least 8) x_ff_hot_lv_rchi; dc_gain_cm0 met (72.05 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.84 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 83.64 | phase_margin met (83.64 deg, at least 55) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.3771, hold_err_mv 50.63 | wake met (0.3771 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.3771 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2419 | ipd met (0.2419 uA, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.46, high_mv 37.69 | swing_low met (19.46 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (37.69 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.1923, icore_ua 7.94 | startup met (0.1922 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 75.78, ugf_mhz 11.29 | dc_gain met (75.78 dB, at least 70) x_ff_cold_lv_rchi; ugf met (11.29 MHz, at least 8) x_ff_cold_lv_rchi; dc_gain_cm0 met (76.49 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.71 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 85.16 | phase_margin met (85.16 deg, at least 55) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.3248, hold_err_mv 65.07 | wake met (0.3248 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.3248 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua 0.0007275 | ipd met (0.0007275 uA, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.881, high_mv 26.09 | swing_low met (9.881 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (26.09 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.1872, icore_ua 9.921 | startup met (0.1872 us, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 77.34, ugf_mhz 14.41 | dc_gain met (77.34 dB, at least 70) x_ss_cold_rclo; ugf met (14.41 MHz, at least 8) x_ss_cold_rclo; dc_gain_cm0 met (78.13 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (15.57 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 58.37 | phase_margin met (58.37 deg, at least 55) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.245, hold_err_mv 93.41 | wake met (0.2451 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.2451 us, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.05417 | ipd met (0.05417 uA, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.644, high_mv 34.88 | swing_low met (9.644 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (34.88 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.2343, icore_ua 14.3 | startup met (0.2343 us, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 83.21, ugf_mhz 20.89 | dc_gain met (83.21 dB, at least 70) x_ss_hot_rclo; ugf met (20.89 MHz, at least 8) x_ss_hot_rclo; dc_gain_cm0 met (82.86 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (22.13 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 62.58 | phase_margin met (62.58 deg, at least 55) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.3774, hold_err_mv 105.5 | wake met (0.3774 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.3774 us, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua -0.01167 | ipd met (-0.01167 uA, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 18.15, high_mv 51.36 | swing_low met (18.15 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (51.36 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.05517, icore_ua 13.19 | startup met (0.05517 us, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 76.07, ugf_mhz 20.57 | dc_gain met (76.07 dB, at least 70) x_ff_hot_lv_rclo; ugf met (20.57 MHz, at least 8) x_ff_hot_lv_rclo; dc_gain_cm0 met (75.76 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (21.6 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 65.25 | phase_margin met (65.25 deg, at least 55) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.1885, hold_err_mv 84.47 | wake met (0.1885 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.1885 us, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2248 | ipd met (0.2248 uA, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 21.47, high_mv 40.18 | swing_low met (21.47 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (40.18 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.2462, icore_ua 11.16 | startup met (0.2462 us, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 73.08, ugf_mhz 11.96 | dc_gain met (73.08 dB, at least 70) x_ff_hot_lv_rchi; ugf met (11.96 MHz, at least 8) x_ff_hot_lv_rchi; dc_gain_cm0 met (73.24 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.88 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 84.23 | phase_margin met (84.23 deg, at least 55) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.4922, hold_err_mv 52.28 | wake met (0.4922 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.4922 us, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2522 | ipd met (0.2522 uA, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.02, high_mv 37.5 | swing_low met (19.02 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (37.5 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.2933, icore_ua 7.94 | startup met (0.2933 us, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 75.33, ugf_mhz 11.27 | dc_gain met (75.33 dB, at least 70) x_ff_cold_lv_rchi; ugf met (11.27 MHz, at least 8) x_ff_cold_lv_rchi; dc_gain_cm0 met (76.04 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.68 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 85.98 | phase_margin met (85.99 deg, at least 55) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.4245, hold_err_mv 64.48 | wake met (0.4245 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.4245 us, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua -0.0334 | ipd met (-0.0334 uA, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.852, high_mv 26.17 | swing_low met (9.852 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (26.17 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
+
+## Extracted (run at commit 0bc1494)
+
+| crossing | bench | figures | rows |
+|---|---|---|---|
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.2123, icore_ua 9.849 | startup met (0.2123 us, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 76.56, ugf_mhz 13.28 | dc_gain met (76.56 dB, at least 70) x_ss_cold_rclo; ugf met (13.28 MHz, at least 8) x_ss_cold_rclo; dc_gain_cm0 met (77.36 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (14.34 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 56.85 | phase_margin met (56.85 deg, at least 55) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.2795, hold_err_mv 81.14 | wake met (0.2795 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.2795 us, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua -0.01805 | ipd met (-0.01805 uA, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.723, high_mv 33.9 | swing_low met (9.723 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (33.9 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.2829, icore_ua 14.24 | startup met (0.2829 us, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 83.09, ugf_mhz 19.61 | dc_gain met (83.09 dB, at least 70) x_ss_hot_rclo; ugf met (19.61 MHz, at least 8) x_ss_hot_rclo; dc_gain_cm0 met (82.8 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (20.77 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 59.59 | phase_margin met (59.59 deg, at least 55) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.421, hold_err_mv 93.47 | wake met (0.421 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.421 us, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.006143 | ipd met (0.006144 uA, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 17.96, high_mv 50.31 | swing_low met (17.96 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (50.31 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.1143, icore_ua 13.37 | startup met (0.1143 us, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 76.11, ugf_mhz 19.96 | dc_gain met (76.11 dB, at least 70) x_ff_hot_lv_rclo; ugf met (19.96 MHz, at least 8) x_ff_hot_lv_rclo; dc_gain_cm0 met (75.81 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (20.98 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 61.69 | phase_margin met (61.69 deg, at least 55) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.2939, hold_err_mv 78.51 | wake met (0.2939 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.2939 us, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2678 | ipd met (0.2678 uA, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 21.46, high_mv 39.13 | swing_low met (21.46 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (39.13 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.2422, icore_ua 11.3 | startup met (0.2422 us, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 73.16, ugf_mhz 11.7 | dc_gain met (73.16 dB, at least 70) x_ff_hot_lv_rchi; ugf met (11.7 MHz, at least 8) x_ff_hot_lv_rchi; dc_gain_cm0 met (73.32 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.61 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 81.66 | phase_margin met (81.66 deg, at least 55) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.4967, hold_err_mv 48.57 | wake met (0.4967 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.4967 us, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2992 | ipd met (0.2992 uA, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.2, high_mv 36.46 | swing_low met (19.2 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (36.46 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.3105, icore_ua 8.068 | startup met (0.3105 us, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 75.49, ugf_mhz 11.07 | dc_gain met (75.49 dB, at least 70) x_ff_cold_lv_rchi; ugf met (11.07 MHz, at least 8) x_ff_cold_lv_rchi; dc_gain_cm0 met (76.2 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.49 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 84.23 | phase_margin met (84.23 deg, at least 55) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.4478, hold_err_mv 58.39 | wake met (0.4478 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.4478 us, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua -0.006703 | ipd met (-0.006703 uA, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.849, high_mv 25.1 | swing_low met (9.849 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (25.1 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
 

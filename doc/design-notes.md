@@ -115,4 +115,5 @@ benches average with `integ`.
     (same W/L, 2.25 times the area): 2.05 mV on the same seeds; the cost is gate area on vbp, which
     the bias must charge on a wake: wake at ss_cold 0.24 to 0.34 us (schematic). W=160 L=4 gave
     1.91 mV but 0.42 us. The summing block draws MS in two rows (ABABA / BABAB), its n-tap strip
-    moved under them. The runs are in doc/attempts/offset-stretch.md.
+    moved under them. On the extraction (signoff run, 0bc1494): 2.37 mV, and the wake's worst 0.404 us
+    at tt (0.314 us at ss_hot before). The runs are in doc/attempts/offset-stretch.md.
