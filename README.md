@@ -28,7 +28,7 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every row figure below comes from one run: `.ci/run` on a clean clone of commit COMMIT with an
+Every row figure below comes from one run: `.ci/run` on a clean clone of commit 576f14a with an
 empty HOME, which runs `signoff run signoff/sciburst.toml`: every bench simulates the extracted
 netlist of the drawn cell (Magic extraction with its wiring capacitance; the schematic is used for
 LVS only). "tt" is the typical corner (1.8 V, 27 C); "worst" is the worst of the five corners (tt,
@@ -59,11 +59,11 @@ and in `layout/bias.tcl`) fails spec:startup on the extraction; pair_drain_via_m
 via on a pair finger's drain in `layout/inpair.tcl`) fails LVS in `signoff/sciburst_core.toml`.
 
 The drawn cell, from `signoff run signoff/sciburst_core.toml` in the same CI run: 409.8 um wide and
-127.5 um tall, 52272 um2 (the figure sciburst.area_um2); wiring capacitance 2470 fF
+127.4 um tall (its bounding box in Magic), 52272 um2 (signoff's figure sciburst.area_um2); wiring capacitance 2470 fF
 (sciburst.wiring_fF); zero DRC errors in Magic and in KLayout, LVS matched, and phase margin on the
-extraction at least 56.8 deg over tt, ss_cold, ff_hot and the crossing ss, 1.62 V, -40 C, res and cap
-low (the least, 56.8 deg, at that crossing): SIGNOFF PASS. The cell is one row of blocks under a
-wiring channel, which leaves empty area above the shorter blocks.
+extraction 71.9 deg at tt, 76.6 at ss_cold, 57.6 at ff_hot and 56.8 at the crossing ss, 1.62 V,
+-40 C, res and cap low: SIGNOFF PASS. The cell is one row of blocks under a wiring channel, which
+leaves empty area above the shorter blocks.
 
 The crossings beyond the five corners (`make crossings`, outside CI, both views in
 `doc/crossings.md`, commit 0bc1494): every row met on the schematic and on the extraction. The
@@ -72,7 +72,7 @@ thinnest: phase margin 56.85 deg (extracted) at ss, 1.62 V, -40 C, res and cap l
 res and cap high.
 
 Not built yet, and standing in `signoff/pending`: the numpy model and its row model_wake, the
-datasheet, and the circuit fault that must move a figure of the model. CI took CITIME s in that run
+datasheet, and the circuit fault that must move a figure of the model. CI took 1474 s in that run
 (8 cores); most of it is the startup_left_on fault at ff_cold, where the faulted amplifier rings and
 the 104 us start-up transient runs on a nanosecond time step.
 
