@@ -31,7 +31,7 @@ build/netlist/sciburst.spice: $(NETLISTS) netlist/sciburst.spice
 # layout/sciburst.tcl places the blocks and wires them. A script that leaves no cell fails the build.
 layout: build/layout/sciburst.mag
 
-build/layout/sciburst.mag: $(BLOCKS:%=layout/%.tcl) layout/draw.tcl layout/sciburst.tcl
+build/layout/sciburst.mag: $(BLOCKS:%=layout/%.tcl) layout/draw.tcl layout/centred.tcl layout/sciburst.tcl
 	@mkdir -p build/layout
 	@for b in $(BLOCKS) sciburst; do \
 	  cell=$$( [ $$b = sciburst ] && echo sciburst || echo sciburst_$$b ); rm -f build/layout/$$cell.mag; \

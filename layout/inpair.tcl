@@ -24,16 +24,8 @@ set top 15.8    ;# top edge of the block (upper edge of the ports)
 set ox [expr {-($ringL - $ringW/2.0 - $nwgrow)}]
 set oy [expr {-($ringB - $ringW/2.0 - $nwgrow)}]
 
-proc um {v} { return [format "%.3fum" $v] }
-proc bx {x1 y1 x2 y2} {
-    global ox oy
-    box [um [expr {$x1+$ox}]] [um [expr {$y1+$oy}]] [um [expr {$x2+$ox}]] [um [expr {$y2+$oy}]]
-}
-proc rect {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
-# square of side s centred on (x, y)
-proc sq {layer x y s} { set h [expr {$s/2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc via1 {x y} { sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26 }
-proc via2 {x y} { sq metal2 $x $y 0.38; sq metal3 $x $y 0.40; sq via2 $x $y 0.28 }
+# um, bx, rect, sq, via1, via2, place (by the diffusion's centre) and tapring: layout/centred.tcl
+source [file join [file dirname [file normalize [info script]]] centred.tcl]
 proc stack {x y} { via1 $x $y; via2 $x $y }
 # vertical / horizontal wire of width w
 proc vw {layer x y1 y2 w} { set h [expr {$w/2.0}]; rect $layer [expr {$x-$h}] $y1 [expr {$x+$h}] $y2 }
@@ -44,34 +36,6 @@ proc port {name x w ybot} {
     set h [expr {$w/2.0}]
     rect metal2 [expr {$x-$h}] $ybot [expr {$x+$h}] $top
     label $name n metal2
-}
-# place a kit device so that the centre of its diffusion lands on (cx, cy).
-# yoff: y of the diffusion centre in the generated cell (-0.18 with a top gate contact only,
-# +0.18 with a bottom one only).
-proc place {name dev cx cy yoff args} {
-    global cell ox oy
-    box 0 0 0 0
-    magic::gencell sky130::$dev $name {*}$args
-    set d [instance list celldef $name]
-    load $d
-    select top cell
-    set cb [box values]
-    load $cell
-    select cell $name
-    set llx [expr {$cx + $ox + [lindex $cb 0]*0.005}]
-    set lly [expr {$cy - $yoff + $oy + [lindex $cb 1]*0.005}]
-    move to [um $llx] [um $lly]
-    select clear
-}
-# n-tap ring (centre lines x1..x2, y1..y2): tap, licon, li, mcon and metal1 all round
-proc ntapring {x1 y1 x2 y2 w} {
-    foreach {l ww} [list nsd $w locali $w nsc 0.17 metal1 $w mcon 0.17] {
-        set h [expr {$ww/2.0}]
-        rect $l [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y1+$h}]
-        rect $l [expr {$x1-$h}] [expr {$y2-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
-        rect $l [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x1+$h}] [expr {$y2+$h}]
-        rect $l [expr {$x2-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
-    }
 }
 
 set pdev sky130_fd_pr__pfet_01v8_lvt
@@ -102,7 +66,7 @@ place XMTB $pdev $xm $yB 0.18 w 8 l 2 nf 4 guard 0 topc 0 botc 1
 # ---- n-well, n-tap ring on VDD ----
 set h [expr {$ringW/2.0 + $nwgrow}]
 rect nwell [expr {$ringL-$h}] [expr {$ringB-$h}] [expr {$ringR+$h}] [expr {$ringT+$h}]
-ntapring $ringL $ringB $ringR $ringT $ringW
+tapring n $ringL $ringB $ringR $ringT $ringW
 
 # ---- tail: pair strips +-p and MT strips 1, 3 joined between the rows, one metal1 bar at y = 0
 foreach x [list -$p $p [expr {$xm-$pm}] [expr {$xm+$pm}]] {

@@ -25,40 +25,8 @@ if {[file exists $cell.mag]} {file delete $cell.mag}
 load $cell
 snap internal
 
-proc um {v} { return [format "%.3fum" $v] }
-proc rect {layer x1 y1 x2 y2} { box [um $x1] [um $y1] [um $x2] [um $y2]; paint $layer }
-proc sq {layer x y s} { set h [expr {$s/2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-proc via1 {x y} { sq metal1 $x $y 0.32; sq metal2 $x $y 0.32; sq via1 $x $y 0.26 }
-proc via2 {x y} { sq metal2 $x $y 0.38; sq metal3 $x $y 0.40; sq via2 $x $y 0.28 }
-
-# place a kit device so that the centre of its diffusion lands on (cx, cy); yoff is the diffusion
-# centre's y in the generated cell (gate contacts on top only).
-proc place {name dev cx cy yoff args} {
-    global cell
-    box 0 0 0 0
-    magic::gencell sky130::$dev $name {*}$args
-    set d [instance list celldef $name]
-    load $d
-    select top cell
-    set cb [box values]
-    load $cell
-    select cell $name
-    move to [um [expr {$cx + [lindex $cb 0]*0.005}]] [um [expr {$cy - $yoff + [lindex $cb 1]*0.005}]]
-    select clear
-}
-
-# tap ring (centre lines x1..x2, y1..y2, width w): diffusion, contact, li, mcon, metal1 all round
-proc tapring {kind x1 y1 x2 y2 w} {
-    set d [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set c [expr {$kind eq "n" ? "nsc" : "psc"}]
-    foreach {l ww} [list $d $w locali $w $c 0.17 metal1 $w mcon 0.17] {
-        set h [expr {$ww/2.0}]
-        rect $l [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y1+$h}]
-        rect $l [expr {$x1-$h}] [expr {$y2-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
-        rect $l [expr {$x1-$h}] [expr {$y1-$h}] [expr {$x1+$h}] [expr {$y2+$h}]
-        rect $l [expr {$x2-$h}] [expr {$y1-$h}] [expr {$x2+$h}] [expr {$y2+$h}]
-    }
-}
+# um, rect, sq, via1, via2, place (by the diffusion's centre) and tapring: layout/centred.tcl
+source [file join [file dirname [file normalize [info script]]] centred.tcl]
 
 # ---- rows: kind, strip buses (top to bottom, 0.8 um pitch from 1.2 um under the row's top),
 # gate buses (the first at the gate contacts' top edge, then 0.8 um up), deepest finger

@@ -106,7 +106,7 @@ kit's magicrc), Python 3 with pytest, and the SKY130 kit under `$PDK_ROOT`.
 |---|---|
 | `xschem/*.sch` | the five leaf cells. inpair, summing and output are typed out by `xschem/src/make_sch.py` from the hand-written device lists `xschem/src/CELL.devices` (each device with the reason for its size); bias and pdsw are hand-written schematics |
 | `netlist/sciburst.spice` | the hand-written top (no wire loads: every bench simulates the drawn cell's extraction) |
-| `layout/` | Magic Tcl: one script a layout block (`bias`, `pdsw`, `inpair`, `summing`, `output`) with the kit's device generators, `draw.tcl` (the drawing procs and terminal readers that `bias.tcl` and `pdsw.tcl` share), and `sciburst.tcl`, which places the blocks and wires them by explicit paths (`make layout`, into `build/layout/`) |
+| `layout/` | Magic Tcl: one script a layout block (`bias`, `pdsw`, `inpair`, `summing`, `output`) with the kit's device generators, `draw.tcl` (the drawing procs and terminal readers that `bias.tcl` and `pdsw.tcl` share), `centred.tcl` (the procs that `inpair.tcl` and `summing.tcl` share: shapes, vias, devices placed by their diffusion's centre, tap rings), and `sciburst.tcl`, which places the blocks and wires them by explicit paths (`make layout`, into `build/layout/`) |
 | `benches/` | plain ngspice decks, one per figure, the swing bench's post script, and the crossing runs (`crossings.toml`, `crossings.py`; `make crossings`, outside CI) |
 | `signoff/` | `sciburst.toml` (the drawn cell, the leaves for block benches, benches, faults, project rows), `sciburst_core.toml` (the drawn cell's DRC, LVS and phase margin at its thinnest corners, with the layout fault), `sciburst.limits.toml` (the locked rows, an exact copy), `pending` |
 | `sizing/` | the sizing tool (current-mirror generator, first-cut equations) |
