@@ -207,6 +207,6 @@ the failures that moved them are in the design notes. Where they differ from the
 | Cc | 2 pF total | 1.6 pF (0.8 pF a side) | phase margin was 73-84 deg with 2 pF; 0.72 pF a side gave 58 deg at ff, 0.88 pF left 8.6 MHz at ss_cold |
 | PMOS source unit | W=10.27 L=1.62 for Ro/Vomin targets | W=16 L=2 (5 uA) | headroom above gp at ff_hot (near weak inversion) and area for the offset sigma |
 | top sources | 20 uA | 25 uA | review R9: 1.25 I_tail (design notes, entry 11) |
-| top sources MS1, MS2 | - | W=120 L=3 nf=10 (W/L 40, 5 vbp units of density) | their gm is 1.6 gm1, so their area sets much of the offset sigma: W=80 L=2 left offset_stretch at 3.12 mV on the extraction (design notes, entry 19; doc/attempts/offset-stretch.md) |
+| top sources MS1, MS2 | - | W=120 L=3 nf=10 (W/L 40, 5 vbp units of density) | their gm is 1.6 gm1, so their area sets much of the offset sigma: W=80 L=2 left offset_stretch at 3.12 mV (signoff run, extracted, tt, 26937fd), W=120 L=3 2.37 mV (extracted, 0bc1494) (design notes, entry 19; doc/attempts/offset-stretch.md) |
 | NMOS sink | W=1.25 L=1.25 a unit | W=64 L=4 (35 uA, W/L 16) | area and low gm for the offset; VDS(sat) near 0.18 V at ff_hot under the L=2 cascode |
 | Rz | 1.95-7.3 kOhm by rule | res_high_po_0p69, P side L=11 (about 5 kOhm), N side L=27 (about 12.6 kOhm), each plus its switch | the loop bench's phase margin at ff, the least (design notes, entry 14), then at the crossing ss, 1.62 V, -40 C, res and cap low (entry 15; L=9 and 18 before) |
