@@ -28,7 +28,7 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every row figure below comes from one run: `.ci/run` on a clean clone of commit 576f14a with an
+Every row figure below comes from one run: `.ci/run` on a clean clone of commit 36368e2 with an
 empty HOME, which runs `signoff run signoff/sciburst.toml`: every bench simulates the extracted
 netlist of the drawn cell (Magic extraction with its wiring capacitance; the schematic is used for
 LVS only). "tt" is the typical corner (1.8 V, 27 C); "worst" is the worst of the five corners (tt,
@@ -72,7 +72,7 @@ thinnest: phase margin 56.85 deg (extracted) at ss, 1.62 V, -40 C, res and cap l
 res and cap high.
 
 Not built yet, and standing in `signoff/pending`: the numpy model and its row model_wake, the
-datasheet, and the circuit fault that must move a figure of the model. CI took 1474 s in that run
+datasheet, and the circuit fault that must move a figure of the model. CI took 1295 s in that run
 (8 cores); most of it is the startup_left_on fault at ff_cold, where the faulted amplifier rings and
 the 104 us start-up transient runs on a nanosecond time step.
 
