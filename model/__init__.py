@@ -1,0 +1,1 @@
+"""Sciburst behavioural model and its bench (signoff command bench `model`)."""

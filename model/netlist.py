@@ -1,0 +1,44 @@
+"""What the model reads from the netlist that signoff gives: device sizes of the output leaf.
+
+Hand-written. The Miller caps and nulling resistors are taken as netlisted (architecture, Model
+and sizing): W and L of XCCP/XCCN and L of XRZP/XRZN in `.subckt output`. A missing device or
+parameter raises ValueError.
+"""
+from __future__ import annotations
+
+import re
+
+
+def subckt(text: str, name: str) -> str:
+    m = re.search(rf"^\.subckt {name}\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"no .subckt {name} in the netlist")
+    # join continuation lines
+    return re.sub(r"\n\+", " ", m.group(0))
+
+
+def device_params(text: str, cell: str, device: str, keys: tuple[str, ...]) -> dict[str, float]:
+    body = subckt(text, cell)
+    for line in body.splitlines():
+        tok = line.split()
+        if tok and tok[0].upper() == device.upper():
+            found = {}
+            for t in tok[1:]:
+                k, sep, v = t.partition("=")
+                if sep and k.upper() in (x.upper() for x in keys):
+                    found[k.upper()] = float(v)
+            missing = [k for k in keys if k.upper() not in found]
+            if missing:
+                raise ValueError(f"{device} in {cell}: no {', '.join(missing)}")
+            return {k: found[k.upper()] for k in keys}
+    raise ValueError(f"no device {device} in .subckt {cell}")
+
+
+def compensation_sizes(text: str) -> dict[str, float]:
+    """{RZP_L, RZN_L, CCP_W, CCP_L, CCN_W, CCN_L} in um, from the output leaf."""
+    rzp = device_params(text, "output", "XRZP", ("L",))
+    rzn = device_params(text, "output", "XRZN", ("L",))
+    ccp = device_params(text, "output", "XCCP", ("W", "L"))
+    ccn = device_params(text, "output", "XCCN", ("W", "L"))
+    return {"RZP_L": rzp["L"], "RZN_L": rzn["L"], "CCP_W": ccp["W"], "CCP_L": ccp["L"],
+            "CCN_W": ccn["W"], "CCN_L": ccn["L"]}
