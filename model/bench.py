@@ -73,9 +73,11 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     p.update(f)
 
     # output stage: DC curve against the drive, the drive node's admittance, the clipping
+    i_q = (V_INP - vdd / 2) / RL      # at OUT = 0.5 V the stage sinks the rated load's current
     runs.run(folder, "output_dc", runs.fill(deck("output_dc"), {
-        **base, "PARASITICS": runs.parasitics_lines(caps, LEAVES), "VGN": f"{vdd / 3:.4f}"}),
-        records=("output_dc.txt", "output_ac.txt", "output_clip.txt"))
+        **base, "PARASITICS": runs.parasitics_lines(caps, LEAVES), "VGN": f"{vdd / 3:.4f}",
+        "IQ": f"{i_q:.6e}"}), ("vgn_q",),
+        records=("output_dc.txt", "output_ac.txt", "output_clip.txt", "output_go.txt"))
     r = runs.read_record(folder / "output_dc" / "output_dc.txt", ("v-sweep", "vg", "v(gp)", "iout"),
                          min_rows=100)
     p["vgn_table"], p["vg_table"], p["vgp_table"], p["iout_table"] = (
@@ -92,9 +94,12 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     p["clip_source"] = clip["iout"][: n // 2]    # gn at 0: sourcing fully
     p["clip_sink"] = -clip["iout"][n // 2:]      # gn at VDD: sinking fully
 
-    # the quiescent drive of the buffer at 0.5 V with the rated load: the stage sinks the load's
-    # current (vmid - 0.5)/RL
-    i_q = (V_INP - vdd / 2) / RL
+    go = runs.read_record(folder / "output_dc" / "output_go.txt", ("v-sweep", "iout"), 20)
+    # output conductance: the current into OUT falls as OUT rises
+    p["g_out"] = -float(np.polyfit(go["v-sweep"], go["iout"], 1)[0])
+    if p["g_out"] <= 0:
+        raise runs.RunError(f"output_dc: output conductance {p['g_out']:.3g} S is not positive")
+    # the quiescent drive of the buffer at 0.5 V with the rated load
     order = np.argsort(p["iout_table"])
     p["vgn_q"] = float(np.interp(i_q, p["iout_table"][order], p["vgn_table"][order]))
     p["vgp_q"] = float(np.interp(i_q, p["iout_table"][order], p["vgp_table"][order]))
@@ -190,6 +195,7 @@ def model_parameters(p: dict, vdd: float) -> dict:
     order = np.argsort(p["vg_table"])
     q["Gm2"] = -float(np.interp(p["vg_q"], p["vg_table"][order], np.gradient(p["iout_table"], p["vg_table"])[order]))
     q["CL"] = CL_LOAD + p["c_out_ext"]
+    q["RLo"] = 1.0 / (1.0 / RL + p["g_out"])     # the load in parallel with the stage's own output
     q["i_max_pos"], q["i_max_neg"] = float(i1.max()), float(-i1.min())
     return q
 
@@ -203,7 +209,7 @@ def main() -> int:
     q = model_parameters(p, vdd)
     vmid = vdd / 2
 
-    a0, p1, p2, z = eq.two_stage_poles(q["gm1"], q["R1"], q["C1"], q["Cc"], q["Rz"], q["Gm2"], RL, q["CL"])
+    a0, p1, p2, z = eq.two_stage_poles(q["gm1"], q["R1"], q["C1"], q["Cc"], q["Rz"], q["Gm2"], q["RLo"], q["CL"])
     fu = eq.unity_gain_frequency(a0, p1, p2, z)
     pm = eq.phase_margin_deg(a0, p1, p2, z)
     sr = eq.slew_rate(min(q["i_max_pos"], q["i_max_neg"]), q["Cc"])
@@ -220,7 +226,7 @@ def main() -> int:
     vn_rms = eq.integrated_noise(f, en, a0, p1, p2, z)
 
     thd = eq.buffer_thd(THD_AMPLITUDE, vmid, THD_FREQ, RL, q["CL"], p["vg_table"], p["iout_table"],
-                        q["gm1"], q["R1"], q["C1"], q["Cc"])
+                        q["gm1"], q["R1"], q["C1"], q["Cc"], g_out=p["g_out"], v_curve=V_INP)
 
     # the wake-up: the plates' voltage over OUT, held at the release, from the transistors' run
     k_rel = int(np.searchsorted(p["tr_t"], -10e-9))
@@ -229,6 +235,8 @@ def main() -> int:
               t_rel=p["t_rel"], vin_table=p["vin_table"],
               i1_table=p["i1_table"], vg_table=p["vg_table"], iout_table=p["iout_table"],
               C1=q["C1"], R1=q["R1"], vg_q=p["vg_q"], Cc=q["Cc"], Rz=q["Rz"], CL=q["CL"], RL=RL,
+              g_out=p["g_out"], v_curve=V_INP, clip_vo=p["clip_vo"], clip_source=p["clip_source"],
+              clip_sink=p["clip_sink"],
               vmid=vmid, v_inp=V_INP, K=p["K"], vo0=float(p["tr_out"][k_rel]), v_held=v_held,
               vg0=vmid)
     tm, vm = eq.wake_transient(wp, WAKE_END)
@@ -252,7 +260,7 @@ def main() -> int:
         "model_z_mhz": z / 2 / np.pi / 1e6,
         "model_gm1_us": q["gm1"] * 1e6, "model_r1_mohm": q["R1"] / 1e6, "model_c1_pf": q["C1"] * 1e12,
         "model_cc_pf": q["Cc"] * 1e12, "model_rz_kohm": q["Rz"] / 1e3, "model_gm2_ms": q["Gm2"] * 1e3,
-        "model_cl_pf": q["CL"] * 1e12,
+        "model_cl_pf": q["CL"] * 1e12, "model_rout_kohm": 1e-3 / p["g_out"],
         "model_slew_v_per_us": sr / 1e6, "model_itail_ua": min(q["i_max_pos"], q["i_max_neg"]) * 1e6,
         "model_clip_low_mv": v_low * 1e3, "model_clip_high_mv": (vdd - v_high) * 1e3,
         "model_vos_sys_uv": vos * 1e6,

@@ -126,11 +126,12 @@ def thermal_noise_density(R, temp_c):
 # ---- distortion ---------------------------------------------------------------------------------
 
 def buffer_thd(amplitude, vmid, freq, RL, CL, vg_table, iout_table, gm1, R1, C1, Cc,
-               n_harm=7, n=1024):
+               g_out=0.0, v_curve=None, n_harm=7, n=1024):
     """THD of the unity-gain buffer at `freq` for a sine of `amplitude` about vmid at OUT.
 
-    The output stage must deliver i(t) = (vo - vmid)/RL + CL dvo/dt; its DC curve, inverted, gives
-    the drive vg(t) that this takes. The first stage supplies the drive node's current
+    The output stage must deliver i(t) = (vo - vmid)/RL + CL dvo/dt; its DC curve F, taken at OUT =
+    v_curve and less its output conductance g_out (vo - v_curve), inverted, gives the drive vg(t)
+    that this takes. The first stage supplies the drive node's current
     (1/R1 + j k w (C1 + Cc)) Vg_k at each harmonic k, which takes an input error
     e_k = Vg_k |1/R1 + j k w (C1 + Cc)| / gm1. In the buffer that error is the output's distortion:
     THD = sqrt(sum_k>=2 e_k^2) / amplitude."""
@@ -138,6 +139,8 @@ def buffer_thd(amplitude, vmid, freq, RL, CL, vg_table, iout_table, gm1, R1, C1,
     w = 2 * np.pi * freq
     vo = vmid + amplitude * np.sin(w * t)
     i_needed = (vo - vmid) / RL + CL * amplitude * w * np.cos(w * t)
+    if v_curve is not None:
+        i_needed = i_needed + g_out * (vo - v_curve)
     vg_table, iout_table = np.asarray(vg_table, float), np.asarray(iout_table, float)
     if i_needed.min() < iout_table.min() or i_needed.max() > iout_table.max():
         raise ValueError("the output stage's DC curve does not reach the current the sine needs")
@@ -190,14 +193,17 @@ def wake_transient(p, t_end, dt=0.05e-9):
     p holds the block runs' waveforms against time from PD's fall: t_bias with x_bias (the bias
     current over its final value), c_pos and c_neg (the first stage, first_stage_current); t_rel
     (the caps' release); vin_table and i1_table (the first stage's DC transfer); vg_table and
-    iout_table (the output stage's DC curve F); C1, R1, vg_q (drive at rest), Cc, Rz, CL, RL, vmid,
+    iout_table (the output stage's DC curve F, at OUT = v_curve), g_out (its output conductance); C1, R1, vg_q (drive at rest), Cc, Rz, CL, RL, vmid,
     v_inp, K (output error per unit of bias excess), vo0 and v_held (OUT and the plates' mean
     voltage over OUT at the release) and vg0 (the drive before the release).
 
         i1  = first_stage_current(vo - v_inp - K eps(t))
         C1 dvg/dt = i1 - (vg - vx)/Rz - (vg - vg_q)/R1
         Cc d(vx - vo)/dt = (vg - vx)/Rz
-        CL dvo/dt = s(t) F(vg) + (vg - vx)/Rz - (vo - vmid)/RL
+        CL dvo/dt = s(t) [F(vg) - g_out (vo - v_curve)] + (vg - vx)/Rz - (vo - vmid)/RL
+
+    the stage's current held within the most it can source and sink at that OUT (clip_vo,
+    clip_source, clip_sink, from its DC curve with the drive at either end), when p gives them.
 
     s(t) is ab_on: how far the class-AB control's own bias (the gates of its floating pair) has
     come towards its final value, since that control puts the gates on the drive's curve.
@@ -212,16 +218,24 @@ def wake_transient(p, t_end, dt=0.05e-9):
     io_t = np.asarray(p["iout_table"], float)[order]
     C1, R1, Cc, Rz, CL, RL = p["C1"], p["R1"], p["Cc"], p["Rz"], p["CL"], p["RL"]
     vmid, v_inp, K, vg_q = p["vmid"], p["v_inp"], p["K"], p["vg_q"]
+    g_out, v_curve = p.get("g_out", 0.0), p.get("v_curve", 0.0)
+    clip = p.get("clip_vo")
+    if clip is not None:
+        clip_vo = np.asarray(p["clip_vo"], float)
+        clip_source, clip_sink = np.asarray(p["clip_source"], float), np.asarray(p["clip_sink"], float)
 
     def deriv(t, y):
         vg, vx, vo = y
-        x = np.interp(t, tb, xb)
         eps = np.interp(t, tb, eps_b)
         i1 = first_stage_current(vo - v_inp - K * eps, np.interp(t, tb, cpos_b),
                                  np.interp(t, tb, cneg_b), vin_t, i1_t)
         iz = (vg - vx) / Rz
         s = np.interp(t, tb, ab_b)
-        dvo = (s * np.interp(vg, vg_t, io_t) + iz - (vo - vmid) / RL) / CL
+        i_stage = np.interp(vg, vg_t, io_t) - g_out * (vo - v_curve)
+        if clip is not None:
+            # no more than the fully driven stage gives at this OUT (it runs out of headroom at a rail)
+            i_stage = min(max(i_stage, -np.interp(vo, clip_vo, clip_sink)), np.interp(vo, clip_vo, clip_source))
+        dvo = (s * i_stage + iz - (vo - vmid) / RL) / CL
         dvg = (i1 - iz - (vg - vg_q) / R1) / C1
         dvx = iz / Cc + dvo
         return np.array([dvg, dvx, dvo])

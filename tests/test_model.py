@@ -250,3 +250,17 @@ def test_compensation_sizes_from_the_output_leaf():
     assert s == {"RZP_L": 11, "RZN_L": 27, "CCP_W": 20, "CCP_L": 20, "CCN_W": 20, "CCN_L": 19}
     with pytest.raises(ValueError):
         netlist.compensation_sizes(text.replace("XRZN", "XRZQ"))
+
+
+def test_wake_transient_holds_the_stage_within_its_clipping():
+    # the drive starts far up its curve (a large sink); the stage can sink nothing below 0.6 V, so
+    # OUT stops there; free, it falls below 0.3 V
+    vo = np.linspace(0, 1.8, 181)
+    p = _wake_params(vg0=1.4, v_held=0.5, c_pos=np.zeros(5001), c_neg=np.zeros(5001),
+                     clip_vo=vo, clip_source=np.full_like(vo, 1e-3),
+                     clip_sink=np.where(vo > 0.6, 1e-3, 0.0))
+    t, out = eq.wake_transient(p, 0.3e-6, dt=0.05e-9)
+    assert out.min() > 0.58
+    p_free = _wake_params(vg0=1.4, v_held=0.5, c_pos=np.zeros(5001), c_neg=np.zeros(5001))
+    t, out_free = eq.wake_transient(p_free, 0.3e-6, dt=0.05e-9)
+    assert out_free.min() < 0.3

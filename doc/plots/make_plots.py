@@ -53,7 +53,7 @@ SIMS = {
 }
 # figures each plot's bench must print (any figure line is required; the model's names are the lead's)
 NEEDS = {"bode": ["gain_db", "ugf_mhz"], "swing": ["low_mv", "high_mv", "low_ideal_v", "high_ideal_v"],
-         "wake": [], "layout": []}
+         "wake": ["wake_tr_us", "wake_model_us", "wake_err_pct"], "layout": []}
 
 
 class PlotError(Exception):
@@ -86,17 +86,27 @@ def sim(config, bench, corner, name, needs):
     m = re.search(rf"^{bench} {corner}( [^:]*)?: (.*)$", text, re.M)
     if not m:
         raise PlotError(f"{where} printed no figures for {bench} at {corner}")
+    # signoff shortens a long line to its first figures and "and N more"
+    items = re.sub(r" and \d+ more$", "", m.group(2))
     try:
-        figures = {k.strip(): float(v) for k, _, v in (i.partition("=") for i in m.group(2).split(", "))}
+        figures = {k.strip(): float(v) for k, _, v in (i.partition("=") for i in items.split(", "))}
     except ValueError:
         raise PlotError(f"{where}: can't read the figures line {m.group(0)!r}")
-    missing = [f for f in needs if f not in figures]
-    if missing:
-        raise PlotError(f"{where}: no figure {', '.join(missing)}")
     folders = [d for d in glob.glob(os.path.join(out, "spec", bench, corner + "*"))
                if os.path.basename(d) == corner or os.path.basename(d).startswith(corner + "_")]
     if len(folders) != 1:
         raise PlotError(f"{where}: expected one run folder {out}/spec/{bench}/{corner}*, found {len(folders)}")
+    # a command bench's own output holds every figure as "name = value"
+    log = os.path.join(folders[0], "command.log")
+    if os.path.exists(log):
+        with open(log) as f:
+            for line in f:
+                mm = re.match(r"^(\w+) = (\S+)$", line.strip())
+                if mm:
+                    figures[mm.group(1)] = float(mm.group(2))
+    missing = [f for f in needs if f not in figures]
+    if missing:
+        raise PlotError(f"{where}: no figure {', '.join(missing)}")
     try:
         with open(os.path.join(folders[0], "cells.spice")) as f:
             extracted = "* sciburst, extracted by Magic" in f.read().splitlines()
@@ -278,12 +288,16 @@ def plot_wake(runs, rev):
         if np.any(np.diff(data[:, 0]) < 0):
             raise PlotError(f"{path}: t_us runs backwards")
         t, tr, mo = data.T
-        ax_o.plot(t, tr, colour, lw=1, label=f"{r['corner']} transistors")
-        ax_o.plot(t, mo, colour, ls="--", lw=1, label=f"{r['corner']} model")
+        fg = r["figures"]
+        ax_o.plot(t, tr, colour, lw=1, label=f"{r['corner']} transistors, {fg['wake_tr_us']:.3f} us")
+        ax_o.plot(t, mo, colour, ls="--", lw=1,
+                  label=f"{r['corner']} model, {fg['wake_model_us']:.3f} us ({fg['wake_err_pct']:.1f}%)")
         ax_z.plot(t, (tr - 0.5) * 1e3, colour, lw=1)
         ax_z.plot(t, (mo - 0.5) * 1e3, colour, ls="--", lw=1)
     ax_z.axhspan(-0.5, 0.5, color="0.85", label="0.5 mV band")
     ax_z.set_ylim(-5, 5)
+    ax_o.set_xlim(-0.05, 1.0)
+    ax_z.set_xlim(0.1, 1.0)
     ax_o.set_ylabel("v(OUT) (V)", fontsize=8)
     ax_z.set_ylabel("v(OUT) - 0.5 V (mV)", fontsize=8)
     for ax in (ax_o, ax_z):

@@ -5,7 +5,8 @@
 * held at 0.5 V, the DC sweep of gn gives gp and the current that the stage delivers into OUT (its
 * DC curve against the drive vg = (gp + gn)/2); the AC run gives the drive node's admittance as seen
 * by the first stage. With gn at either end, the sweep of OUT gives the most that the stage can
-* source and sink at each output voltage (its clipping).
+* source and sink at each output voltage (its clipping). With gn where the stage sinks the rated
+* load's current at OUT = 0.5 V, the sweep of OUT about 0.5 V gives its output conductance.
 @HEADER@
 @CELLS@
 Vsup vdd 0 {vdd}
@@ -36,6 +37,15 @@ wrdata output_ac.txt yr yi
 dc vout 0 @VDD@ 0.01 vgn 0 @VDD@ @VDD@
 let iout = i(vout)
 wrdata output_clip.txt iout
-echo "output_dc: wrote output_dc.txt, output_ac.txt and output_clip.txt"
+* the quiescent drive: the stage sinks (VDD/2 - 0.5 V)/10 kOhm at OUT = 0.5 V
+setplot dc1
+let iq_err = i(vout) - @IQ@
+meas dc vgn_q when iq_err=0
+print vgn_q
+alter vgn dc = $&vgn_q
+dc vout 0.4 0.6 0.005
+let iout = i(vout)
+wrdata output_go.txt iout
+echo "output_dc: wrote output_dc.txt, output_ac.txt, output_clip.txt and output_go.txt"
 .endc
 .end

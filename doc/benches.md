@@ -40,6 +40,24 @@ instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
 | `offset` | Buffer at 0.5 V, rated load, PD low. Transient to 10 us. | `vos_mv` = the average of v(OUT) - v(INP pin) over 8-10 us, in mV. It includes the systematic offset and the finite gain's error. | `os_vbp_margin_v` >= 0.3 V over the window. |
 | `burst` | Buffer, rated load. PD starts high (0-10 us) and falls at 10 us. INP steps 0.5 to 0.25 V at 14 us and back at 18 us. PD rises at 22 us and falls at 32 us. The run ends at 35 us. | Each failure counts one. (A) OUT at 12 us within 0.5 mV of 0.5 V. (B) at 16 us within 0.5 mV of 0.25 V. (C) at 20 us within 0.5 mV of 0.5 V. (D) at 24 us: OUT within 1 mV of VDD/2, and each probed net within 20 mV of its rail, one failure a net. (E) at 34 us within 0.5 mV of 0.5 V. Prints `fails`, `a_err_mv`, `b_err_mv`, `c_err_mv`, `d_out_err_mv`, `d_worst_mv`, `d_nets_failed`, `e_err_mv`, and a line for each failing net. | A probed net that doesn't exist stops the run with an ngspice error. |
 
+### model (a command bench)
+
+`python3 model/bench.py`, run by signoff at each corner with the five leaves and the extraction
+in `$SIGNOFF_NETLIST`. It runs its block decks (`model/decks/`) and the whole amplifier's wake-up
+itself, and prints the model's figures (`model_*`), the noise estimate (`noise_*`), `thd_1khz_db`
+(gates nothing), `wake_tr_us`, `wake_model_us` and `wake_err_pct`, the row model_wake. Its wake-up
+run (`amp_wake`) is the bench wake's set-up with a 5 ns step in place of 20 ns, so `wake_tr_us`
+reads a few ns off `wake.wake_us`. Any failed run, missing or garbled record, or a netlist
+without the extraction's capacitance ends it with exit 1. Set-up of each deck and the equations:
+`doc/model.md`. It also writes `wake_compare.csv` (OUT of the transistors and the model from PD's
+fall), which the datasheet's plot reads.
+
+### plot_bode (outside CI)
+
+`benches/plot_bode.sp` in `benches/plots.toml` (`make datasheet`): the ac bench's set-up and
+guards, which also writes the frequency response (`bode.txt`) for `doc/plots/bode.png`. It feeds no
+row.
+
 ### Burst's probe list
 
 The probe list is one block in `benches/burst.sp`, between `* ==== PROBE LIST` and

@@ -117,3 +117,19 @@ benches average with `integ`.
     1.91 mV but 0.42 us. The summing block draws MS in two rows (ABABA / BABAB), its n-tap strip
     moved under them. On the extraction (signoff run, 0bc1494): 2.37 mV, and the wake's worst 0.404 us
     at tt (0.314 us at ss_hot before). The runs are in doc/attempts/offset-stretch.md.
+20. **The first forms of the wake-up model missed ss_hot** (`signoff sim signoff/sciburst.toml model`,
+    the model bench at 3110da4's parent, amplifier run on the extraction, all five corners). Form 1:
+    the first stage as x(t) T(vin) (its DC transfer scaled by the bias block's current) and the
+    output stage gated by min(x, 1): within 5% at four corners, -44% at ss_hot (0.177 against 0.315
+    us). Cause: at the slow corners the transistors' OUT falls only once the bias is fully up, then
+    undershoots to about 0.3 V, and its recovery waits for the first stage's negative current, which
+    arrives 50-100 ns after the positive (the fold's cascodes come up late); the model fell early,
+    did not undershoot and recovered at once. Form 2 (a common "kick" current plus a span) went to
+    +160% to +235% everywhere: the full-input block runs ended 1 us after the wake, so the kick's
+    last, ringing sample was held to the end (the held gates' currents ring under trapezoidal
+    integration). Form 3: each direction's own capability c_pos(t), c_neg(t) from block runs at full
+    input each way (8 us, gear integration), output still gated by min(x, 1): ss_hot -20%. Fix (form
+    4, frozen): the output stage enabled by the class-AB control's own bias (its floating pair's
+    gates vsp and vsn, how far each has come to its final value), read in the same block run: every
+    corner within 5% (tt -0.03%, ss_hot -2.9%, ss_cold +4.6%, ff_hot -4.5%, ff_cold +2.5%). The form
+    was checked at tt and ss_cold, and at the three other corners, before it was frozen.

@@ -1,0 +1,77 @@
+# Sciburst's model
+
+Hand-written. `model/` holds a behavioural model of the amplifier in numpy (`model/equations.py`,
+which reads like its equations), the block decks that give its parameters (`model/decks/`), and
+the command bench `model` (`model/bench.py`) that signoff runs at each corner of
+`signoff/sciburst.toml`. The row model_wake holds the model's wake-up time within 15% of the
+transistors' at every corner.
+
+## What the bench runs
+
+signoff gives the bench the corner's models in `$SIGNOFF_HEADER` and, in `$SIGNOFF_NETLIST`, the
+five leaves (their schematics) and `sciburst` (Magic's flat extraction of the drawn cell). The bench
+refuses a netlist whose `sciburst` lacks the extracted capacitance of gp, gn, cp, cn and OUT. Every
+block deck assembles the leaves it needs as in the top, and adds every extracted capacitance of the
+drawn cell, renamed to the leaves' nets (`xsum_pa` is `xsum.pa`); an end on a net that the deck lacks
+goes to ground (design review L2). Benches share no results, so the bench runs all of these itself,
+one after the other, in `$SIGNOFF_DIR`.
+
+| deck | set-up | gives |
+|---|---|---|
+| `passives` | the Miller caps and nulling resistors at their netlisted sizes (read from the output leaf), alone | Ccp, Ccn, Rzp, Rzn |
+| `output_dc` | all five leaves; OUT held at 0.5 V, inputs at 0.5 V; a source sets gn, the class-AB control sets gp | the output stage's DC curve F (current into OUT against the drive vg = (gp + gn)/2); the drive node's admittance (R1, C1 + Cc); the most it sources and sinks against OUT (clipping) |
+| `first_stage` | bias, pdsw, inpair, summing; gp and gn held at their quiescent voltages; PD falls at 5 us | the bias current x(t) (over its final value); the caps' release (pdl's fall); the class-AB control's bias vsp, vsn; the same wake-up with the inputs 0.2 V apart each way: the stage's largest current each way, c_pos(t), c_neg(t); then its DC transfer T(vin), gm1, the tail current and the systematic offset |
+| `bias_step` | all five leaves as a buffer, rated load; a bench switch puts 500 kOhm across the bias resistor at 3 us and takes it off at 6 us | K: OUT's error over the bias current's excess in each step's tail, at the two bias currents (up and down agree within 0.2%) |
+| `res_noise` | RZN alone, fed by a noiseless current | that res_high_po makes thermal noise in `.noise`: its density over (4kTR)^0.5 (1.000 at every corner) |
+| `noise` | the extraction, open loop as in the bench ac, the bench's resistors noiseless | the input-referred density from `.noise` |
+| `amp_wake` | the extraction, the bench wake's set-up (5 ns step in place of 20 ns) | the transistors' OUT from PD's fall, and the plates' voltage over OUT at the release (the held charge) |
+
+## The equations
+
+Small signal, the Miller two-stage with a nulling resistor, with vg the mean of the output gates:
+
+    A(s) = A0 (1 - s/z) / ((1 + s/p1)(1 + s/p2))
+    A0 = gm1 R1 Gm2 RL,  p1 = 1/(R1 Gm2 RL Cc),  p2 = Gm2 Cc / (C1 CL + Cc (C1 + CL)),  z = 1/(Cc (1/Gm2 - Rz))
+
+Large signal: slew at I_tail/Cc; clipping where the fully driven output stage no longer carries the
+rated load's current; offset, the systematic part, where T(vin) = 0.
+
+Noise: the `.noise` density, and its integral through the buffer's A/(1 + A). It is an estimate:
+the printed figures say so.
+
+Distortion at 1 kHz: the buffer's output sine at 0.5 V peak about VDD/2 needs a load current that
+the output stage's DC curve, inverted, turns into a drive vg(t); each harmonic Vg_k of it takes an
+input error Vg_k |1/R1 + j k w (C1 + Cc)| / gm1, which is the output's distortion. The figure is
+printed and gates nothing.
+
+Wake-up (design review L3): a serial delay, slew and small-signal step cannot come within 15%. The
+model integrates, from the release of the Miller caps, three states (drive vg, plate vx, OUT vo):
+
+    i1  = T(vin)/max|T| * (c_pos(t) if T > 0 else c_neg(t)),   vin = vo - v_INP - K eps(t)
+    C1 dvg/dt = i1 - (vg - vx)/Rz - (vg - vg_q)/R1
+    Cc d(vx - vo)/dt = (vg - vx)/Rz
+    CL dvo/dt = s(t) F(vg) + (vg - vx)/Rz - (vo - VDD/2)/RL
+
+with vo and vx - vo at the release taken from the held charge, vg before it at the rails' mean, eps(t)
+the bias current's excess over its final value once it has first reached it, and s(t) how far the
+class-AB control's own bias has come. The wake-up time is the last exit from 0.5 V +- 0.5 mV, as in
+the bench wake; wake_err_pct is |model - transistors| over the transistors'.
+
+The form was checked at tt and ss_cold, and at the other three corners, before it was frozen; the
+forms that missed are in design notes entry 20.
+
+## What it matches and what it does not
+
+The figures of the model bench at every corner, and the row model_wake, are in the datasheet
+(`doc/datasheet.md`), from the CI run that it names. Where the model is not the amplifier:
+
+- Its phase margin reads 81-96 deg where the loop bench reads 58-77 deg: the two-pole form with a
+  left-half-plane zero (Rz above 1/Gm2) leaves out the folded cascode's and the class-AB control's
+  own poles and each gate's own Rz. Its DC gain reads 4.5-6.6 dB above the ac bench's and its
+  unity-gain frequency within 20% of it, at tt and ss_cold (model bench at 3110da4 against the
+  ac bench of the CI run of 36368e2: 87.2 dB and 15.1 MHz against 82.7 dB and 16.4 MHz at tt, 78.5
+  dB and 10.0 MHz against 71.9 dB and 8.40 MHz at ss_cold).
+- In the wake-up it undershoots deeper than the transistors (to about 0.2 V against 0.3 V at tt)
+  before it recovers; the recovery's timing and the tail that follows the bias match.
+- With the planted fault tail_half_width (tail current 0.59 of its design value), model_wake reads
+  20.3% at ss_cold: the form is checked on the design, not on every circuit.
