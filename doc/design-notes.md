@@ -118,7 +118,8 @@ benches average with `integ`.
     moved under them. On the extraction (signoff run, 0bc1494): 2.37 mV, and the wake's worst 0.404 us
     at tt (0.314 us at ss_hot before). The runs are in doc/attempts/offset-stretch.md.
 20. **The first forms of the wake-up model missed ss_hot** (`signoff sim signoff/sciburst.toml model`,
-    the model bench at 3110da4's parent, amplifier run on the extraction, all five corners). Form 1:
+    the model bench in the working tree before 3110da4, amplifier run on the extraction, all five
+    corners). Form 1:
     the first stage as x(t) T(vin) (its DC transfer scaled by the bias block's current) and the
     output stage gated by min(x, 1): within 5% at four corners, -44% at ss_hot (0.177 against 0.315
     us). Cause: at the slow corners the transistors' OUT falls only once the bias is fully up, then
@@ -132,4 +133,6 @@ benches average with `integ`.
     4, frozen): the output stage enabled by the class-AB control's own bias (its floating pair's
     gates vsp and vsn, how far each has come to its final value), read in the same block run: every
     corner within 5% (tt -0.03%, ss_hot -2.9%, ss_cold +4.6%, ff_hot -4.5%, ff_cold +2.5%). The form
-    was checked at tt and ss_cold, and at the three other corners, before it was frozen.
+    was checked at tt and ss_cold, and at the three other corners, before it was frozen. With the
+    output conductance and the clipping added to the output stage (8d7a50c), the CI run reads
+    0.04%, 2.31%, 4.70%, 4.46% and 2.51%.

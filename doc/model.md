@@ -21,7 +21,7 @@ one after the other, in `$SIGNOFF_DIR`.
 | `passives` | the Miller caps and nulling resistors at their netlisted sizes (read from the output leaf), alone | Ccp, Ccn, Rzp, Rzn |
 | `output_dc` | all five leaves; OUT held at 0.5 V, inputs at 0.5 V; a source sets gn, the class-AB control sets gp | the output stage's DC curve F (current into OUT against the drive vg = (gp + gn)/2); the drive node's admittance (R1, C1 + Cc); the most it sources and sinks against OUT (clipping) |
 | `first_stage` | bias, pdsw, inpair, summing; gp and gn held at their quiescent voltages; PD falls at 5 us | the bias current x(t) (over its final value); the caps' release (pdl's fall); the class-AB control's bias vsp, vsn; the same wake-up with the inputs 0.2 V apart each way: the stage's largest current each way, c_pos(t), c_neg(t); then its DC transfer T(vin), gm1, the tail current and the systematic offset |
-| `bias_step` | all five leaves as a buffer, rated load; a bench switch puts 500 kOhm across the bias resistor at 3 us and takes it off at 6 us | K: OUT's error over the bias current's excess in each step's tail, at the two bias currents (up and down agree within 0.2%) |
+| `bias_step` | all five leaves as a buffer, rated load; a bench switch puts 500 kOhm across the bias resistor at 3 us and takes it off at 6 us | K: OUT's error over the bias current's excess in each step's tail, at the two bias currents (up and down agree within 0.3% at every corner) |
 | `res_noise` | RZN alone, fed by a noiseless current | that res_high_po makes thermal noise in `.noise`: its density over (4kTR)^0.5 (1.000 at every corner) |
 | `noise` | the extraction, open loop as in the bench ac, the bench's resistors noiseless | the input-referred density from `.noise` |
 | `amp_wake` | the extraction, the bench wake's set-up (5 ns step in place of 20 ns) | the transistors' OUT from PD's fall, and the plates' voltage over OUT at the release (the held charge) |
@@ -63,15 +63,15 @@ forms that missed are in design notes entry 20.
 ## What it matches and what it does not
 
 The figures of the model bench at every corner, and the row model_wake, are in the datasheet
-(`doc/datasheet.md`), from the CI run that it names. Where the model is not the amplifier:
+(`doc/datasheet.md`), from the CI run of 8d7a50c: wake_err_pct 0.04% (tt), 2.31% (ss_hot), 4.70%
+(ss_cold), 4.46% (ff_hot), 2.51% (ff_cold). Where the model is not the amplifier (same run):
 
-- Its phase margin reads 81-96 deg where the loop bench reads 58-77 deg: the two-pole form with a
-  left-half-plane zero (Rz above 1/Gm2) leaves out the folded cascode's and the class-AB control's
-  own poles and each gate's own Rz. Its DC gain reads 4.5-6.6 dB above the ac bench's and its
-  unity-gain frequency within 20% of it, at tt and ss_cold (model bench at 3110da4 against the
-  ac bench of the CI run of 36368e2: 87.2 dB and 15.1 MHz against 82.7 dB and 16.4 MHz at tt, 78.5
-  dB and 10.0 MHz against 71.9 dB and 8.40 MHz at ss_cold).
-- In the wake-up it undershoots deeper than the transistors (to about 0.2 V against 0.3 V at tt)
+- Its small-signal part: against the ac and loop benches its DC gain reads 1.9 to 5.8 dB high, its
+  unity-gain frequency 10% low to 19% high, and its phase margin 81-96 deg where the loop bench reads
+  58-81 deg. The two-pole form with a left-half-plane zero (Rz above 1/Gm2) leaves out the folded
+  cascode's and the class-AB control's own poles, and gives each gate's Rz one mean value.
+- In the wake-up it undershoots deeper than the transistors (to 0.01-0.07 V against 0.19-0.34 V)
   before it recovers; the recovery's timing and the tail that follows the bias match.
-- With the planted fault tail_half_width (tail current 0.59 of its design value), model_wake reads
-  20.3% at ss_cold: the form is checked on the design, not on every circuit.
+- With the planted fault tail_half_width (tail current 0.59 of its design value), model_wake read
+  20.3% at ss_cold (model bench on a faulted copy of 3110da4): the form is checked on the design, not
+  on every circuit.
