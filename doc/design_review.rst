@@ -91,17 +91,17 @@ so and the part stands in ``signoff/pending``.
      - a circuit fault in the schematic alone is blind once every bench simulates the extraction
      - high
      - each circuit fault is planted in the schematic and in the layout script of the same net, built by ``make netlist layout``
-     - ``[[fault]]`` startup_left_on in signoff/sciburst.toml (tests/faults/startup_left_on.patch)
+     - ``[[fault]]`` startup_left_on and tail_half_width in signoff/sciburst.toml (tests/faults/startup_left_on.patch, tests/faults/tail_half_width.patch), both caught in the CI run of 8d7a50c
    * - L2
      - the model bench has no blocks to run once only the drawn cell is listed
      - high
-     - the leaves stay as ``[[cell]]`` entries with schematics and no layout
-     - the ``[[cell]]`` entries of signoff/sciburst.toml; the model bench itself is not built (pending: model)
+     - the leaves stay as ``[[cell]]`` entries with schematics and no layout; the model's block decks add every extracted capacitance of the drawn cell (gp, gn, cp, cn and OUT among them), and its own wake-up run simulates the extraction
+     - the command bench ``model`` (model/bench.py; it refuses a netlist without the extraction's capacitance) and the row model_wake at every corner (CI run of 8d7a50c: at most 4.70%)
    * - L3
      - a serial wake model (delay, slew, small-signal step) misses by up to 56%
      - high
-     - the model is driven by the bias block's current waveform and integrates release and slew large-signal
-     - not built (pending: model, sciburst:spec:model_wake)
+     - the model is driven by the bias block's current waveform and integrates release and slew large-signal through the output stage's DC curve from the held plate charge, with the output error per unit of bias excess from block runs at two bias currents; its form was checked at tt and ss_cold (and the other corners) before it was frozen (design notes entry 20)
+     - row model_wake at all five corners (CI run of 8d7a50c: 0.04% to 4.70%); tests/test_model.py
    * - L4
      - MD1 and MD3 (2.5 um) can't be drawn at MP's and MN's 5 um finger width
      - medium
