@@ -4,8 +4,8 @@ Hand-written. Sciburst is a class-AB operational amplifier with a rail-to-rail o
 power-down pin, hard IP on SKY130 (1.8 V devices only). It buffers into the gm-C and
 switched-capacitor stages of a mixed-signal chip that is powered in bursts: between bursts PD puts
 it in power-down, where it draws a fraction of a microamp, and on PD's fall it must be settled to
-0.1% before the next stage samples. Its main figure is that wake-up: 0.33 to 0.40 us at the five
-corners, against a limit of 2 us (stretch goal 1 us).
+0.1% before the next stage samples. Its main figure is that wake-up: 0.333 to 0.404 us at the five
+corners (row wake, CI run below), against a limit of 2 us (stretch goal 1 us).
 
 Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit 8d7a50c
 with an empty HOME (1954 s on 8 cores), which runs `signoff run signoff/sciburst.toml`: every
@@ -22,7 +22,7 @@ PASS for `signoff/sciburst_core.toml` (DRC, LVS, the layout fault).
 | INP | input | non-inverting input; common mode from 0 to 0.5 V (every row is held at 0.5 V; two project rows hold gain and bandwidth at 0 V) |
 | INN | input | inverting input |
 | OUT | output | rail-to-rail class-AB output; rated load 10 kOhm to mid-supply in parallel with 5 pF; high-impedance in power-down |
-| PD | input | power-down, active high, 1.8 V logic (about 8 fF of gate); the bias is internal |
+| PD | input | power-down, active high, 1.8 V logic (about 8 fF of gate, doc/blocks/pdsw.md); the bias is internal |
 
 The cell is 409.8 um wide and 127.4 um tall, 52272 um2 (signoff's figure sciburst.area_um2, CI
 run). Its pins are metal3 tracks of the wiring channel above the blocks: VDD, VSS, INP, INN and PD
@@ -64,7 +64,7 @@ commit of each plot: `doc/plots/plots.md`).
 
 **Power-down (PD high).** PD's rise first lifts the late phase pdl: the switches between each output
 gate's nulling resistor and its Miller cap open, so the caps' plates float with their charge. One
-delay later (about 9 ns at tt) the early phase pde ties every inter-block net to a rail: vbp, vbnc
+delay later (about 9 ns at tt, doc/blocks/pdsw.md) the early phase pde ties every inter-block net to a rail: vbp, vbnc
 and gp to VDD, vbn, vbpc, tail and gn to VSS. The output pair is off and OUT is high-impedance (the
 rated load takes it to mid-supply). The supply current is 0.280 uA at ff_hot (row ipd, CI run). The
 plates' voltage over OUT droops in 100 us of power-down, by 31 to 102 mV on MP's side and 18 to 52
