@@ -81,8 +81,12 @@ on the schematic and on the extraction. The thinnest: phase margin 56.85 deg (ex
 1.62 V, -40 C, res and cap low; ugf 11.07 MHz (extracted) at ff, 1.62 V, -40 C, res and cap high;
 wake 0.497 us (extracted) at ff, 1.62 V, 85 C, res and cap high.
 
+A second clean-clone CI run, of 5759412 (the datasheet and its plots landed), gave the same figure
+at every row, corner and sample, SIGNOFF PASS on both configurations, and every fault caught, in
+2110 s.
+
 `signoff/pending` is empty of rows: nothing of the specification is unmet or unbuilt. CI took 1954 s
-in that run (8 cores); most of it is the startup_left_on fault at ff_cold, where the faulted
+in the run of 8d7a50c (8 cores); most of it is the startup_left_on fault at ff_cold, where the faulted
 amplifier rings and the 104 us start-up transient runs on a nanosecond time step.
 
 ## Running it
