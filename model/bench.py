@@ -48,18 +48,6 @@ def env(name: str) -> str:
     return value
 
 
-def first_cross(t, y, level, after=None):
-    """First time y crosses level (either way) after `after`, interpolated; RunError if never."""
-    t, y = np.asarray(t), np.asarray(y) - level
-    k0 = 0 if after is None else int(np.searchsorted(t, after))
-    s = np.sign(y[k0:])
-    idx = np.nonzero(s[1:] != s[:-1])[0]
-    if len(idx) == 0:
-        raise runs.RunError(f"no crossing of {level:g} in the record")
-    k = k0 + idx[0]
-    return t[k] + (0 - y[k]) * (t[k + 1] - t[k]) / (y[k + 1] - y[k])
-
-
 def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     text = cells.read_text()
     sizes = netlist.compensation_sizes(text)
@@ -74,36 +62,32 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
 
     # output stage: DC curve against the drive, the drive node's admittance, the clipping
     i_q = (V_INP - vdd / 2) / RL      # at OUT = 0.5 V the stage sinks the rated load's current
-    runs.run(folder, "output_dc", runs.fill(deck("output_dc"), {
+    f = runs.run(folder, "output_dc", runs.fill(deck("output_dc"), {
         **base, "PARASITICS": runs.parasitics_lines(caps, LEAVES), "VGN": f"{vdd / 3:.4f}",
         "IQ": f"{i_q:.6e}"}), ("vgn_q",),
-        records=("output_dc.txt", "output_ac.txt", "output_clip.txt", "output_go.txt"))
+        records=("output_dc.txt", "output_ac.txt", "output_source.txt", "output_sink.txt", "output_go.txt"))
     r = runs.read_record(folder / "output_dc" / "output_dc.txt", ("v-sweep", "vg", "v(gp)", "iout"),
                          min_rows=100)
     p["vgn_table"], p["vg_table"], p["vgp_table"], p["iout_table"] = (
         r["v-sweep"], r["vg"], r["v(gp)"], r["iout"])
     ac = runs.read_record(folder / "output_dc" / "output_ac.txt", ("frequency", "yr", "yi"), 20)
     p["ac_f"], p["ac_yr"], p["ac_yi"] = ac["frequency"], ac["yr"], ac["yi"]
-    clip = runs.read_record(folder / "output_dc" / "output_clip.txt", ("v-sweep", "iout"), 20)
-    n = len(clip["v-sweep"])
-    if n % 2:
-        raise runs.RunError("output_clip.txt: the two sweeps of OUT differ in length")
-    p["clip_vo"] = clip["v-sweep"][: n // 2]
-    if not np.allclose(p["clip_vo"], clip["v-sweep"][n // 2:]):
-        raise runs.RunError("output_clip.txt: the two sweeps of OUT do not match")
-    p["clip_source"] = clip["iout"][: n // 2]    # gn at 0: sourcing fully
-    p["clip_sink"] = -clip["iout"][n // 2:]      # gn at VDD: sinking fully
-
+    src = runs.read_record(folder / "output_dc" / "output_source.txt", ("v-sweep", "iout"), 20)
+    snk = runs.read_record(folder / "output_dc" / "output_sink.txt", ("v-sweep", "iout"), 20)
+    if not np.array_equal(src["v-sweep"], snk["v-sweep"]):
+        raise runs.RunError("output_dc: the two sweeps of OUT do not match")
+    p["clip_vo"] = src["v-sweep"]
+    p["clip_source"] = src["iout"]       # gn at 0: sourcing fully
+    p["clip_sink"] = -snk["iout"]        # gn at VDD: sinking fully
     go = runs.read_record(folder / "output_dc" / "output_go.txt", ("v-sweep", "iout"), 20)
     # output conductance: the current into OUT falls as OUT rises
     p["g_out"] = -float(np.polyfit(go["v-sweep"], go["iout"], 1)[0])
     if p["g_out"] <= 0:
         raise runs.RunError(f"output_dc: output conductance {p['g_out']:.3g} S is not positive")
-    # the quiescent drive of the buffer at 0.5 V with the rated load
-    order = np.argsort(p["iout_table"])
-    p["vgn_q"] = float(np.interp(i_q, p["iout_table"][order], p["vgn_table"][order]))
-    p["vgp_q"] = float(np.interp(i_q, p["iout_table"][order], p["vgp_table"][order]))
-    p["vg_q"] = float(np.interp(i_q, p["iout_table"][order], p["vg_table"][order]))
+    # the quiescent drive of the buffer at 0.5 V with the rated load (the deck's vgn_q)
+    p["vgn_q"] = f["vgn_q"]
+    p["vgp_q"] = float(np.interp(p["vgn_q"], p["vgn_table"], p["vgp_table"]))
+    p["vg_q"] = float(np.interp(p["vgn_q"], p["vgn_table"], p["vg_table"]))
 
     # first stage and bias block: wake-up with the gates held, then the DC transfer
     runs.run(folder, "first_stage", runs.fill(deck("first_stage"), {
@@ -122,7 +106,9 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     e_p = (vdd - tr["v(xsum.vsp)"]) / (vdd - tr["v(xsum.vsp)"][-1])
     e_n = tr["v(xsum.vsn)"] / tr["v(xsum.vsn)"][-1]
     p["ab_on"] = np.clip(np.minimum(e_p, e_n), 0.0, 1.0)
-    p["t_rel"] = float(first_cross(p["t_bias"], tr["v(pdl)"], vdd / 2, after=0.0))
+    p["t_rel"] = eq.crossing(p["t_bias"], tr["v(pdl)"], vdd / 2, after=0.0)
+    if p["t_rel"] is None:
+        raise runs.RunError("first_stage: pdl never falls after PD's fall")
     # the stage's largest current each way through the same wake-up, on the same time base
     ipos = runs.read_record(folder / "first_stage" / "first_stage_pos.txt", ("time", "i1"), 100)
     ineg = runs.read_record(folder / "first_stage" / "first_stage_neg.txt", ("time", "i1"), 100)
@@ -178,7 +164,7 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     return p
 
 
-def model_parameters(p: dict, vdd: float) -> dict:
+def model_parameters(p: dict) -> dict:
     """The model's parameters from the block runs."""
     q = {}
     q["Cc"] = p["ccp_f"] + p["ccn_f"] + p["c_plate_ext"]
@@ -206,7 +192,7 @@ def main() -> int:
     header, cells = Path(env("SIGNOFF_HEADER")), Path(env("SIGNOFF_NETLIST"))
     vdd, temp = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_TEMP"))
     p = block_runs(folder, header, cells, vdd)
-    q = model_parameters(p, vdd)
+    q = model_parameters(p)
     vmid = vdd / 2
 
     a0, p1, p2, z = eq.two_stage_poles(q["gm1"], q["R1"], q["C1"], q["Cc"], q["Rz"], q["Gm2"], q["RLo"], q["CL"])

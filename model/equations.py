@@ -80,23 +80,27 @@ def clipping_limits(vo, i_source_max, i_sink_max, vmid, RL):
     stage, driven fully, still carries the load's current (vo - vmid)/RL. i_source_max(vo) >= 0 is
     the most it can source and i_sink_max(vo) >= 0 the most it can sink, both read from its DC
     curve with OUT held. Scanning outward from vmid, the limit is where the spare current
-    (capability less the load's need) first turns negative. Returns (v_low, v_high)."""
+    (capability less the load's need) first turns negative; the end of the sweep if it never does.
+    Returns (v_low, v_high)."""
     vo = np.asarray(vo, float)
     load = (vo - vmid) / RL
-    up = vo > vmid
-    v_high = _first_crossing(vo[up], (np.asarray(i_source_max)[up] - load[up]))
-    down = vo < vmid
-    v_low = _first_crossing(vo[down][::-1], (np.asarray(i_sink_max)[down] + load[down])[::-1])
-    return v_low, v_high
+    up, down = vo > vmid, vo < vmid
+    v_high = crossing(vo[up], np.asarray(i_source_max)[up] - load[up])
+    v_low = crossing(vo[down][::-1], (np.asarray(i_sink_max)[down] + load[down])[::-1])
+    return (vo[down][0] if v_low is None else v_low), (vo[up][-1] if v_high is None else v_high)
 
 
-def _first_crossing(v, y):
-    """First v (in the order given) where y changes sign, interpolated; the end of v if none."""
-    s = np.sign(y)
-    for k in range(1, len(y)):
-        if s[k] != s[k - 1]:
-            return v[k - 1] + (0 - y[k - 1]) * (v[k] - v[k - 1]) / (y[k] - y[k - 1])
-    return v[-1]
+def crossing(x, y, level=0.0, after=None):
+    """The first x (in the order given, from `after` on) where y crosses level, interpolated
+    between samples; None if it never does."""
+    x, y = np.asarray(x, float), np.asarray(y, float) - level
+    k0 = 0 if after is None else int(np.searchsorted(x, after))
+    s = np.sign(y[k0:])
+    idx = np.nonzero(s[1:] != s[:-1])[0]
+    if len(idx) == 0:
+        return None
+    k = k0 + idx[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
 
 
 def systematic_offset(vin, i1):

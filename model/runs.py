@@ -8,14 +8,17 @@ a record that is missing, short or not numeric all raise RunError: nothing is tu
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from sizing.ngspice import NgspiceError, parse_figures, _error_lines
+from model.netlist import subckt
+from sizing.ngspice import NgspiceError, run_in
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from benchdata import BenchDataError, read_wrdata  # noqa: E402  (the benches' strict wrdata reader)
 
 DECKS = Path(__file__).resolve().parent / "decks"
 
@@ -56,11 +59,12 @@ def extracted_caps(netlist_text: str) -> list[tuple[str, str, float]]:
     """Every capacitor of the flat cell `sciburst` as (node, node, F) in the block decks' names.
     Raises RunError when the cell, a number, or the capacitance of gp, gn, cp, cn or OUT is missing
     (the netlist is then not the extraction)."""
-    m = re.search(r"^\.subckt sciburst\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
-    if not m:
-        raise RunError("no .subckt sciburst in the netlist")
+    try:
+        body = subckt(netlist_text, "sciburst")
+    except ValueError as e:
+        raise RunError(str(e)) from e
     caps, seen = [], set()
-    for line in m.group(0).splitlines():
+    for line in body.splitlines():
         tok = line.split()
         if len(tok) < 4 or not tok[0].upper().startswith("C"):
             continue
@@ -101,61 +105,27 @@ def parasitics_lines(caps: list[tuple[str, str, float]], instances: tuple[str, .
 
 def run(folder: Path, name: str, deck: str, figures: tuple[str, ...] = (),
         records: tuple[str, ...] = ()) -> dict[str, float]:
-    """Run `deck` as folder/name/name.sp; return its printed figures. Each file in `records` must
-    exist in that folder afterwards."""
+    """Run `deck` in folder/name/ (sizing's runner, run_in); return its printed figures. Each file
+    in `records` must be written anew by this run."""
     where = Path(folder) / name
-    where.mkdir(parents=True, exist_ok=True)
     for r in records:
         (where / r).unlink(missing_ok=True)
-    (where / f"{name}.sp").write_text(deck)
-    proc = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=where,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log_path = where / f"{name}.log"
-    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    if proc.returncode != 0:
-        tail = "\n".join((log + proc.stderr).strip().splitlines()[-6:])
-        raise RunError(f"{name}: ngspice exited with {proc.returncode}:\n{tail}")
-    errors = _error_lines(log) + _error_lines(proc.stderr)
-    if errors:
-        raise RunError(f"{name}: ngspice reported an error: " + " | ".join(errors[:4]))
+    try:
+        found = run_in(where, name, deck, figures)
+    except NgspiceError as e:
+        raise RunError(f"{name}: {e}") from e
     for r in records:
         if not (where / r).is_file():
             raise RunError(f"{name}: no record {r} written")
-    if not figures:
-        return {}
-    try:
-        return parse_figures(log, figures)
-    except NgspiceError as e:
-        raise RunError(f"{name}: {e}") from e
+    return found
 
 
 def read_record(path: Path, columns: tuple[str, ...], min_rows: int = 3) -> dict[str, np.ndarray]:
-    """A wrdata record (wr_singlescale, wr_vecnames): a header line of names, then rows of numbers.
-    Returns {column: array} for the requested columns, each matched by its name in the header.
-    A missing file, a missing column, a non-numeric or non-finite entry, or too few rows raise
-    RunError."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"record {path.name} is missing")
-    lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
-    if len(lines) < min_rows + 1:
-        raise RunError(f"record {path.name} has {max(len(lines) - 1, 0)} rows, fewer than {min_rows}")
-    header = lines[0].split()
-    idx = {}
-    for c in columns:
-        if c not in header:
-            raise RunError(f"record {path.name} has no column {c!r} (header: {' '.join(header)})")
-        idx[c] = header.index(c)
-    rows = []
-    for k, ln in enumerate(lines[1:], start=2):
-        tok = ln.split()
-        if len(tok) != len(header):
-            raise RunError(f"record {path.name}, line {k}: {len(tok)} fields, expected {len(header)}")
-        try:
-            rows.append([float(t) for t in tok])
-        except ValueError as e:
-            raise RunError(f"record {path.name}, line {k}: not a number: {ln.strip()!r}") from e
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RunError(f"record {path.name} holds a non-finite value")
-    return {c: data[:, idx[c]] for c in columns}
+    """A wrdata record, read by the benches' reader (benches/benchdata.py: a missing file or column,
+    a short, non-numeric or non-finite row, too few rows or a scale that runs backwards fail).
+    Returns {column: array} for the requested columns, the scale among them by its name."""
+    try:
+        data = read_wrdata(path, columns, min_rows=min_rows)
+    except BenchDataError as e:
+        raise RunError(str(e)) from e
+    return {c: np.asarray(data[c.lower()], float) for c in columns}

@@ -118,39 +118,53 @@ def parse_figures(text: str, names: list[str] | tuple[str, ...]) -> dict[str, fl
     return {n: found[n] for n in names}
 
 
-def run_deck(deck: str, names: list[str] | tuple[str, ...], *, ngspice: str = "ngspice",
-             keep_dir: str | os.PathLike | None = None) -> dict[str, float]:
-    """Write `deck` to a fresh temporary folder, run `ngspice -b -o out.log deck.sp` there and
-    return the requested figures (see parse_figures).
+def run_in(folder: str | os.PathLike, name: str, deck: str, names: list[str] | tuple[str, ...] = (),
+           *, ngspice: str = "ngspice") -> dict[str, float]:
+    """Write `deck` as folder/NAME.sp, run `ngspice -b -o NAME.log NAME.sp` there and return the
+    requested figures (see parse_figures); with no names, {} once the run has ended cleanly. The
+    folder keeps the deck, the log and whatever the deck writes.
 
-    The deck must hold `set num_threads=1` in its control block. No wall-clock limit is set: the
-    decks this tool writes are DC sweeps and operating points, bounded by ngspice's iteration
-    counts. keep_dir, if given, receives a copy of the deck and log (for debugging).
-    """
+    The deck must hold `set num_threads=1` in its control block. No wall-clock limit is set. Raises
+    NgspiceError on a missing executable, a non-zero exit, a missing log or an error line in it."""
     if "set num_threads=1" not in deck:
         raise ValueError("deck lacks `set num_threads=1` in its control block")
     exe = shutil.which(ngspice)
     if exe is None:
         raise NgspiceError(f"ngspice executable not found: {ngspice!r}")
+    where = Path(folder)
+    where.mkdir(parents=True, exist_ok=True)
+    (where / f"{name}.sp").write_text(deck)
+    log_path = where / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+    proc = subprocess.run([exe, "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=where,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = log_path.read_text(errors="replace") if log_path.is_file() else None
+    if proc.returncode != 0:
+        tail = "\n".join(((log or "") + proc.stdout + proc.stderr).strip().splitlines()[-8:])
+        raise NgspiceError(f"ngspice exited with status {proc.returncode}:\n{tail}")
+    if log is None:
+        raise NgspiceError(f"ngspice wrote no output file ({name}.log)")
+    errors = _error_lines(proc.stderr) + ([] if names else _error_lines(log))
+    if errors:
+        raise NgspiceError("ngspice reported an error: " + " | ".join(errors[:5]))
+    return parse_figures(log, names) if names else {}
+
+
+def run_deck(deck: str, names: list[str] | tuple[str, ...], *, ngspice: str = "ngspice",
+             keep_dir: str | os.PathLike | None = None) -> dict[str, float]:
+    """Run `deck` in a fresh temporary folder (run_in) and return the requested figures.
+
+    The decks this tool writes are DC sweeps and operating points, bounded by ngspice's iteration
+    counts. keep_dir, if given, receives a copy of the deck and log (for debugging)."""
+    if not names:
+        raise ValueError("no figure names requested")
     with tempfile.TemporaryDirectory(prefix="sizing_ngspice_") as tmp:
-        tmpdir = Path(tmp)
-        (tmpdir / "deck.sp").write_text(deck)
-        proc = subprocess.run([exe, "-b", "-o", "out.log", "deck.sp"], cwd=tmpdir,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        log_path = tmpdir / "out.log"
-        log = log_path.read_text(errors="replace") if log_path.is_file() else None
-        if keep_dir is not None:
-            keep = Path(keep_dir)
-            keep.mkdir(parents=True, exist_ok=True)
-            shutil.copy(tmpdir / "deck.sp", keep / "deck.sp")
-            if log is not None:
-                (keep / "out.log").write_text(log)
-        if proc.returncode != 0:
-            tail = "\n".join(((log or "") + proc.stdout + proc.stderr).strip().splitlines()[-8:])
-            raise NgspiceError(f"ngspice exited with status {proc.returncode}:\n{tail}")
-        if log is None:
-            raise NgspiceError("ngspice wrote no output file (out.log)")
-        stderr_errors = _error_lines(proc.stderr)
-        if stderr_errors:
-            raise NgspiceError("ngspice reported an error: " + " | ".join(stderr_errors[:5]))
-        return parse_figures(log, names)
+        try:
+            return run_in(tmp, "deck", deck, names, ngspice=ngspice)
+        finally:
+            if keep_dir is not None:
+                keep = Path(keep_dir)
+                keep.mkdir(parents=True, exist_ok=True)
+                for f in ("deck.sp", "deck.log"):
+                    if (Path(tmp) / f).is_file():
+                        shutil.copy(Path(tmp) / f, keep / ("out.log" if f == "deck.log" else f))

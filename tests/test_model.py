@@ -195,7 +195,8 @@ def test_read_record_reads_named_columns(tmp_path):
     (" time  i1\n 0 1\n 1 x\n 2 3\n 3 4\n", "not a number"),
     (" time  i1\n 0 1\n 1\n 2 3\n 3 4\n", "fields"),
     (" time  i1\n 0 1\n", "rows"),
-    (" time  i1\n 0 1\n 1 nan\n 2 3\n 3 4\n", "non-finite"),
+    (" time  i1\n 0 1\n 1 nan\n 2 3\n 3 4\n", "not finite"),
+    (" time  i1\n 0 1\n 2 2\n 1 3\n 3 4\n", "backwards"),
 ])
 def test_read_record_fails_on_garbled_output(tmp_path, text, what):
     f = tmp_path / "r.txt"
@@ -205,7 +206,7 @@ def test_read_record_fails_on_garbled_output(tmp_path, text, what):
 
 
 def test_read_record_fails_when_missing(tmp_path):
-    with pytest.raises(runs.RunError, match="missing"):
+    with pytest.raises(runs.RunError, match="no such file"):
         runs.read_record(tmp_path / "none.txt", ("time",))
 
 
@@ -239,6 +240,13 @@ def test_extracted_caps_fails_without_the_extraction(text):
 def test_fill_fails_on_a_placeholder_left():
     with pytest.raises(runs.RunError, match="RSH"):
         runs.fill("a @HEADER@ b @RSH@", {"HEADER": "h"})
+
+
+def test_crossing_interpolates_and_reports_none():
+    x = np.linspace(0, 1, 11)
+    assert eq.crossing(x, x, 0.55) == pytest.approx(0.55)
+    assert eq.crossing(x, 1 - x, 0.25, after=0.3) == pytest.approx(0.75)
+    assert eq.crossing(x, x, 2.0) is None
 
 
 def test_compensation_sizes_from_the_output_leaf():

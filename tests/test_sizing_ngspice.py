@@ -83,7 +83,7 @@ def test_same_name_two_values_raises():
 def _fake_ngspice(tmp_path, body):
     exe = tmp_path / "fake_ngspice"
     exe.write_text("#!/bin/sh\n"
-                   "# stand-in for ngspice in the sizing tests; args: -b -o out.log deck.sp\n"
+                   "# stand-in for ngspice in the sizing tests; args: -b -o deck.log deck.sp\n"
                    + body)
     exe.chmod(exe.stat().st_mode | stat.S_IXUSR)
     return str(exe)

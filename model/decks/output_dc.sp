@@ -34,9 +34,14 @@ let vg = (v(gp) + v(gn))/2
 let yr = real(-i(vgn)/vg)
 let yi = imag(-i(vgn)/vg)
 wrdata output_ac.txt yr yi
-dc vout 0 @VDD@ 0.01 vgn 0 @VDD@ @VDD@
+alter vgn dc = 0
+dc vout 0 @VDD@ 0.01
 let iout = i(vout)
-wrdata output_clip.txt iout
+wrdata output_source.txt iout
+alter vgn dc = @VDD@
+dc vout 0 @VDD@ 0.01
+let iout = i(vout)
+wrdata output_sink.txt iout
 * the quiescent drive: the stage sinks (VDD/2 - 0.5 V)/10 kOhm at OUT = 0.5 V
 setplot dc1
 let iq_err = i(vout) - @IQ@
@@ -46,6 +51,6 @@ alter vgn dc = $&vgn_q
 dc vout 0.4 0.6 0.005
 let iout = i(vout)
 wrdata output_go.txt iout
-echo "output_dc: wrote output_dc.txt, output_ac.txt, output_clip.txt and output_go.txt"
+echo "output_dc: wrote output_dc.txt, output_ac.txt, output_source.txt, output_sink.txt and output_go.txt"
 .endc
 .end
