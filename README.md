@@ -129,7 +129,7 @@ SKY130 kit under `$PDK_ROOT`.
 | `layout/` | Magic Tcl: one script a layout block (`bias`, `pdsw`, `inpair`, `summing`, `output`) with the kit's device generators, `draw.tcl` (the drawing procs and terminal readers that `bias.tcl` and `pdsw.tcl` share), `centred.tcl` (the procs that `inpair.tcl` and `summing.tcl` share: shapes, vias, devices placed by their diffusion's centre, tap rings), and `sciburst.tcl`, which places the blocks and wires them by explicit paths (`make layout`, into `build/layout/`) |
 | `benches/` | plain ngspice decks, one per figure, the swing bench's post script, the crossing runs (`crossings.toml`, `crossings.py`; `make crossings`, outside CI) and the plot-only configuration (`plots.toml`, `plot_bode.sp`; `make datasheet`) |
 | `signoff/` | `sciburst.toml` (the drawn cell, the leaves for block benches, benches, faults, project rows), `sciburst_core.toml` (the drawn cell's DRC, LVS and phase margin at its thinnest corners, with the layout fault), `sciburst.limits.toml` (the locked rows, an exact copy), `pending` |
-| `model/` | the behavioural model: `equations.py` (numpy), `decks/` (its block decks), `runs.py` (runs them, reads their records strictly), `bench.py` (the command bench `model`) |
+| `model/` | the behavioural model: `equations.py` (numpy), `decks/` (its block decks), `runs.py` (runs them through the sizing tool's ngspice runner and reads their records with `benches/benchdata.py`), `bench.py` (the command bench `model`) |
 | `sizing/` | the sizing tool (current-mirror generator, first-cut equations) |
 | `tests/` | pytest: sizing, the model's equations and readers, bench measurements on a behavioural stand-in, the power-down probe list; `tests/faults/` holds the planted faults |
 | `doc/` | the datasheet (`datasheet.md`) and its plots (`plots/`, made by `plots/make_plots.py`), the model, design notes (failures, causes, fixes), the review table (`design_review.rst`), sizing, benches, the crossing table, blocks (bias, pdsw), attempts at limits |
