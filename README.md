@@ -83,7 +83,9 @@ wake 0.497 us (extracted) at ff, 1.62 V, 85 C, res and cap high.
 
 A second clean-clone CI run, of 5759412 (the datasheet and its plots landed), gave the same figure
 at every row, corner and sample, SIGNOFF PASS on both configurations, and every fault caught, in
-2110 s.
+2110 s. A third, of f4532ae (the review's mends to the model's code), gave the same again except
+model_wake at tt, 0.0411322% against 0.0411306% (the quiescent drive now read from the deck's own
+crossing), in 1748 s.
 
 `signoff/pending` is empty of rows: nothing of the specification is unmet or unbuilt. CI took 1954 s
 in the run of 8d7a50c (8 cores); most of it is the startup_left_on fault at ff_cold, where the faulted
