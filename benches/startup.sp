@@ -1,5 +1,8 @@
 * startup: Sciburst bias start-up from PD's fall and from a 100 us supply ramp (R5, R10)
-* Hand-written; three buffered copies A (wake), B (ramp), C (.ic reference); doc/benches.md, startup.
+* Hand-written; three copies A (wake), B (ramp), C (.ic reference), each with its loop open: INP and
+* INN both on the 0.5 V source, each through 1 kOhm, so OUT rests near a rail while the bias cell
+* still drives every gate of the amplifier (design review M6: a faulted buffer rang through the
+* whole run); doc/benches.md, startup.
 .include netlist/sciburst.spice
 
 * copy A: wake from power-down
@@ -8,7 +11,8 @@ VPDA pda_s 0 PWL(0 0 1u 0 1.001u {vdd} 100u {vdd} 100.001u 0)
 RPDA pda_s pda 1k
 VINA ina_s 0 0.5
 RINA ina_s ina 1k
-XA vdda 0 ina outa outa pda sciburst
+RINAN ina_s inna 1k
+XA vdda 0 ina inna outa pda sciburst
 RLAH vdda outa 20k
 RLAL outa 0 20k
 CLA outa 0 5p
@@ -19,7 +23,8 @@ VPDB pdb_s 0 0
 RPDB pdb_s pdbin 1k
 VINB inb_s 0 0.5
 RINB inb_s inb 1k
-XB vddb 0 inb outb outb pdbin sciburst
+RINBN inb_s innb 1k
+XB vddb 0 inb innb outb pdbin sciburst
 RLBH vddb outb 20k
 RLBL outb 0 20k
 CLB outb 0 5p
@@ -30,7 +35,8 @@ VPDC pdc_s 0 0
 RPDC pdc_s pdc 1k
 VINC inc_s 0 0.5
 RINC inc_s inc 1k
-XC vddc 0 inc outc outc pdc sciburst
+RINCN inc_s innc 1k
+XC vddc 0 inc innc outc pdc sciburst
 RLCH vddc outc 20k
 RLCL outc 0 20k
 CLC outc 0 5p

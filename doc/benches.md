@@ -227,9 +227,15 @@ under signoff (no figure); in a plain ngspice run it counts as a failed net. tma
 
 ### startup
 
-Three copies of the whole amplifier, each a unity-gain buffer (INN = OUT), INP at 0.5 V through
-1 kOhm, OUT loaded by 10 kOhm to VDD/2 (20 kOhm to VDD and 20 kOhm to VSS) and 5 pF, PD through
-1 kOhm with 1 ns edges, so that the bias cell sees its real loads (the whole amplifier's gates).
+Three copies of the whole amplifier, each with its loop open: INP and INN both on the 0.5 V
+source, each through 1 kOhm, OUT loaded by 10 kOhm to VDD/2 (20 kOhm to VDD and 20 kOhm to VSS)
+and 5 pF, PD through 1 kOhm with 1 ns edges, so that the bias cell sees its real loads (the whole
+amplifier's gates). OUT rests wherever the offset sends it, near a rail; the row reads the bias
+core alone. Until this change the copies were unity-gain buffers: with the start-up kick left on
+(the planted fault), the over-biased buffer rang through the whole 104 us run on a nanosecond step,
+about 23 minutes on one thread at ff_cold (design review M6). With the loop open the faulted copy
+ends in 34 s at ff_cold, as the clean one does (extracted, signoff sim at ff_cold, commit of this
+change on the drawing of ce32892: settle_us 0.259 us clean; 4 us, core current 45 uA, faulted).
 
 - A: PD low at 0, rises at 1 us (sleep edge), falls at 100 us (wake after 99 us in power-down);
 - B: PD low; VDD ramps from 0 to `{vdd}` over 0..100 us;
