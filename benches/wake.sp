@@ -24,35 +24,63 @@ set num_threads=1
 save v(out) v(xdut.xout.cp) v(xdut.xout.cn)
 tran 1n 116u 0 20n
 
-* ---- wake-up: last exit from the 0.5 mV band after PD's fall
+* ---- wake-up: last exit from the 0.5 mV band after PD's fall, against two references in turn:
+* 0.5 V itself (wake_us, the specification's row at the nominal corners), and the sample's own settled
+* output before power-down, v(OUT) at 9.99 us (wake_self_us, the project row over mismatch samples:
+* a sample's offset alone can exceed the band about 0.5 V; design review M4). A reference further
+* than 15 mV from 0.5 V (an amplifier that never woke, or settled at a wrong level) prints the run's
+* remaining length.
 let tfall = 110.0005e-6
 let band = 0.5e-3
 let tt = time
 let npts = length(tt)
 let idx = vector(npts)
-let dev = v(out) - 0.5
-let outside = (abs(dev) gt band) * (tt ge tfall)
-* k: index of the last sample outside the band after the fall (-1 if none)
-let k = vecmax(outside*idx - (1 - outside))
-let settled = 1 - outside[npts - 1]
-if settled
-  if k lt 0
-    * inside the band from the fall on
-    let wake_us = 0
-  else
-    * OUT crosses the band edge between samples k and k+1; interpolate the crossing
-    let edge = band
-    if dev[k] lt 0
-      let edge = -band
+meas tran vref_self find v(out) at=9.99u
+let self_ref_mv = (vref_self - 0.5)*1000
+let refs = vector(2)
+let refs[0] = 0.5
+let refs[1] = vref_self
+let waits = vector(2)
+let fin = vector(2)
+let r = 0
+while r < 2
+  let dev = v(out) - refs[r]
+  let outside = (abs(dev) gt band) * (tt ge tfall)
+  * k: index of the last sample outside the band after the fall (-1 if none)
+  let k = vecmax(outside*idx - (1 - outside))
+  let fin[r] = 1 - outside[npts - 1]
+  if fin[r]
+    if k lt 0
+      * inside the band from the fall on
+      let waits[r] = 0
+    else
+      * OUT crosses the band edge between samples k and k+1; interpolate the crossing
+      let edge = band
+      if dev[k] lt 0
+        let edge = -band
+      end
+      let tx = tt[k] + (edge - dev[k])*(tt[k + 1] - tt[k])/(dev[k + 1] - dev[k])
+      let waits[r] = (tx - tfall)*1e6
     end
-    let tx = tt[k] + (edge - dev[k])*(tt[k + 1] - tt[k])/(dev[k + 1] - dev[k])
-    let wake_us = (tx - tfall)*1e6
+  else
+    let waits[r] = (tt[npts - 1] - tfall)*1e6
   end
-else
-  echo "wake: OUT is outside the 0.5 mV band at the end of the run: wake_us is the run's remaining length"
-  let wake_us = (tt[npts - 1] - tfall)*1e6
+  let r = r + 1
 end
-print settled wake_us
+let settled = fin[0]
+let wake_us = waits[0]
+if settled = 0
+  echo "wake: OUT is outside 0.5 V +- 0.5 mV at the end of the run: wake_us is the run's remaining length"
+end
+let wake_self_us = waits[1]
+if abs(self_ref_mv) gt 15
+  echo "wake: the settled output before power-down is more than 15 mV from 0.5 V: wake_self_us is the run's remaining length"
+  let wake_self_us = (tt[npts - 1] - tfall)*1e6
+end
+if fin[1] = 0
+  echo "wake: OUT is outside its own reference +- 0.5 mV at the end of the run: wake_self_us is the run's remaining length"
+end
+print settled wake_us self_ref_mv wake_self_us
 
 * ---- hold error of the two Miller caps over the power-down
 let vcp = v(xdut.xout.cp) - v(out)
