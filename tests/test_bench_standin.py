@@ -246,6 +246,43 @@ def test_wake_never_settles_prints_remaining_length(tmp_path):
     assert one(fig, "wake_us", log) == pytest.approx(116 - 110.0005, abs=1e-3)
 
 
+# ---- wake_self_us (design review M4): the same settling against the sample's own output at 9.99 us.
+# With an input offset vos the buffer settles at vf = (ref + A0 (0.5 + vos)) / (1 + A0), outside the
+# 0.5 mV band about 0.5 V once |vos| > 0.5 mV: wake_us then reads the run's remaining length, while
+# wake_self_us reads the settling into vf +- 0.5 mV.
+
+def wake_self_answer(ref, gbw, vos, a0db=80, tdel=300e-9, band=0.5e-3):
+    a0 = 10 ** (a0db / 20)
+    tau = a0 / (2 * math.pi * gbw) / (1 + a0)
+    vf = (ref + a0 * (0.5 + vos)) / (1 + a0)
+    return (tdel + tau * math.log(abs(ref - vf) / band)) * 1e6, (vf - 0.5) * 1e3
+
+
+@pytest.mark.parametrize("params,ref,vos", [
+    ({"vos": "3m"}, 0.9, 3e-3),                                  # offset up, wake from above
+    ({"vos": "-3m", "kref": 0, "vref0": 0.2}, 0.2, -3e-3),       # offset down, wake from below
+    ({"vos": "-6m"}, 0.9, -6e-3),                                # a larger offset, the other sign
+])
+def test_wake_self_reference(tmp_path, params, ref, vos):
+    p = {"gbw": "1.6meg", "f2": "10g"}
+    p.update(params)
+    fig, log = run_deck(tmp_path, "wake", 1.8, p)
+    expected, ref_mv = wake_self_answer(ref, 1.6e6, vos)
+    assert one(fig, "self_ref_mv", log) == pytest.approx(ref_mv, abs=0.01)
+    assert one(fig, "wake_self_us", log) == pytest.approx(expected, rel=0.02)
+    # against 0.5 V itself the sample never settles: the run's remaining length
+    assert one(fig, "settled", log) == 0
+    assert one(fig, "wake_us", log) == pytest.approx(116 - 110.0005, abs=1e-3)
+
+
+def test_wake_self_reference_off_level_prints_remaining_length(tmp_path):
+    # an output that settles 20 mV from 0.5 V (beyond the 15 mV the bench allows) wakes into its
+    # own level quickly, but the figure is the run's remaining length
+    fig, log = run_deck(tmp_path, "wake", 1.8, {"gbw": "1.6meg", "f2": "10g", "vos": "20m"})
+    assert one(fig, "self_ref_mv", log) == pytest.approx(20, abs=0.05)
+    assert one(fig, "wake_self_us", log) == pytest.approx(116 - 110.0005, abs=1e-3)
+
+
 @pytest.mark.parametrize("ilk_p,ilk_n,cc", [
     (20e-12, -30e-12, 1e-12),
     (-30e-12, 20e-12, 1e-12),

@@ -152,8 +152,35 @@ Prints:
    (cp, cn: the isolated plates xdut.xout.cp and xdut.xout.cn), from 10 ns before PD rises to
    10 ns before PD falls; the larger magnitude, mV. hold_cp_mv and hold_cn_mv are the two signed.
  settled: 1 if OUT ends inside the band, 0 if not.
+ wake_self_us: the same settling, against the sample's own output before power-down, v(OUT) at
+   9.99 us, in place of 0.5 V (design review M4: over mismatch a sample's offset alone can exceed
+   the 0.5 mV band about 0.5 V). That reference, self_ref_mv = v(OUT at 9.99 us) - 0.5 V, must lie
+   within 15 mV of 0.5 V, or wake_self_us is the run's remaining length, so that a sample that never
+   wakes (OUT left at the load's VDD/2) or settles at a wrong level fails. The project row wake_mc
+   reads it over 30 samples at every corner; the specification's row wake reads wake_us.
 No meas here can fail: the settling search is vector arithmetic, and the meas read at fixed times
 inside the run. tmax 20 ns; the PWL corners are breakpoints that resolve the edges (R11).
+```
+
+### iqout
+
+```
+Hand-written: the command bench benches/iqout.py fills and runs the deck template benches/iqout.sp.
+Prints iq_out_ua (the project row iq_out: every corner, each at 1.62 V and 1.98 V) and the guard and
+context quantities iqo_vbp_margin_v, iqo_out_v, iqo_drift_pct.
+MP has no sense element in the drawn cell, so this bench does not run the extraction as one cell:
+it runs the five leaves as in the top, as their schematics (signoff's $SIGNOFF_NETLIST holds them),
+with every capacitor of the drawn cell's flat extraction added on the leaves' nets (as the model's
+block decks do), and the output block alone on its own supply source Vsupo. That source's current
+is MP's drain current: the output block's other devices are the Miller switches and passives, which
+carry no DC current. Unity-gain buffer, INP at 0.5 V through 1 kOhm, OUT to INN through 1 kOhm,
+5 pF on OUT and no resistive load, so OUT carries no DC current and MP's current equals MN's: the
+output pair's quiescent current. PD low through 1 kOhm. Average over 8-10 us after the .op (bias
+start-up included), as the integral over the window divided by its length. Printed only if the bias
+has started (VDD - vbp >= 0.3 V over the window) and OUT sits within 20 mV of 0.5 V; a missing
+figure, a failed run, or a netlist without the extraction's capacitance makes the command exit
+non-zero. Its tests (tests/test_bench_iqout.py) run it on behavioural stand-ins of the leaves
+(tests/cases/iqout_leaves.spice) with a known supply current.
 ```
 
 ### iq
