@@ -21,7 +21,7 @@ xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
 xsum   vdd 0 vbp vbn vbpc vbnc dp dn gp gn pde pdeb summing
 xout   vddo 0 gp gn out pdl pdlb output
-xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail gp gn pdsw
+xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 @PARASITICS@
 .control
 set num_threads=1

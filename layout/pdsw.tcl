@@ -47,8 +47,7 @@ devB $gs XMC1p   pfet_01v8 "w 2 l 0.35 $P"    ;# MC1p W=2 L=0.35: late-phase dri
 devB $gs XMC2p   pfet_01v8 "w 2 l 0.35 $P"    ;# MC2p W=2 L=0.35: late-phase driver (pdlb -> pdl)
 devB $gs XMTVBP  pfet_01v8 "w 1 l 0.35 $P"    ;# MTVBP W=1 L=0.35: tie vbp -> VDD
 devB $gs XMTVBNC pfet_01v8 "w 1 l 0.35 $P"    ;# MTVBNC W=1 L=0.35: tie vbnc -> VDD
-devB $gs XMTGP   pfet_01v8 "w 1 l 0.35 $P"    ;# MTGP W=1 L=0.35: tie gp -> VDD
-set pmos {XMI0p XMD1p XMD2p XMN1pa XMN1pb XMA1pa XMA1pb XMB1p XMB2p XMC1p XMC2p XMTVBP XMTVBNC XMTGP}
+set pmos {XMI0p XMD1p XMD2p XMN1pa XMN1pb XMA1pa XMA1pb XMB1p XMB2p XMC1p XMC2p XMTVBP XMTVBNC}
 devB $gx XMI0n   nfet_01v8 "w 0.84 l 0.35 $P" ;# MI0n W=0.84 L=0.35: input inverter
 devB $gs XMD1n   nfet_01v8 "w 0.42 l 6 $P"    ;# MD1n W=0.42 L=6: starved delay pull-down
 devB $gs XMD2n   nfet_01v8 "w 0.42 l 6 $P"    ;# MD2n W=0.42 L=6: starved delay pull-down
@@ -64,7 +63,6 @@ devB $gs XMC2n   nfet_01v8 "w 1 l 0.35 $P"    ;# MC2n W=1 L=0.35: late-phase dri
 devB $gs XMTVBN  nfet_01v8 "w 1 l 0.35 $P"    ;# MTVBN W=1 L=0.35: tie vbn -> VSS
 devB $gs XMTVBPC nfet_01v8 "w 1 l 0.35 $P"    ;# MTVBPC W=1 L=0.35: tie vbpc -> VSS
 devB $gs XMTTAIL nfet_01v8 "w 1 l 0.35 $P"    ;# MTTAIL W=1 L=0.35: tie tail -> VSS
-devB $gs XMTGN   nfet_01v8 "w 1 l 0.35 $P"    ;# MTGN W=1 L=0.35: tie gn -> VSS
 set xend $XC
 
 # the row's lowest point (n-well and tap rings included) goes to y = 0: move the row up by that
@@ -87,7 +85,7 @@ set nwx2 [expr {$c*0.005 + 0.265}]
 r nwell $nwx1 $nwy1 $nwx2 [expr {$YB + 0.265}]
 
 # ---- channel: one metal2 track a net, bottom to top
-set nets {a a1 ad nx n1 m1 my pdeb pde pdlb pdl VSS VDD PD vbp vbn vbpc vbnc tail gp gn}
+set nets {a a1 ad nx n1 m1 my pdeb pde pdlb pdl VSS VDD PD vbp vbn vbpc vbnc tail}
 set k 0
 foreach n $nets { set TRK($n) [expr {$YB + 1.1 + 0.5*$k}]; incr k }
 set ytop_trk [expr {$YB + 1.1 + 0.5*($k-1)}]
@@ -112,7 +110,6 @@ mosB XMC1p   VDD pdlb m1  VDD
 mosB XMC2p   VDD pdl  pdlb VDD
 mosB XMTVBP  VDD vbp  pdeb VDD
 mosB XMTVBNC VDD vbnc pdeb VDD
-mosB XMTGP   VDD gp   pdeb VDD
 mosB XMI0n   VSS a    PD  VSS
 mosB XMD1n   VSS a1   a   VSS
 mosB XMD2n   VSS ad   a1  VSS
@@ -128,13 +125,12 @@ mosB XMC2n   VSS pdl  pdlb VSS
 mosB XMTVBN  VSS vbn  pde VSS
 mosB XMTVBPC VSS vbpc pde VSS
 mosB XMTTAIL VSS tail pde VSS
-mosB XMTGN   VSS gn   pde VSS
 
 # ---- ports: metal3 riser from the track, metal2 pad on the top edge, left to right
 # (spread over the block's width, 6 um apart, for the top's wiring channel)
 set ports {}
 set x 1.5
-foreach n {VDD VSS PD pde pdeb pdl pdlb vbp vbn vbpc vbnc tail gp gn} {
+foreach n {VDD VSS PD pde pdeb pdl pdlb vbp vbn vbpc vbnc tail} {
     lappend ports $n $x [expr {$n eq "VDD" || $n eq "VSS" ? 2.0 : 0.8}]
     set x [expr {$x + 6.0}]
 }

@@ -11,9 +11,9 @@ T {The gap is set by MD1n/MD2n and MD1p/MD2p (wake: MD1n then MD2p; sleep: MD1p 
 T {The early phase is named pde/pdeb, as in the top: ngspice names are case-blind, so a port pd would be the pin PD.} -400 -550 0 0 0.2 0.2 {}
 T {PD rails of the internal nets (PD high): a VSS, a1 VDD, ad VSS, nx VDD, n1 VDD, m1 VDD, my VSS (MA1t). Logic L=0.35 everywhere for leakage; ties W=1 L=0.35.} -400 -520 0 0 0.2 0.2 {}
 T {Every internal net of the amplifier in power-down (PD high), its rail and its tie (design review R4; burst check D probes each):} -400 -1000 0 0 0.2 0.2 {}
-T {top: vbp VDD (MTVBP), vbn VSS (MTVBN), vbpc VSS (MTVBPC), vbnc VDD (MTVBNC), tail VSS (MTTAIL), gp VDD (MTGP), gn VSS (MTGN); pde VDD, pdeb VSS, pdl VDD, pdlb VSS (this buffer's outputs)} -400 -980 0 0 0.2 0.2 {}
+T {top: vbp VDD (MTVBP), vbn VSS (MTVBN), vbpc VSS (MTVBPC), vbnc VDD (MTVBNC), tail VSS (MTTAIL); pde VDD, pdeb VSS, pdl VDD, pdlb VSS (this buffer's outputs)} -400 -980 0 0 0.2 0.2 {}
 T {top: dp, dn VSS through summing's NMOS cascodes (gate vbnc = VDD) to mb and gn} -400 -960 0 0 0.2 0.2 {}
-T {summing: ma VDD (MT1), mb VSS (MT2), vsp VDD (MT3), sp1 VDD (MT4), vsn VSS (MT5), sn1 VSS (MT6); pa VDD through MC1 to ma, pb VDD through MC2 to gp (gate vbpc = VSS)} -400 -940 0 0 0.2 0.2 {}
+T {summing: gp VDD (MTGP), gn VSS (MTGN) (beside the output, so gp and gn stay short), ma VDD (MT1), mb VSS (MT2), vsp VDD (MT3), sp1 VDD (MT4), vsn VSS (MT5), sn1 VSS (MT6); pa VDD through MC1 to ma, pb VDD through MC2 to gp (gate vbpc = VSS)} -400 -940 0 0 0.2 0.2 {}
 T {output: rp VDD through RZP from gp, rn VSS through RZN from gn; cp, cn are the isolated plates of the Miller caps: they float and keep their charge} -400 -920 0 0 0.2 0.2 {}
 T {bias: nr VSS (MTR), nrb VSS (through R1), nc1 VDD (MTN), pc1 VSS (MTP), det VDD (MTD), sn VSS (MSS), kg VSS (MIN2), kp VDD (MIP1)} -400 -900 0 0 0.2 0.2 {}
 T {pdsw: a VSS, a1 VDD, ad VSS, nx VDD, n1 VDD, m1 VDD, my VSS; inpair has no inner net} -400 -880 0 0 0.2 0.2 {}
@@ -29,8 +29,6 @@ C {iopin.sym} -600 -240 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -600 -220 0 0 {name=p10 lab=vbpc}
 C {iopin.sym} -600 -200 0 0 {name=p11 lab=vbnc}
 C {iopin.sym} -600 -180 0 0 {name=p12 lab=tail}
-C {iopin.sym} -600 -160 0 0 {name=p13 lab=gp}
-C {iopin.sym} -600 -140 0 0 {name=p14 lab=gn}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MI0n L=0.35 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MI0n: PD input inverter; small gate (~8 fF) for the 1 kOhm source; L=0.35 for leakage} 40 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
@@ -199,15 +197,3 @@ C {lab_pin.sym} 3020 2370 0 0 {name=l109 lab=tail}
 C {lab_pin.sym} 2980 2400 0 0 {name=l110 lab=pde}
 C {lab_pin.sym} 3020 2430 0 0 {name=l111 lab=VSS}
 C {lab_pin.sym} 3020 2400 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2800 0 0 {name=MTGP L=0.35 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MTGP: tie gp (gate of the output PMOS) to VDD: OUT high-impedance} 40 2740 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2770 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} -20 2800 0 0 {name=l114 lab=pdeb}
-C {lab_pin.sym} 20 2830 0 0 {name=l115 lab=gp}
-C {lab_pin.sym} 20 2800 0 0 {name=l116 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2800 0 0 {name=MTGN L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MTGN: tie gn (gate of the output NMOS) to VSS} 1040 2740 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 2770 0 0 {name=l117 lab=gn}
-C {lab_pin.sym} 980 2800 0 0 {name=l118 lab=pde}
-C {lab_pin.sym} 1020 2830 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1020 2800 0 0 {name=l120 lab=VSS}

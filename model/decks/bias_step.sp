@@ -19,7 +19,7 @@ xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
 xsum   vdd 0 vbp vbn vbpc vbnc dp dn gp gn pde pdeb summing
 xout   vdd 0 gp gn out pdl pdlb output
-xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail gp gn pdsw
+xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 @PARASITICS@
 * the bench switch (not part of the IP): on between 3 us and 6 us, 1 ns edges
 Vsw sw 0 PWL(0 0 3u 0 3.001u 1 6u 1 6.001u 0)
