@@ -9,16 +9,20 @@
 #     N6..N3  MN1/MN2  (4/4 units of nf 2), ABAB / BABA / ABAB / BABA, a dummy at each row end
 #     N2      MNC1/MNC2 (7/2 units of nf 2), ABABABAB, dummies
 #     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MSP MT2 MT5 MT6 (MD4 at MB2's 4 um finger, L 1)
-#   n-well on VDD with its n-tap ring around the P rows (and an n-tap strip across, under P1):
-#     P3      [dummy MD2 MB1 dummy] [dummy MB3 dummy] MSN MT1 MT3 MT4 (MD2 at MB1's 8 um finger, L 1)
+#   n-well on VDD with its n-tap ring around P2..P0 (and an n-tap strip across, under P1):
 #     P2      MC1/MC2 (8/2 units of nf 2), ABABABABAB, dummies
 #     P1, P0  MS1/MS2 (12/3 units of nf 2), ABABA / BABAB (common centroid of the two rows), dummies
-#   ports (metal2) on the top edge.
+#   above the ring, n-wells of their own, each with an n-tap strip on its net along its bottom (M3):
+#     P3      {sp1: dummy MD2} {gp: MB1 dummy} {ma: dummy MB3 dummy} MSN MT1 MT3 MT4 (MD2 at MB1's
+#             8 um finger, L 1, at the end of MB1's array; MSN and the ties in the VDD well, carried up)
+#   CSP (MIM, vsp to VDD) over the right end of P2/P1; ports (metal2) on the top edge.
 # Wiring: metal1 on each source/drain strip; one metal2 bus a net a row, horizontal, over the strips
 # (or below a short device, its strips carried down in metal1); gate contacts joined by a metal1 bar,
 # onto the row's gate bus (metal2) for that net; one metal3 riser a net, vertical, joining the net's
-# buses across rows and rising to its port. dp and dn take neighbouring risers of the same length;
-# gp and gn keep risers and buses apart.
+# buses across rows and rising to its port. dp and dn are drawn alike to VSS: in N6..N2 the VSS bus
+# runs between theirs, and their risers (same length) sit either side of VSS's, with mb beside dn
+# (the dn bus spans further from its riser than dp's in these rows); gp and gn keep risers and buses
+# apart.
 
 set cell sciburst_summing
 if {[file exists $cell.mag]} {file delete $cell.mag}
@@ -31,16 +35,16 @@ source [file join [file dirname [file normalize [info script]]] centred.tcl]
 # ---- rows: kind, strip buses (top to bottom, 0.8 um pitch from 1.2 um under the row's top),
 # gate buses (the first at the gate contacts' top edge, then 0.8 um up), deepest finger
 set rowdefs {
-    N6 n {VSS dn dp} {mb} 4
-    N5 n {VSS dn dp} {mb} 4
-    N4 n {VSS dn dp} {mb} 4
-    N3 n {VSS dn dp} {mb} 4
-    N2 n {VSS dn dp mb gn} {vbnc} 7
+    N6 n {dn VSS dp} {mb} 4
+    N5 n {dn VSS dp} {mb} 4
+    N4 n {dn VSS dp} {mb} 4
+    N3 n {dn VSS dp} {mb} 4
+    N2 n {mb dn VSS dp gn} {vbnc} 7
     N1 n {VSS gp sn1 vsn vsp ma mb gn} {vsn vbn pd} 4
-    P3 p {VDD gp vsn sp1 vsp ma mb gn} {vsp vbp pdb} 8
     P2 p {VDD pa pb ma gp} {vbpc} 8
     P1 p {VDD pa pb} {vbp} 12
     P0 p {VDD pa pb} {vbp} 12
+    P3 p {VDD gp vsn sp1 vsp ma mb gn} {vsp vbp pdb} 8
 }
 set ringw 0.41       ;# tap ring width
 set rx1 0.395        ;# rings' left centre line: n-well edge at x = 0
@@ -53,8 +57,18 @@ set strips {}
 set y [expr {$ringw/2.0}]               ;# p-tap ring, bottom side (outer edge at y = 0)
 set pring_y1 $y
 set yfree [expr {$y + $ringw/2.0 + $space}]
+set wellgap 1.4      ;# n-well to n-well of another net (nwell.2a: 1.27)
 foreach {r kind buses gates w} $rowdefs {
     if {$r eq "P3"} {
+        # close the VDD n-tap ring and its n-well above P0; P3 sits above them in n-wells of its own
+        # (islands, each with its n-tap strip along its bottom)
+        set nring_y2 [expr {$yfree - $space + 0.6 + $ringw/2.0}]
+        set nwell_y2 [expr {$nring_y2 + $ringw/2.0 + 0.19}]
+        set isl_y1 [expr {$nwell_y2 + $wellgap}]
+        set isl_tap [expr {$isl_y1 + 0.19 + $ringw/2.0}]
+        set yfree [expr {$isl_tap + $ringw/2.0 + 0.6}]
+    }
+    if {$r eq "P2"} {
         # close the p-tap ring above N1, then the n-well and its n-tap ring
         set pring_y2 [expr {$yfree + $ringw/2.0}]
         set nwell_y1 [expr {$pring_y2 + $ringw/2.0 + 0.6}]
@@ -71,9 +85,8 @@ foreach {r kind buses gates w} $rowdefs {
     dict set rows $r [dict create kind $kind yt $yt buses $buses gates $gates]
     set yfree [expr {$yt + [padtop $kind] + 0.8*([llength $gates]-1) + 0.2 + $space}]
 }
-set nring_y2 [expr {$yfree - $space + 0.6 + $ringw/2.0}]
-set nwell_y2 [expr {$nring_y2 + $ringw/2.0 + 0.19}]
-set ytop [expr {$nwell_y2 + 0.9}]        ;# the block's top edge: the ports' upper edges
+set isl_y2 [expr {[dict get $rows P3 yt] + 0.8}]   ;# the islands' top edge
+set ytop [expr {$yfree - $space + 2.1}]  ;# the block's top edge: the ports' upper edges
 
 proc busy {r net} {
     global rows
@@ -196,15 +209,38 @@ dev XMT5   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsn} pd
 dev XMT6   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS sn1} pd
 # P3: translinear diode MD2 (32/1, 8 um fingers) at the end of MB1's array (64/1, nf 8); MB3 the copy
 # of MB1 for the ma/mb branch; MSN sets vsn's current; MT1/3/4 the power-down ties.
+# MD2, MB1 and MB3 each sit in an n-well of its own tied to its source (sp1, gp, ma; M3), so the
+# translinear partners MD2 and MB1 keep the same VSG with no body effect; each well's dummy is tied to
+# the well's net. MSN and the ties sit in the VDD well, carried up from P0's.
+set igap 2.2         ;# diffusion to diffusion across a well boundary: 0.3 + wellgap + 0.3 (and more)
+set islands {}       ;# net x1 x2 xlink: diffusion extent and the source strip that the tap joins
+proc strip0 {cx l nf} { return [expr {$cx - $nf/2.0*($l + 0.29)}] }
 at 1.7
-dev XP3_DL P3 $pl 8 1 1 [next 1 1] {VDD VDD} dummyL
-dev XMD2   P3 $pl 8 1 4 [next 1 4] {sp1 vsp sp1 vsp sp1} vsp
-dev XMB1   P3 $pl 8 1 8 [next 1 8] {gp gn gp gn gp gn gp gn gp} vsp
-dev XP3_DR P3 $pl 8 1 1 [next 1 1 1.5] {VDD VDD} dummyR
-dev XP3_EL P3 $pl 8 1 1 [next 1 1] {VDD VDD} dummyL
+set c [next 1 1]
+dev XP3_DL P3 $pl 8 1 1 $c {sp1 sp1} dummyL
+set x1 [expr {$c - [half 1 1]}]
+set xl [strip0 $c 1 1]
+set c [next 1 4 $igap]
+dev XMD2   P3 $pl 8 1 4 $c {sp1 vsp sp1 vsp sp1} vsp
+lappend islands sp1 $x1 [expr {$c + [half 1 4]}] $xl
+set c [next 1 8]
+dev XMB1   P3 $pl 8 1 8 $c {gp gn gp gn gp gn gp gn gp} vsp
+set x1 [expr {$c - [half 1 8]}]
+set xl [strip0 $c 1 8]
+set c [next 1 1 $igap]
+dev XP3_DR P3 $pl 8 1 1 $c {gp gp} dummyR
+lappend islands gp $x1 [expr {$c + [half 1 1]}] $xl
+set c [next 1 1]
+dev XP3_EL P3 $pl 8 1 1 $c {ma ma} dummyL
+set x1 [expr {$c - [half 1 1]}]
+set xl [strip0 $c 1 1]
 dev XMB3   P3 $pl 8 1 8 [next 1 8] {ma mb ma mb ma mb ma mb ma} vsp
-dev XP3_ER P3 $pl 8 1 1 [next 1 1 1.5] {VDD VDD} dummyR
-dev XMSN   P3 $pl 8 2 2 [next 2 2 1.5] {VDD vsn VDD} vbp
+set c [next 1 1 $igap]
+dev XP3_ER P3 $pl 8 1 1 $c {ma ma} dummyR
+lappend islands ma $x1 [expr {$c + [half 1 1]}] $xl
+set c [next 2 2 1.5]
+dev XMSN   P3 $pl 8 2 2 $c {VDD vsn VDD} vbp
+set vddx1 [expr {$c - [half 2 2]}]
 dev XMT1   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD ma} pdb
 dev XMT3   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD vsp} pdb
 dev XMT4   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD sp1} pdb
@@ -215,10 +251,37 @@ unitrow P2 $pl 8 2 ABABABABAB {pa ma pa} {pb gp pb} vbpc VDD XMC
 unitrow P1 $pl 12 3 ABABA {VDD pa VDD} {VDD pb VDD} vbp VDD XMS1
 unitrow P0 $pl 12 3 BABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS0
 
+# CSP: cap_mim_m3_1 11 x 13 um (about 0.3 pF) from vsp to VDD, over the right end of P2/P1, its top
+# plate 1.34 um clear of the metal3 risers (capm.11; the last riser ends at x = 50.2). Bottom plate
+# (metal3) on P2's VDD bus by a via2 right of the top plate; top plate (metal4) led left to the vsp
+# riser, via3 onto it.
+set cspx 58.0
+set cspy [expr {[busy P2 VDD] + 4.0}]
+place XCSP sky130_fd_pr__cap_mim_m3_1 $cspx $cspy 0 w 11 l 13
+set vx [expr {$cspx + 5.4}]
+via2 $vx [busy P2 VDD]
+tap "P2 VDD" $vx
+set vspx 20.0
+rect metal4 [expr {$vspx-0.25}] [expr {$cspy-0.25}] [expr {$cspx-5.5}] [expr {$cspy+0.25}]
+sq metal3 $vspx $cspy 0.44
+sq metal4 $vspx $cspy 0.44
+sq via3 $vspx $cspy 0.32
+
 # ---- wells and taps ----
 set h [expr {$ringw/2.0}]
 rect nwell 0 $nwell_y1 [expr {$rx2 + $h + 0.19}] $nwell_y2
 tapring n $rx1 $nring_y1 $rx2 $nring_y2 $ringw
+# P3's islands: n-well, n-tap strip along the bottom, its li joined to a source strip of the net
+set p3bot [expr {[dict get $rows P3 yt] - 8}]
+foreach {net x1 x2 xl} $islands {
+    rect nwell [expr {$x1-0.3}] $isl_y1 [expr {$x2+0.3}] $isl_y2
+    foreach {l ww} [list nsd $ringw locali $ringw nsc 0.17] {
+        rect $l $x1 [expr {$isl_tap-$ww/2.0}] $x2 [expr {$isl_tap+$ww/2.0}]
+    }
+    rect locali [expr {$xl-0.085}] $isl_tap [expr {$xl+0.085}] [expr {$p3bot+0.3}]
+}
+# the VDD well carried up under MSN and the ties
+rect nwell [expr {$vddx1-0.3}] $nwell_y2 [expr {$rx2 + $h + 0.19}] $isl_y2
 tapring p $rx1 $pring_y1 $rx2 $pring_y2 $ringw
 foreach {kind ys} $strips {
     set d [expr {$kind eq "n" ? "nsd" : "psd"}]
@@ -229,6 +292,7 @@ foreach {kind ys} $strips {
 }
 # the rails' buses reach the rings' left side
 dict for {r d} $rows {
+    if {$r eq "P3"} { continue }    ;# above the rings: its VDD bus reaches the VDD riser
     foreach rail {VDD VSS} {
         if {[lsearch -exact [dict get $d buses] $rail] >= 0 && [dict exists $taps "$r $rail"]} {
             via1 $rx1 [busy $r $rail]
@@ -239,8 +303,8 @@ dict for {r d} $rows {
 
 # ---- risers (metal3), left to right; those of ports rise to the top edge ----
 set risers {
-    VSS 2.5 port   dn 5.0 port   dp 7.5 port   mb 10.0 -   gp 12.5 port   vsp 15.0 -   gn 17.5 port
-    vsn 20.0 -   sn1 22.5 port   vbn 25.0 port   pd 27.5 port   vbnc 30.0 port   ma 32.5 -
+    mb 2.5 -   dn 5.0 port   dp 7.5 port   VSS 10.0 port   pd 12.5 port   vbn 15.0 port   gp 17.5 port
+    vsp 20.0 -   gn 22.5 port   vsn 25.0 -   sn1 27.5 port   vbnc 30.0 port   ma 32.5 -
     sp1 35.0 port   pdb 37.5 port   VDD 40.0 port   vbp 42.5 port   vbpc 45.0 port   pa 47.5 -
     pb 50.0 -
 }
