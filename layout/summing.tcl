@@ -251,21 +251,34 @@ unitrow P2 $pl 8 2 ABABABABAB {pa ma pa} {pb gp pb} vbpc VDD XMC
 unitrow P1 $pl 12 3 ABABA {VDD pa VDD} {VDD pb VDD} vbp VDD XMS1
 unitrow P0 $pl 12 3 BABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS0
 
-# CSP: cap_mim_m3_1 11 x 13 um (about 0.3 pF) from vsp to VDD, over the right end of P2/P1, its top
-# plate 1.34 um clear of the metal3 risers (capm.11; the last riser ends at x = 50.2). Bottom plate
-# (metal3) on P2's VDD bus by a via2 right of the top plate; top plate (metal4) led left to the vsp
-# riser, via3 onto it.
-set cspx 58.0
-set cspy [expr {[busy P2 VDD] + 4.0}]
-place XCSP sky130_fd_pr__cap_mim_m3_1 $cspx $cspy 0 w 11 l 13
-set vx [expr {$cspx + 5.4}]
-via2 $vx [busy P2 VDD]
-tap "P2 VDD" $vx
-set vspx 20.0
-rect metal4 [expr {$vspx-0.25}] [expr {$cspy-0.25}] [expr {$cspx-5.5}] [expr {$cspy+0.25}]
-sq metal3 $vspx $cspy 0.44
-sq metal4 $vspx $cspy 0.44
-sq via3 $vspx $cspy 0.32
+# one metal3 riser a net (x, and whether it rises to a port): drawn below, after the buses' taps
+set risers {
+    mb 2.5 -   dn 5.0 port   dp 7.5 port   VSS 10.0 port   pd 12.5 port   vbn 15.0 port   gp 17.5 port
+    vsp 20.0 -   gn 22.5 port   vsn 25.0 -   sn1 27.5 port   vbnc 30.0 port   ma 32.5 -
+    sp1 35.0 port   pdb 37.5 port   VDD 40.0 port   vbp 42.5 port   vbpc 45.0 port   pa 47.5 -
+    pb 50.0 -
+}
+
+# CSP (vsp) and CMA (ma): cap_mim_m3_1 from the net to VDD, over the right end of the P rows, each top
+# plate 1.34 um clear of the metal3 risers (capm.11; the last riser ends at x = 50.2) and of the other
+# cap. Bottom plate (metal3) on a VDD bus of a P row by a via2 right of the top plate; top plate
+# (metal4) led left to the net's riser, via3 onto it.
+proc mimcap {name w l cx cy vddrow net} {
+    global risers
+    place $name sky130_fd_pr__cap_mim_m3_1 $cx $cy 0 w $w l $l
+    set vx [expr {$cx + $w/2.0 - 0.1}]
+    via2 $vx [busy $vddrow VDD]
+    tap "$vddrow VDD" $vx
+    foreach {n x k} $risers { if {$n eq $net} { set rx $x } }
+    rect metal4 [expr {$rx-0.25}] [expr {$cy-0.25}] [expr {$cx-$w/2.0}] [expr {$cy+0.25}]
+    sq metal3 $rx $cy 0.44
+    sq metal4 $rx $cy 0.44
+    sq via3 $rx $cy 0.32
+}
+# CSP 11 x 13 um (about 0.3 pF) across P2/P1, its plate over P2's VDD bus; CMA 11 x 22 um (about
+# 0.5 pF) above it across P1/P0, its plate over P0's VDD bus
+mimcap XCSP 11 13 58.0 [expr {[busy P2 VDD] + 4.0}] P2 vsp
+mimcap XCMA 11 22 58.0 [expr {[busy P2 VDD] + 4.0 + 6.7 + 1.6 + 11.2}] P0 ma
 
 # ---- wells and taps ----
 set h [expr {$ringw/2.0}]
@@ -302,12 +315,7 @@ dict for {r d} $rows {
 }
 
 # ---- risers (metal3), left to right; those of ports rise to the top edge ----
-set risers {
-    mb 2.5 -   dn 5.0 port   dp 7.5 port   VSS 10.0 port   pd 12.5 port   vbn 15.0 port   gp 17.5 port
-    vsp 20.0 -   gn 22.5 port   vsn 25.0 -   sn1 27.5 port   vbnc 30.0 port   ma 32.5 -
-    sp1 35.0 port   pdb 37.5 port   VDD 40.0 port   vbp 42.5 port   vbpc 45.0 port   pa 47.5 -
-    pb 50.0 -
-}
+
 set probed {pa pb ma mb vsp vsn}
 set probe_labels {}
 foreach {net x kind} $risers {
