@@ -136,3 +136,34 @@ benches average with `integ`.
     was checked at tt and ss_cold, and at the three other corners, before it was frozen. With the
     output conductance and the clipping added to the output stage (8d7a50c), the CI run reads
     0.04%, 2.31%, 4.70%, 4.46% and 2.51%.
+21. **The class-AB quiescent current followed VDD at ss_cold** (M3; a plain ngspice deck of the
+    schematic leaves with the output block on its own supply, unity-gain buffer at 0.5 V, nominal
+    devices, at 7859a7d): MP carried 25.5 uA at ss_cold, 1.62 V (0.32x of its 80.1 uA at tt) and
+    57.9 uA at 1.98 V; the P stack's sink MSP sat at VDS 39 mV (VDsat 132 mV). Cause: around the
+    loop VDD - vsp = VSG(MD1) + VSG(MD2) = VSG(MP) + VSG(MB1), and MD2 and MB1 sat in the VDD well
+    with their sources about 0.75 V below it, so their body effect took the headroom. Fix: MB1, MB3
+    and MD2 each in an n-well tied to its source (gp, ma, sp1), the partners still matched: vsp
+    107 mV, MP 39.7 uA (0.49x) at 1.62 V. What is left is the bias's: at ss_cold the stack's vbn unit
+    gives 4.09 uA at 1.98 V (0.75x of tt, 0.73x at MP) and 3.12 uA at 1.62 V (MSP still 25 mV short
+    of VDsat; the vbp units give 3.57 uA there). A local sink (a vbp unit into an NMOS diode W/L 4,
+    MSP at W/L 4) gave 0.52x, not taken for three devices and a tie.
+22. **The source-tied wells cost phase margin** (loop gain deck in build/, schematic, nominal, at
+    60eba2a before CSP): tt 75.6 to 71.8 deg, ff_hot 62.4 to 59.5, ff_cold 64.4 to 59.0. Cause: vsp
+    (the gates of MB1 and MB3, about 10 kOhm from the stack) and ma lost the body-effect conductance
+    and the junction capacitance to VDD of MD2, MB1 and MB3; holding each body at its DC level with
+    no signal gave back 1.4 (MD2), 2.2 (MB3) and 3.9 deg (MB1) at ff_cold. Fix: CSP 0.3 pF from vsp
+    and CMA 0.5 pF from ma to VDD (MIM; both nets sit at VDD in PD): 75.3, 63.0 and 63.4 deg on the
+    schematic. On the extraction, 30 samples: ff_hot 56.27 to 61.84 deg and ff_cold 55.02 to 63.21
+    (d2dbf59), against 54.11 to 61.07 and 54.44 to 63.29 before the wells (7859a7d) and 54.26 to
+    60.39 and 53.18 to 61.59 with CSP alone (e5df36f). Wake on the schematic within 0.04 us.
+23. **The first vsp cap broke DRC and LVS** (Magic DRC and `signoff extract`, working tree before
+    e5df36f): CSP drawn 12 x 12 um at x = 57.6 put its top plate 0.67 um from pb's riser (capm.11
+    asks 1.34 um from unrelated metal3); and its metal4 lead met the vsp riser through a via3 drawn
+    at the 0.2 um cut, which Magic's via3 (0.32 um, cut and enclosure) does not connect, so the
+    extraction left the top plate apart from vsp. Fix: 11 x 13 um at x = 58 (1.57 um), via3 0.32 um.
+24. **dp and dn unlike to VSS** (extraction at 7859a7d: 15.9 against 31.9 fF). Cause: in N6..N2 the
+    dn bus ran beside the VSS bus in every row and dp beside dn (13.8 of the 16 fF in the summing
+    block alone). With the VSS bus between them dn was still 4 fF over: its bus spans further from
+    its riser than dp's in these rows. Fix: VSS bus between dn and dp in N6..N2, and the risers mb,
+    dn, dp, VSS left to right, so that dp's riser runs beside VSS's: 29.8 against 29.9 fF (d2dbf59;
+    both totals 85 fF).
