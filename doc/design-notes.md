@@ -167,3 +167,12 @@ benches average with `integ`.
     its riser than dp's in these rows. Fix: VSS bus between dn and dp in N6..N2, and the risers mb,
     dn, dp, VSS left to right, so that dp's riser runs beside VSS's: 29.8 against 29.9 fF (d2dbf59;
     both totals 85 fF).
+25. **model_wake missed at ss_cold after the vsp and ma caps: 17.1% against 15%** (`signoff sim
+    signoff/sciburst.toml model --corner ss_cold`, transistors on the extraction, d2dbf59): the
+    transistors woke in 0.338 us, the model said 0.396 us. Without CSP and CMA (same wells, working
+    tree) 0.376 against 0.389 us (3.5%); with CSP alone (e5df36f) 0.352 against 0.398 us (13.1%).
+    Cause: the caps make the transistors wake faster at ss_cold, while the model, whose output stage
+    is enabled by how far vsp and vsn have come to their final values, sees vsp settle later (at
+    ss_cold it falls 1.5 V on the stack's 3.1 uA through the cap). The other corners stay in bounds
+    (tt 0.11%, ss_hot 4.86%, ff_hot 4.59%, ff_cold 2.50%, 89caf1e). Fix: open; it belongs to the
+    model's enable (model/), not to the circuit, whose caps hold the phase margin (entry 22).
