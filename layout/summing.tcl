@@ -8,12 +8,12 @@
 #   p-tap ring on VSS around the N rows (and a p-tap strip across, under N2):
 #     N6..N3  MN1/MN2  (4/4 units of nf 2), ABAB / BABA / ABAB / BABA, a dummy at each row end
 #     N2      MNC1/MNC2 (7/2 units of nf 2), ABABABAB, dummies
-#     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MSP MT2 MT5 MT6 (MD4 at MB2's 4 um finger, L 1)
+#     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MSP MT2 MT5 MT6 MTGN (MD4 at MB2's 4 um finger, L 1)
 #   n-well on VDD with its n-tap ring around P2..P0 (and an n-tap strip across, under P1):
 #     P2      MC1/MC2 (8/2 units of nf 2), ABABABABAB, dummies
 #     P1, P0  MS1/MS2 (12/3 units of nf 2), ABABA / BABAB (common centroid of the two rows), dummies
 #   above the ring, n-wells of their own, each with an n-tap strip on its net along its bottom (M3):
-#     P3      {sp1: dummy MD2} {gp: MB1 dummy} {ma: dummy MB3 dummy} MSN MT1 MT3 MT4 (MD2 at MB1's
+#     P3      {sp1: dummy MD2} {gp: MB1 dummy} {ma: dummy MB3 dummy} MSN MT1 MT3 MT4 MTGP (MD2 at MB1's
 #             8 um finger, L 1, at the end of MB1's array; MSN and the ties in the VDD well, carried up)
 #   CSP (MIM, vsp to VDD) over the right end of P2/P1; ports (metal2) on the top edge.
 # Wiring: metal1 on each source/drain strip; one metal2 bus a net a row, horizontal, over the strips
@@ -194,7 +194,7 @@ unitrow N3 $nf 4 4 BABA {VSS dn VSS} {VSS dp VSS} mb VSS XMN3
 # MNC1 (A: dn -> mb) / MNC2 (B: dp -> gn): 56/2 each, 4 units of 7/2 nf 2 each, interdigitated
 unitrow N2 $nf 7 2 ABABABAB {dn mb dn} {dp gn dp} vbnc VSS XMNC
 # N1: translinear diode MD4 (4/1) at MB2's finger width beside it, dummies at the array's ends;
-# MB4 the copy of MB2 for the mb branch; MSP sets vsp's current; MT2/5/6 the power-down ties.
+# MB4 the copy of MB2 for the mb branch; MSP sets vsp's current; MT2/5/6 and MTGN the power-down ties.
 at 1.7
 dev XN1_DL N1 $nl 4 1 1 [next 1 1] {VSS VSS} dummyL
 dev XMD4   N1 $nl 4 1 1 [next 1 1] {sn1 vsn} vsn
@@ -207,8 +207,9 @@ dev XMSP   N1 $nf 2 2 1 [next 2 1 1.5] {VSS vsp} vbn
 dev XMT2   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS mb} pd
 dev XMT5   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsn} pd
 dev XMT6   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS sn1} pd
+dev XMTGN  N1 $nf 1 0.35 1 [next 0.35 1 1.2] {VSS gn} pd
 # P3: translinear diode MD2 (32/1, 8 um fingers) at the end of MB1's array (64/1, nf 8); MB3 the copy
-# of MB1 for the ma/mb branch; MSN sets vsn's current; MT1/3/4 the power-down ties.
+# of MB1 for the ma/mb branch; MSN sets vsn's current; MT1/3/4 and MTGP the power-down ties.
 # MD2, MB1 and MB3 each sit in an n-well of its own tied to its source (sp1, gp, ma; M3), so the
 # translinear partners MD2 and MB1 keep the same VSG with no body effect; each well's dummy is tied to
 # the well's net. MSN and the ties sit in the VDD well, carried up from P0's.
@@ -244,6 +245,7 @@ set vddx1 [expr {$c - [half 2 2]}]
 dev XMT1   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD ma} pdb
 dev XMT3   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD vsp} pdb
 dev XMT4   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD sp1} pdb
+dev XMTGP  P3 pfet_01v8 1 0.35 1 [next 0.35 1 1.2] {VDD gp} pdb
 # MC1 (A: pa -> ma) / MC2 (B: pb -> gp): 80/2 each, 5 units of 8/2 nf 2 each, interdigitated
 unitrow P2 $pl 8 2 ABABABABAB {pa ma pa} {pb gp pb} vbpc VDD XMC
 # MS1 (A: drain pa) / MS2 (B: drain pb): 120/3 each, 5 units of 12/3 nf 2 each over two rows,

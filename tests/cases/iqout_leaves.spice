@@ -34,7 +34,7 @@ Rcp cp VSS 1meg
 Rcn cn VSS 1meg
 .ends
 
-.subckt pdsw VDD VSS PD pd pdb pdl pdlb vbp vbn vbpc vbnc tail gp gn
+.subckt pdsw VDD VSS PD pd pdb pdl pdlb vbp vbn vbpc vbnc tail
 Rpd pd VSS 1meg
 Rpdb pdb VSS 1meg
 Rpdl pdl VSS 1meg

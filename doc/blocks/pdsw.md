@@ -1,7 +1,7 @@
 # pdsw: power-down buffer, break-before-make phases and ties
 
 Hand-written. Schematic `xschem/pdsw.sch` (netlisted to `build/netlist/pdsw.spice` by `make netlist`).
-Ports, in order: `VDD VSS PD pde pdeb pdl pdlb vbp vbn vbpc vbnc tail gp gn`.
+Ports, in order: `VDD VSS PD pde pdeb pdl pdlb vbp vbn vbpc vbnc tail`.
 
 The early phase is named `pde`/`pdeb`, not `pd`/`pdb`: ngspice folds the case of names, so a port
 `pd` beside the port `PD` would be the same node and would short the pin to the buffer's output.
@@ -24,7 +24,10 @@ plan gives them (Sciburst architecture, section Blocks and ports).
   MD2n. To change it, scale the L of all four together; the delay roughly follows L. Keep W=0.42
   only with L up to 8 (the nfet model bin above is broken at ss).
 - Ties, one kit transistor each, W=1 L=0.35: `vbp` -> VDD (PMOS, gate `pdeb`), `vbn` -> VSS (NMOS,
-  gate `pde`), `vbpc` -> VSS, `vbnc` -> VDD, `tail` -> VSS, `gp` -> VDD, `gn` -> VSS.
+  gate `pde`), `vbpc` -> VSS, `vbnc` -> VDD, `tail` -> VSS. The ties of `gp` and `gn` (MTGP, MTGN, the
+  same sizes and phases) sat here until they moved into the summing block beside the output, so that
+  the two gate nets no longer cross the cell to reach this block (about 18 fF less on each on the
+  extraction, +0.7 to +0.9 deg of phase margin at ff_hot and ff_cold, nominal; design notes).
 - No input protection: PD is a core-level pin driven through 1 kOhm; the input gate is about 8 fF.
 
 ## Sizes and why
@@ -50,8 +53,8 @@ plan gives them (Sciburst architecture, section Blocks and ports).
 | a1 | VDD | m1 | VDD |
 | ad | VSS | my | VSS (MA1t) |
 | nx | VDD | pde, pdl | VDD |
-| pdeb, pdlb | VSS | vbp, vbnc, gp | VDD (ties) |
-| vbn, vbpc, tail, gn | VSS (ties) | | |
+| pdeb, pdlb | VSS | vbp, vbnc | VDD (ties) |
+| vbn, vbpc, tail | VSS (ties) | | |
 
 For the burst bench's probe list (not edited here): to VDD `xdut.xpdsw.a1 xdut.xpdsw.nx
 xdut.xpdsw.n1 xdut.xpdsw.m1`; to VSS `xdut.xpdsw.a xdut.xpdsw.ad xdut.xpdsw.my`. In active mode the
