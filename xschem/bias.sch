@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {bias: beta-multiplier (constant-gm) reference with res_high_po, latched start-up, cascode-bias branches. Hand-written.} -400 -700 0 0 0.4 0.4 {}
-T {Core: M1 (2 NMOS units) : M2 (K = 4) with R1 in the source of M2; PMOS lvt mirror M4 (diode, vbp) / M3. 10 uA a branch at tt, 31 uA in the cell.} -400 -640 0 0 0.2 0.2 {}
-T {vbp and vbn are the gates of the diodes M4a/b and M1a/b, which are the amplifier's unit devices (PMOS lvt W=16 L=2, NMOS W=2 L=2, nf=1): 5 uA a unit at tt.} -400 -610 0 0 0.2 0.2 {}
-T {Start-up: the latch MSP/MSD/MSS + NOR (MIP1, MIP2, MIN1, MIN2) holds the kick MK on until the sense MSP (2 vbp units) beats MSD; the detector MXP/MXN re-arms it by DC whenever the bias is off (vbnc and vbn low).} -400 -580 0 0 0.2 0.2 {}
+T {Core (inner nets vbq, vnq): M1 (2 NMOS W=4.5 L=4.5) : M2 (K = 4) with R1 in the source of M2; PMOS lvt mirror M4 (diode, vbq) / M3 (W=40 L=5). 10.4 uA a branch at tt; the core drives no amplifier gate.} -400 -640 0 0 0.2 0.2 {}
+T {Outputs at the amplifier's unit geometry: vbp is the gate of the diodes MPa/b (PMOS lvt W=16 L=2 nf=2), fed by the core copies MNVa/b; vbn is the gate of the diodes MNa/b (NMOS W=2 L=2), fed by the core copies MQNa/b: 5 uA a unit at tt. The large core sets the current (mismatch), the unit diodes set the voltages (tracking).} -400 -610 0 0 0.2 0.2 {}
+T {Start-up: the latch MSP/MSD/MSS + NOR (MIP1, MIP2, MIN1, MIN2) holds the kick MK (on the core's vbq) on until the sense MSP (2 vbp units) beats MSD; the detector MXP/MXN re-arms it by DC whenever the bias is off (vbnc and vbn low).} -400 -580 0 0 0.2 0.2 {}
 T {Power-down (pd high): vbp->VDD, vbn->VSS, vbpc->VSS, vbnc->VDD are tied in pdsw; this cell lets them go there without current.} -400 -550 0 0 0.2 0.2 {}
-T {PD rails of the internal nets: nr VSS (MTR); nrb VSS (through R1, no current: MSWR open); nc1 VDD (MTN); pc1 VSS (MTP); det VDD (MTD; MXP is off with vbnc=VDD); sn VSS (MSS, gate det=VDD); kg VSS (MIN2); kp VDD (MIP1, gate sn=VSS).} -400 -520 0 0 0.2 0.2 {}
-T {No VDD-VSS path in PD: each tie sits below or above an open switch (MSWR, MSWN, MSWP) or an off device (M2, MSP, MIP2, MXN, MDN/MDP reach only tied nets).} -400 -490 0 0 0.2 0.2 {}
+T {PD rails of the internal nets: vbq VDD (MTQ); vnq VSS (MTQN); nr VSS (MTR); nrb VSS (through R1, no current: MSWR open); nc1 VDD (MTN); pc1 VSS (MTP); det VDD (MTD; MXP is off with vbnc=VDD); sn VSS (MSS, gate det=VDD); kg VSS (MIN2); kp VDD (MIP1, gate sn=VSS).} -400 -520 0 0 0.2 0.2 {}
+T {No VDD-VSS path in PD: each tie sits below or above an open switch (MSWR, MSWN, MSWP) or an off device (M2, M3, MNV, MQN, MSP, MIP2, MXN, MDN/MDP reach only tied nets).} -400 -490 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -380 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -360 0 0 {name=p3 lab=pd}
@@ -19,50 +19,50 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=vbp}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=vbn}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=vbpc}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4a L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M4a: diode, one amplifier PMOS unit (lvt W=16 L=2): vbp gives 5 uA a unit; lvt so the branch stacks at 1.62 V (review R1)} 40 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4a L=5 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M4a: core mirror diode (gate vbq), lvt W=40 L=5 nf=2 (6.25 units of area): the M3/M4 Vth mismatch was 3.8 of the 4.4% sigma of the core current (doc/blocks/bias.md); an inner net, so its size moves no amplifier unit; lvt so the branch stacks at 1.62 V} 40 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vbp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbq}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vbq}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4b L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M4b: second diode unit, a repeated instance (no m=): the branch carries 2 units = 10 uA} 1040 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=M4b L=5 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M4b: second core diode device (repeated instance, no m=): the branch carries 10.4 uA} 1040 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -30 0 0 {name=l5 lab=VDD}
-C {lab_pin.sym} 980 0 0 0 {name=l6 lab=vbp}
-C {lab_pin.sym} 1020 30 0 0 {name=l7 lab=vbp}
+C {lab_pin.sym} 980 0 0 0 {name=l6 lab=vbq}
+C {lab_pin.sym} 1020 30 0 0 {name=l7 lab=vbq}
 C {lab_pin.sym} 1020 0 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M3a L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M3a: mirror unit of M4 into the M1 branch, 1:1 with M4 so both branches carry 10 uA} 2040 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M3a L=5 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M3a: core mirror output into the M1 branch (vnq), 1:1 with M4, same geometry} 2040 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 1980 0 0 0 {name=l10 lab=vbp}
-C {lab_pin.sym} 2020 30 0 0 {name=l11 lab=vbn}
+C {lab_pin.sym} 1980 0 0 0 {name=l10 lab=vbq}
+C {lab_pin.sym} 2020 30 0 0 {name=l11 lab=vnq}
 C {lab_pin.sym} 2020 0 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M3b L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M3b: second mirror unit (repeated instance)} 3040 -60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M3b L=5 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M3b: second mirror device (repeated instance); M4a M3a M3b M4b drawn in one row, A B B A} 3040 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 2980 0 0 0 {name=l14 lab=vbp}
-C {lab_pin.sym} 3020 30 0 0 {name=l15 lab=vbn}
+C {lab_pin.sym} 2980 0 0 0 {name=l14 lab=vbq}
+C {lab_pin.sym} 3020 30 0 0 {name=l15 lab=vnq}
 C {lab_pin.sym} 3020 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1a L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {M1a: diode, one amplifier NMOS unit (W=2 L=2): vbn gives 5 uA a unit; the 1 of the 1:K pair} 40 340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 370 0 0 {name=l17 lab=vbn}
-C {lab_pin.sym} -20 400 0 0 {name=l18 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1a L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M1a: core diode (gate vnq), W=4.5 L=4.5: 5 times the old 2/2 unit's area for the NMOS part of the core's mismatch, W/L kept at 1; the 1 of the 1:K pair} 40 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 370 0 0 {name=l17 lab=vnq}
+C {lab_pin.sym} -20 400 0 0 {name=l18 lab=vnq}
 C {lab_pin.sym} 20 430 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M1b L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {M1b: second diode unit (repeated instance): M1 = 2 units, 10 uA} 1040 340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 370 0 0 {name=l21 lab=vbn}
-C {lab_pin.sym} 980 400 0 0 {name=l22 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M1b L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M1b: second core diode device (repeated instance): M1 carries 10.4 uA} 1040 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 370 0 0 {name=l21 lab=vnq}
+C {lab_pin.sym} 980 400 0 0 {name=l22 lab=vnq}
 C {lab_pin.sym} 1020 430 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M2 L=2 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {M2: K = 4 x M1 (W=16 vs 2 x 2), same L; in square law K = 4 gives gm1 = 1/R and a loop gain of 2/3 at the operating point} 2040 340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2020 370 0 0 {name=l25 lab=vbp}
-C {lab_pin.sym} 1980 400 0 0 {name=l26 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M2 L=4.5 W=36 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M2: K = 4 x M1 (W=36 vs 2 x 4.5), same L=4.5; in square law K = 4 gives gm1 = 1/R and a loop gain of 2/3 at the operating point} 2040 340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 370 0 0 {name=l25 lab=vbq}
+C {lab_pin.sym} 1980 400 0 0 {name=l26 lab=vnq}
 C {lab_pin.sym} 2020 430 0 0 {name=l27 lab=nr}
 C {lab_pin.sym} 2020 400 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3000 400 0 0 {name=R1 L=38.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-T {R1: about 9.1 kOhm (27 squares plus head) sets 10.4 uA a branch at tt; square law I = 2(1-1/sqrt K)^2/(beta1 R^2), L tuned in simulation; W=1.41 for matching and a small head share} 3040 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 400 0 0 {name=R1 L=36.8 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {R1: about 8.7 kOhm (26 squares plus head) sets 10.4 uA a branch at tt with the W=4.5 L=4.5 core (L 38.5 -> 36.8); square law I = 2(1-1/sqrt K)^2/(beta1 R^2), L tuned in simulation; W=1.41 for matching and a small head share} 3040 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3000 370 0 0 {name=l29 lab=nr}
 C {lab_pin.sym} 3000 430 0 0 {name=l30 lab=nrb}
 C {lab_pin.sym} 2980 400 0 0 {name=l31 lab=VSS}
@@ -108,8 +108,8 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l56 lab=vbpc}
 C {lab_pin.sym} 1980 1200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 2020 1230 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 2020 1200 0 0 {name=l59 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1200 0 0 {name=MDP L=0.6 W=0.55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MDP: vbpc diode, W/L 0.7 (1/11 of the cascode unit W=4 L=0.5): the source unit below a cascode sits at VSD 0.36 V at tt, 57 mV or more above its vdsat at the five corners} 3040 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1200 0 0 {name=MDP L=0.7 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MDP: vbpc diode, W/L 0.6 (was 0.55/0.6): vbpc about 100 mV lower, so the top sources MS1/MS2 keep 113 mV above VDsat at ss_cold (36 before); the cascodes MC1/MC2 then sit at -16/+39 mV at ff_hot, where VDD-ma (the P stack) leaves the two only about 130 mV together} 3040 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 1170 0 0 {name=l60 lab=pc1}
 C {lab_pin.sym} 2980 1200 0 0 {name=l61 lab=vbpc}
 C {lab_pin.sym} 3020 1230 0 0 {name=l62 lab=vbpc}
@@ -126,8 +126,8 @@ C {lab_pin.sym} 1020 1570 0 0 {name=l68 lab=pc1}
 C {lab_pin.sym} 980 1600 0 0 {name=l69 lab=pd}
 C {lab_pin.sym} 1020 1630 0 0 {name=l70 lab=VSS}
 C {lab_pin.sym} 1020 1600 0 0 {name=l71 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MXP L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MXP: zero-state detector pull-up, standard PMOS with gate vbnc: on while the bias is off (vbnc low), nearly off once vbnc is up (VSG 0.5-1.0 V over the corners, at or below the standard threshold: 5 nA or less); W/L 1/48 so MXN wins easily; one device: a stack of long devices gave tens of volts on its tiny inner nodes in the models' transient} 2040 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=MXP L=20 W=0.55 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MXP: zero-state detector pull-up, standard PMOS with gate vbnc: on while the bias is off (vbnc low), nearly off once vbnc is up (VSG 0.5-1.0 V over the corners, at or below the standard threshold: 5 nA or less); W/L 1/36 so MXN wins easily; W=0.55 because the W=0.42 L=20 bin has a negative pclm at ss, -40 C (BSIM4 check); one device: a stack of long devices gave tens of volts on its tiny inner nodes in the models' transient} 2040 1540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 1570 0 0 {name=l72 lab=VDD}
 C {lab_pin.sym} 1980 1600 0 0 {name=l73 lab=vbnc}
 C {lab_pin.sym} 2020 1630 0 0 {name=l74 lab=det}
@@ -181,8 +181,8 @@ C {lab_pin.sym} -20 2800 0 0 {name=l113 lab=pd}
 C {lab_pin.sym} 20 2830 0 0 {name=l114 lab=VSS}
 C {lab_pin.sym} 20 2800 0 0 {name=l115 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2800 0 0 {name=MK L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MK: the kick, sinks 45-65 uA from vbp at its peak (4-6x the branch current): slews vbp (about 1.5 pF with the amplifier's units) in tens of ns; off (VGS=0) after start-up} 1040 2740 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1020 2770 0 0 {name=l116 lab=vbp}
+T {MK: the kick, sinks 45-65 uA from the core's vbq at its peak (4-6x the branch current): pulls the core up, whose copies then pull vbp down and vbn up; off (VGS=0) after start-up} 1040 2740 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 2770 0 0 {name=l116 lab=vbq}
 C {lab_pin.sym} 980 2800 0 0 {name=l117 lab=kg}
 C {lab_pin.sym} 1020 2830 0 0 {name=l118 lab=VSS}
 C {lab_pin.sym} 1020 2800 0 0 {name=l119 lab=VSS}
@@ -192,3 +192,63 @@ C {lab_pin.sym} 2020 2770 0 0 {name=l120 lab=VDD}
 C {lab_pin.sym} 1980 2800 0 0 {name=l121 lab=pdb}
 C {lab_pin.sym} 2020 2830 0 0 {name=l122 lab=det}
 C {lab_pin.sym} 2020 2800 0 0 {name=l123 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3200 0 0 {name=MPa L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MPa: vbp output diode, one amplifier PMOS unit (lvt W=16 L=2 nf=2): every vbp copy sees the VSG of its own geometry at 5 uA} 40 3140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3170 0 0 {name=l124 lab=VDD}
+C {lab_pin.sym} -20 3200 0 0 {name=l125 lab=vbp}
+C {lab_pin.sym} 20 3230 0 0 {name=l126 lab=vbp}
+C {lab_pin.sym} 20 3200 0 0 {name=l127 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 3200 0 0 {name=MPb L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MPb: second vbp diode unit (repeated instance): 10.4 uA from MNVa/b} 1040 3140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 3170 0 0 {name=l128 lab=VDD}
+C {lab_pin.sym} 980 3200 0 0 {name=l129 lab=vbp}
+C {lab_pin.sym} 1020 3230 0 0 {name=l130 lab=vbp}
+C {lab_pin.sym} 1020 3200 0 0 {name=l131 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3200 0 0 {name=MNVa L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNVa: copy of the core diode M1 (same geometry, gate vnq) into the vbp diodes: 5.2 uA at tt} 2040 3140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 3170 0 0 {name=l132 lab=vbp}
+C {lab_pin.sym} 1980 3200 0 0 {name=l133 lab=vnq}
+C {lab_pin.sym} 2020 3230 0 0 {name=l134 lab=VSS}
+C {lab_pin.sym} 2020 3200 0 0 {name=l135 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3200 0 0 {name=MNVb L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNVb: second copy (repeated instance); MNVa M1a M2 M1b MNVb in one row} 3040 3140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 3170 0 0 {name=l136 lab=vbp}
+C {lab_pin.sym} 2980 3200 0 0 {name=l137 lab=vnq}
+C {lab_pin.sym} 3020 3230 0 0 {name=l138 lab=VSS}
+C {lab_pin.sym} 3020 3200 0 0 {name=l139 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3600 0 0 {name=MNa L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNa: vbn output diode, one amplifier NMOS unit (W=2 L=2): every vbn copy (MNP, the summing's MSP) sees the VGS of its own geometry at 5 uA} 40 3540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3570 0 0 {name=l140 lab=vbn}
+C {lab_pin.sym} -20 3600 0 0 {name=l141 lab=vbn}
+C {lab_pin.sym} 20 3630 0 0 {name=l142 lab=VSS}
+C {lab_pin.sym} 20 3600 0 0 {name=l143 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 3600 0 0 {name=MNb L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNb: second vbn diode unit (repeated instance): 10.4 uA from MQNa/b} 1040 3540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 3570 0 0 {name=l144 lab=vbn}
+C {lab_pin.sym} 980 3600 0 0 {name=l145 lab=vbn}
+C {lab_pin.sym} 1020 3630 0 0 {name=l146 lab=VSS}
+C {lab_pin.sym} 1020 3600 0 0 {name=l147 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 3600 0 0 {name=MQNa L=5 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MQNa: copy of the core mirror M4 (same geometry, gate vbq) into the vbn diodes} 2040 3540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 3570 0 0 {name=l148 lab=VDD}
+C {lab_pin.sym} 1980 3600 0 0 {name=l149 lab=vbq}
+C {lab_pin.sym} 2020 3630 0 0 {name=l150 lab=vbn}
+C {lab_pin.sym} 2020 3600 0 0 {name=l151 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 3600 0 0 {name=MQNb L=5 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MQNb: second copy (repeated instance)} 3040 3540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3020 3570 0 0 {name=l152 lab=VDD}
+C {lab_pin.sym} 2980 3600 0 0 {name=l153 lab=vbq}
+C {lab_pin.sym} 3020 3630 0 0 {name=l154 lab=vbn}
+C {lab_pin.sym} 3020 3600 0 0 {name=l155 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4000 0 0 {name=MTQ L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MTQ: PD tie of the core's vbq to VDD (M3, M4, MQN off); minimum W, L=0.35 for leakage} 40 3940 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 3970 0 0 {name=l156 lab=VDD}
+C {lab_pin.sym} -20 4000 0 0 {name=l157 lab=pdb}
+C {lab_pin.sym} 20 4030 0 0 {name=l158 lab=vbq}
+C {lab_pin.sym} 20 4000 0 0 {name=l159 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 4000 0 0 {name=MTQN L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MTQN: PD tie of the core's vnq to VSS (M1, M2, MNV off); minimum W, L=0.35 for leakage} 1040 3940 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 3970 0 0 {name=l160 lab=vnq}
+C {lab_pin.sym} 980 4000 0 0 {name=l161 lab=pd}
+C {lab_pin.sym} 1020 4030 0 0 {name=l162 lab=VSS}
+C {lab_pin.sym} 1020 4000 0 0 {name=l163 lab=VSS}
