@@ -92,12 +92,17 @@ set gx 1.6   ;# gap between a PMOS and an NMOS ring
 # ---- row B, left to right, tops on y = 0. PMOS first (one n-well), then NMOS.
 set XC 0.265 ;# the n-well reaches 0.265 um out of a PMOS ring
 devB 0   XMSP  pfet_01v8_lvt "w 8 l 2 nf 4 $PB"      ;# MSP W=32 L=2 nf=4: start-up sense, two vbp units, beside the mirror
-devB $gs XMPN  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPN W=16 L=2 nf=2: vbnc source, a vbp unit next to the mirror
-devB $gs XM4a  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M4a W=16 L=2 nf=2: mirror diode, outer unit
-devB $gs XM3a  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M3a: mirror output, inner unit
-devB $gs XM3b  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M3b: inner unit
-devB $gs XM4b  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# M4b: outer unit (M4 a-b around M3 a-b: the M3/M4 units together, symmetric)
-devB $gs XMDP  pfet_01v8_lvt "w 0.55 l 0.6 nf 1 $PB" ;# MDP W=0.55 L=0.6: vbpc diode
+devB $gs XMPN  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPN W=16 L=2 nf=2: vbnc source, a vbp unit next to the vbp diodes
+devB $gs XMPa  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPa W=16 L=2 nf=2: vbp output diode (the PMOS unit)
+devB $gs XMPb  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPb: second vbp diode unit
+devB $gs XMQNa pfet_01v8_lvt "w 20 l 5 nf 2 $PB"     ;# MQNa W=40 L=5 nf=2: core copy into the vbn diodes, outer
+devB $gs XM4a  pfet_01v8_lvt "w 20 l 5 nf 2 $PB"     ;# M4a W=40 L=5 nf=2: core mirror diode (vbq)
+devB $gs XM3a  pfet_01v8_lvt "w 20 l 5 nf 2 $PB"     ;# M3a: core mirror output, inner
+devB $gs XM3b  pfet_01v8_lvt "w 20 l 5 nf 2 $PB"     ;# M3b: inner
+devB $gs XM4b  pfet_01v8_lvt "w 20 l 5 nf 2 $PB"     ;# M4b: (M4 a-b around M3 a-b, MQN a-b around both: one row, symmetric)
+devB $gs XMQNb pfet_01v8_lvt "w 20 l 5 nf 2 $PB"     ;# MQNb: outer
+devB $gs XMTQ  pfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTQ W=0.42 L=0.35: vbq tie
+devB $gs XMDP  pfet_01v8_lvt "w 0.42 l 0.7 nf 1 $PB" ;# MDP W=0.42 L=0.7: vbpc diode
 devB $gs XMSWP pfet_01v8 "w 4 l 0.35 nf 1 $PB"       ;# MSWP W=4 L=0.35: vbpc branch PD switch, beside MDP (net pc1)
 devB $gs XMTN  pfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTN W=0.42 L=0.35: nc1 tie
 devB $gs XMTD  pfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTD W=0.42 L=0.35: det tie
@@ -108,15 +113,20 @@ devB $gs XMIN1 nfet_01v8 "w 0.42 l 0.5 nf 1 $PB"     ;# MIN1 W=0.42 L=0.5: NOR p
 devB $gs XMIN2 nfet_01v8 "w 0.42 l 0.5 nf 1 $PB"     ;# MIN2 W=0.42 L=0.5: NOR pull-down (pd)
 devB $gs XMXN  nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MXN W=0.42 L=1: detector pull-down
 devB $gs XMTP  nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTP W=0.42 L=0.35: pc1 tie
+devB $gs XMTQN nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTQN W=0.42 L=0.35: vnq tie
 devB $gs XMDN  nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MDN W=0.42 L=1: vbnc diode
 devB $gs XMSWN nfet_01v8 "w 1 l 0.35 nf 1 $PB"       ;# MSWN W=1 L=0.35: vbnc branch PD switch, beside MDN (net nc1)
-devB $gs XMNP  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNP W=2 L=2: vbpc sink, a vbn unit beside the M1 units
-devB $gs XM1a  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# M1a W=2 L=2: beta-multiplier diode, left unit
-devB $gs XM2   nfet_01v8 "w 4 l 2 nf 4 $PB"          ;# M2 W=16 L=2 nf=4 (K=4): between the M1 units, one row
-devB $gs XM1b  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# M1b: right unit
+devB $gs XMNP  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNP W=2 L=2: vbpc sink, a vbn unit beside the vbn diodes
+devB $gs XMNa  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNa W=2 L=2: vbn output diode (the NMOS unit)
+devB $gs XMNb  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNb: second vbn diode unit
+devB $gs XMNVa nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# MNVa W=4.5 L=4.5: core copy into the vbp diodes, left of the core
+devB $gs XM1a  nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# M1a W=4.5 L=4.5: beta-multiplier diode (vnq), left unit
+devB $gs XM2   nfet_01v8 "w 9 l 4.5 nf 4 $PB"        ;# M2 W=36 L=4.5 nf=4 (K=4): between the M1 units, one row
+devB $gs XM1b  nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# M1b: right unit
+devB $gs XMNVb nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# MNVb: right of the core
 devB $gs XMSWR nfet_01v8 "w 4 l 0.15 nf 1 $PB"       ;# MSWR W=4 L=0.15: R branch PD switch at R1's VSS end (nrb)
 devB $gs XMTR  nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTR W=0.42 L=0.35: nr tie
-devB $gs XR1   res_high_po_1p41 "w 1.41 l 38.5 guard 1 viagl 100 viagr 100" 90 ;# R1 1.41 x 38.5: one straight body, in the beta-multiplier row
+devB $gs XR1   res_high_po_1p41 "w 1.41 l 36.8 guard 1 viagl 100 viagr 100" 90 ;# R1 1.41 x 36.8: one straight body, in the beta-multiplier row
 set xBend $XC
 
 # row B's lowest point (n-well and tap rings included) goes to y = 0: move row B up by that
@@ -130,7 +140,7 @@ set YT [expr {$YB + 0.45}] ;# row B: metal2 -> metal1 change of every stub, abov
 lassign [instance list abutment XMSP] a b c d
 set nwx1 [expr {$a*0.005 - 0.265}]
 set nwy1 1e9
-foreach i {XMSP XMPN XM4a XM3a XM3b XM4b XMDP XMSWP XMTN XMTD XMIP1 XMIP2} {
+foreach i {XMSP XMPN XMPa XMPb XMQNa XM4a XM3a XM3b XM4b XMQNb XMTQ XMDP XMSWP XMTN XMTD XMIP1 XMIP2} {
     lassign [instance list abutment $i] a b c d
     set nwy1 [expr {min($nwy1, $b*0.005 - 0.265)}]
     set nwx2 [expr {$c*0.005 + 0.265}]
@@ -138,7 +148,7 @@ foreach i {XMSP XMPN XM4a XM3a XM3b XM4b XMDP XMSWP XMTN XMTD XMIP1 XMIP2} {
 r nwell $nwx1 $nwy1 $nwx2 [expr {$YB + 0.265}]
 
 # ---- channel: one metal2 track a net, bottom to top (kg right under VDD, see MK)
-set nets {pd pdb vbpc nc1 pc1 vbn vbp kp sn kg VDD VSS det vbnc nr nrb}
+set nets {pd pdb vbpc nc1 pc1 vbn vbp kp sn kg VDD VSS det vbnc nr nrb vbq vnq}
 set k 0
 foreach n $nets { set TRK($n) [expr {$YB + 1.1 + 0.5*$k}]; incr k }
 set ytop_trk [expr {$YB + 1.1 + 0.5*($k-1)}]
@@ -147,7 +157,7 @@ foreach n $nets { puts "TRACK $n y=$TRK($n)" }
 # ---- row A (above the channel): the L=20 devices; left of them the port risers
 set RA [expr {$ytop_trk + 0.75}]
 set XC 18.6
-devA 0   XMXP pfet_01v8 "w 0.42 l 20 nf 1 $PA"       ;# MXP W=0.42 L=20: detector pull-up (weak)
+devA 0   XMXP pfet_01v8 "w 0.55 l 20 nf 1 $PA"       ;# MXP W=0.55 L=20: detector pull-up (weak); W=0.55: the 0.42 x 20 bin fails at ss, -40 C
 devA $gx XMSD nfet_01v8 "w 0.55 l 20 nf 1 $PA"       ;# MSD W=0.55 L=20: latch hold
 devA $gs XMSS nfet_01v8 "w 0.55 l 20 nf 1 $PA"       ;# MSS W=0.55 L=20: latch set, beside MSD (net sn)
 
@@ -161,17 +171,22 @@ readgeom $CELL
 # row B
 mosB XMSP  VDD sn   vbp  VDD
 mosB XMPN  VDD vbnc vbp  VDD
-mosB XM4a  VDD vbp  vbp  VDD
-mosB XM3a  VDD vbn  vbp  VDD
-mosB XM3b  VDD vbn  vbp  VDD
-mosB XM4b  VDD vbp  vbp  VDD
+mosB XMPa  VDD vbp  vbp  VDD
+mosB XMPb  VDD vbp  vbp  VDD
+mosB XMQNa VDD vbn  vbq  VDD
+mosB XM4a  VDD vbq  vbq  VDD
+mosB XM3a  VDD vnq  vbq  VDD
+mosB XM3b  VDD vnq  vbq  VDD
+mosB XM4b  VDD vbq  vbq  VDD
+mosB XMQNb VDD vbn  vbq  VDD
+mosB XMTQ  VDD vbq  pdb  VDD
 mosB XMDP  pc1 vbpc vbpc VDD
 mosB XMSWP VDD pc1  pd   VDD
 mosB XMTN  VDD nc1  pdb  VDD
 mosB XMTD  VDD det  pdb  VDD
 mosB XMIP1 VDD kp   sn   VDD
 mosB XMIP2 kp  kg   pd   VDD
-mosB XMK   VSS vbp  -    VSS
+mosB XMK   VSS vbq  -    VSS
 # MK gate -> kg   (the gate bar of MK, a via, metal2 over MK, metal1 up to the kg track;
 #                  the VDD track is the next track up: "stubB $gx $gy VDD" wires the gate to VDD)
 lassign [gateposB XMK] gx gy
@@ -181,12 +196,17 @@ mosB XMIN1 VSS kg   sn   VSS
 mosB XMIN2 VSS kg   pd   VSS
 mosB XMXN  VSS det  vbn  VSS
 mosB XMTP  VSS pc1  pd   VSS
+mosB XMTQN VSS vnq  pd   VSS
 mosB XMDN  nc1 vbnc vbnc VSS
 mosB XMSWN VSS nc1  pdb  VSS
 mosB XMNP  VSS vbpc vbn  VSS
-mosB XM1a  VSS vbn  vbn  VSS
-mosB XM2   nr  vbp  vbn  VSS
-mosB XM1b  VSS vbn  vbn  VSS
+mosB XMNa  VSS vbn  vbn  VSS
+mosB XMNb  VSS vbn  vbn  VSS
+mosB XMNVa VSS vbp  vnq  VSS
+mosB XM1a  VSS vnq  vnq  VSS
+mosB XM2   nr  vbq  vnq  VSS
+mosB XM1b  VSS vnq  vnq  VSS
+mosB XMNVb VSS vbp  vnq  VSS
 mosB XMSWR VSS nrb  pdb  VSS
 mosB XMTR  VSS nr   pd   VSS
 resB XR1   nrb nr   VSS
