@@ -119,14 +119,14 @@ devB $gs XMSWN nfet_01v8 "w 1 l 0.35 nf 1 $PB"       ;# MSWN W=1 L=0.35: vbnc br
 devB $gs XMNP  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNP W=2 L=2: vbpc sink, a vbn unit beside the vbn diodes
 devB $gs XMNa  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNa W=2 L=2: vbn output diode (the NMOS unit)
 devB $gs XMNb  nfet_01v8 "w 2 l 2 nf 1 $PB"          ;# MNb: second vbn diode unit
-devB $gs XMNVa nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# MNVa W=4.5 L=4.5: core copy into the vbp diodes, left of the core
-devB $gs XM1a  nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# M1a W=4.5 L=4.5: beta-multiplier diode (vnq), left unit
-devB $gs XM2   nfet_01v8 "w 9 l 4.5 nf 4 $PB"        ;# M2 W=36 L=4.5 nf=4 (K=4): between the M1 units, one row
-devB $gs XM1b  nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# M1b: right unit
-devB $gs XMNVb nfet_01v8 "w 4.5 l 4.5 nf 1 $PB"      ;# MNVb: right of the core
+devB $gs XMNVa nfet_01v8 "w 5 l 4 nf 1 $PB"          ;# MNVa W=5 L=4: core copy into the vbp diodes, left of the core
+devB $gs XM1a  nfet_01v8 "w 5 l 4 nf 1 $PB"          ;# M1a W=5 L=4: beta-multiplier diode (vnq), left unit
+devB $gs XM2   nfet_01v8 "w 10 l 4 nf 4 $PB"         ;# M2 W=40 L=4 nf=4 (K=4): between the M1 units, one row
+devB $gs XM1b  nfet_01v8 "w 5 l 4 nf 1 $PB"          ;# M1b: right unit
+devB $gs XMNVb nfet_01v8 "w 5 l 4 nf 1 $PB"          ;# MNVb: right of the core
 devB $gs XMSWR nfet_01v8 "w 4 l 0.15 nf 1 $PB"       ;# MSWR W=4 L=0.15: R branch PD switch at R1's VSS end (nrb)
 devB $gs XMTR  nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTR W=0.42 L=0.35: nr tie
-devB $gs XR1   res_high_po_1p41 "w 1.41 l 36.8 guard 1 viagl 100 viagr 100" 90 ;# R1 1.41 x 36.8: one straight body, in the beta-multiplier row
+devB $gs XR1   res_high_po_1p41 "w 1.41 l 33 guard 1 viagl 100 viagr 100" 90 ;# R1 1.41 x 33: one straight body, in the beta-multiplier row
 set xBend $XC
 
 # row B's lowest point (n-well and tap rings included) goes to y = 0: move row B up by that

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {bias: beta-multiplier (constant-gm) reference with res_high_po, latched start-up, cascode-bias branches. Hand-written.} -400 -700 0 0 0.4 0.4 {}
-T {Core (inner nets vbq, vnq): M1 (2 NMOS W=4.5 L=4.5) : M2 (K = 4) with R1 in the source of M2; PMOS lvt mirror M4 (diode, vbq) / M3 (W=40 L=5). 10.4 uA a branch at tt; the core drives no amplifier gate.} -400 -640 0 0 0.2 0.2 {}
+T {Core (inner nets vbq, vnq): M1 (2 NMOS W=5 L=4) : M2 (K = 4) with R1 in the source of M2; PMOS lvt mirror M4 (diode, vbq) / M3 (W=40 L=5). 10.4 uA a branch at tt; the core drives no amplifier gate.} -400 -640 0 0 0.2 0.2 {}
 T {Outputs at the amplifier's unit geometry: vbp is the gate of the diodes MPa/b (PMOS lvt W=16 L=2 nf=2), fed by the core copies MNVa/b; vbn is the gate of the diodes MNa/b (NMOS W=2 L=2), fed by the core copies MQNa/b: 5 uA a unit at tt. The large core sets the current (mismatch), the unit diodes set the voltages (tracking).} -400 -610 0 0 0.2 0.2 {}
 T {Start-up: the latch MSP/MSD/MSS + NOR (MIP1, MIP2, MIN1, MIN2) holds the kick MK (on the core's vbq) on until the sense MSP (2 vbp units) beats MSD; the detector MXP/MXN re-arms it by DC whenever the bias is off (vbnc and vbn low).} -400 -580 0 0 0.2 0.2 {}
 T {Power-down (pd high): vbp->VDD, vbn->VSS, vbpc->VSS, vbnc->VDD are tied in pdsw; this cell lets them go there without current.} -400 -550 0 0 0.2 0.2 {}
@@ -43,26 +43,26 @@ C {lab_pin.sym} 3020 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 2980 0 0 0 {name=l14 lab=vbq}
 C {lab_pin.sym} 3020 30 0 0 {name=l15 lab=vnq}
 C {lab_pin.sym} 3020 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1a L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {M1a: core diode (gate vnq), W=4.5 L=4.5: 5 times the old 2/2 unit's area for the NMOS part of the core's mismatch, W/L kept at 1; the 1 of the 1:K pair} 40 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M1a L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M1a: core diode (gate vnq), W=5 L=4: 5 times the old 2/2 unit's area for the NMOS part of the core's mismatch; W/L 1.25 (not 1) keeps the current's ss_cold/ff_hot ratio of the old core (L=4.5 W/L 1 made it 4% steeper); the 1 of the 1:K pair} 40 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 370 0 0 {name=l17 lab=vnq}
 C {lab_pin.sym} -20 400 0 0 {name=l18 lab=vnq}
 C {lab_pin.sym} 20 430 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M1b L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M1b L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {M1b: second core diode device (repeated instance): M1 carries 10.4 uA} 1040 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 370 0 0 {name=l21 lab=vnq}
 C {lab_pin.sym} 980 400 0 0 {name=l22 lab=vnq}
 C {lab_pin.sym} 1020 430 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 400 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M2 L=4.5 W=36 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {M2: K = 4 x M1 (W=36 vs 2 x 4.5), same L=4.5; in square law K = 4 gives gm1 = 1/R and a loop gain of 2/3 at the operating point} 2040 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M2 L=4 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M2: K = 4 x M1 (W=40 vs 2 x 5), same L=4; in square law K = 4 gives gm1 = 1/R and a loop gain of 2/3 at the operating point} 2040 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 370 0 0 {name=l25 lab=vbq}
 C {lab_pin.sym} 1980 400 0 0 {name=l26 lab=vnq}
 C {lab_pin.sym} 2020 430 0 0 {name=l27 lab=nr}
 C {lab_pin.sym} 2020 400 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 3000 400 0 0 {name=R1 L=36.8 model=res_high_po_1p41 spiceprefix=X mult=1}
-T {R1: about 8.7 kOhm (26 squares plus head) sets 10.4 uA a branch at tt with the W=4.5 L=4.5 core (L 38.5 -> 36.8); square law I = 2(1-1/sqrt K)^2/(beta1 R^2), L tuned in simulation; W=1.41 for matching and a small head share} 3040 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 3000 400 0 0 {name=R1 L=33 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {R1: about 7.9 kOhm (23 squares plus head) sets 10.4 uA a branch at tt with the W=5 L=4 core (L 38.5 -> 33); square law I = 2(1-1/sqrt K)^2/(beta1 R^2), L tuned in simulation; W=1.41 for matching and a small head share} 3040 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3000 370 0 0 {name=l29 lab=nr}
 C {lab_pin.sym} 3000 430 0 0 {name=l30 lab=nrb}
 C {lab_pin.sym} 2980 400 0 0 {name=l31 lab=VSS}
@@ -204,13 +204,13 @@ C {lab_pin.sym} 1020 3170 0 0 {name=l128 lab=VDD}
 C {lab_pin.sym} 980 3200 0 0 {name=l129 lab=vbp}
 C {lab_pin.sym} 1020 3230 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 1020 3200 0 0 {name=l131 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3200 0 0 {name=MNVa L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MNVa: copy of the core diode M1 (same geometry, gate vnq) into the vbp diodes: 5.2 uA at tt} 2040 3140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 3200 0 0 {name=MNVa L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MNVa: copy of the core diode M1 (same geometry W=5 L=4, gate vnq) into the vbp diodes: 5.2 uA at tt} 2040 3140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 3170 0 0 {name=l132 lab=vbp}
 C {lab_pin.sym} 1980 3200 0 0 {name=l133 lab=vnq}
 C {lab_pin.sym} 2020 3230 0 0 {name=l134 lab=VSS}
 C {lab_pin.sym} 2020 3200 0 0 {name=l135 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 3200 0 0 {name=MNVb L=4.5 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3200 0 0 {name=MNVb L=4 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {MNVb: second copy (repeated instance); MNVa M1a M2 M1b MNVb in one row} 3040 3140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 3170 0 0 {name=l136 lab=vbp}
 C {lab_pin.sym} 2980 3200 0 0 {name=l137 lab=vnq}
