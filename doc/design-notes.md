@@ -136,3 +136,42 @@ benches average with `integ`.
     was checked at tt and ss_cold, and at the three other corners, before it was frozen. With the
     output conductance and the clipping added to the output stage (8d7a50c), the CI run reads
     0.04%, 2.31%, 4.70%, 4.46% and 2.51%.
+21. **Growing the bias mirror in place moved the amplifier** (third round, M1; `signoff sim ... loop
+    --corner ff_hot --samples 30 --schematic`, scratch netlists of 7859a7d). The mismatch split showed the
+    lvt PMOS mirror M3/M4 carrying 3.8 of the 4.4% sigma of the core current (doc/blocks/bias.md). With
+    M3/M4 at W=48 L=6 (same W/L) the phase margin at ff_hot fell from 59.2..64.6 to 56.6..60.8 deg;
+    series-parallel arrays of 16/2 units instead cost 2.6 deg of the mean. Cause: M4's gate was vbp, so
+    every vbp copy in the other cells (W=16 L=2, MS1/MS2 at W=120 L=3, ...) saw the VSG of another
+    geometry and carried another current (supply over core current +5% at ff_hot). Fix: the core on inner
+    nets (vbq, vnq); vbp and vbn are the gates of unit diodes fed by copies of the core.
+22. **A standard-PMOS core mirror broke the operating point** (pfet_01v8 W=12 L=6, for its 2.4x lower
+    Vth mismatch coefficient; ac, ss_cold, 30 samples, schematic, scratch): 5 of 31 runs fell back to
+    the transient operating point and 8 of 30 landed on a wrong state (gain -50 dB). Cause not traced;
+    the same topology with the lvt mirror converges directly in every run. Fix: lvt W=40 L=5.
+23. **Regenerating only vbp cost 5 dB of gain at ff_hot** (ac, ff_hot, 30 samples, schematic, scratch):
+    vbn stayed the gate of the enlarged core diode (W=L=4.5), so the summing block's P-stack sink MSP, a
+    W=2 L=2 vbn copy, carried another current; gain 76.3..79.7 dB became about 70.5..74.5 dB (and one
+    sample railed). Fix: vbn from unit diodes too (MNa/b), fed by copies of the core mirror (MQNa/b), so
+    no cell outside the bias follows the core's geometry.
+24. **The long NMOS core steepened the current's corner spread** (ac, nominal, schematic): at W=L=4.5
+    with R1 shortened to keep 10.4 uA at tt, ugf fell 3% at ss_cold and rose 2.6% at ff_hot against the
+    old core, the wrong way for both thin rows (ugf at ss_cold, phase margin at ff_hot). Cause: at the
+    same W/L a longer channel runs in stronger inversion with a steeper mobility-driven temperature
+    dependence. Fix: W=5 L=4 (W/L 1.25, 200 um2 in the core), R1 L=33: 9.93 / 24.56 MHz at ss_cold /
+    ff_hot against 10.01 / 24.45 before.
+25. **The start-up detector's bin fails BSIM4's check at ss, -40 C** (plain ngspice .op of the bias cell
+    with signoff's continuous models, no ng_nomodcheck): "Fatal: Pclm = -0.00102272 is not positive" for
+    MXP, pfet_01v8 W=0.42 L=20 (pshort_model.41). Fix: W=0.55 L=20, as for MSD and MSS; every device of
+    the cell then passes (two warnings of negative Eta0 on W=0.42 L=1 NMOS remain, warnings only).
+26. **vbpc can't give both cascode rows 100 mV** (third round, M2; plain .op of the amplifier with the
+    ac bench's servo, schematic). Lowering vbpc by about 100 mV (MDP 0.42/0.7) brought MS1/MS2 to 114 mV
+    above VDsat at ss_cold (42 before; ss_cold gain 68.86..75.39 became 77.50..82.53 dB, extracted, 30
+    samples), but MC1 is at -15 mV at ff_hot (88 before). Cause: at ff_hot VSD(MS) + VSD(MC) = VDD - ma
+    is set by the class-AB P stack (VSG(MD1) + VSG(MD2) - VSG(MB3)) and leaves about 130 mV for both
+    margins together. Not fixed here: it needs the P stack's headroom (architecture M3); the ff_hot gain
+    stays met (74.3..78.2 dB, extracted, 30 samples).
+27. **The ac bench landed on its railed state at tt, sample 11** (extracted, 30 samples, 2332bd6): OUT 9
+    mV, INN at -891 kV, gain -52 dB; the bias there is running normally. Cause: the servo's DC gain of 1e6
+    times the amplifier's admits that solution, and which sample Newton takes there depends on the path
+    (the same happened to one sample at ff_hot in a scratch form of this round). Fix: not in the bias
+    cell; the bench needs a guard that keeps Newton off the railed solution (reported to its owner).
