@@ -225,7 +225,7 @@ foreach n $nets {
     r metal2 [expr {[lindex $xs 0] - 0.25}] [expr {$TRK($n) - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$TRK($n) + 0.15}]
 }
 # probed internal nets: labels on their tracks
-foreach n {det kg kp nc1 nr nrb pc1 sn} {
+foreach n {det kg kp nc1 nr nrb pc1 sn vbq vnq} {
     set x [expr {[lindex [lsort -real $LAND($n)] 0] - 0.15}]
     box [sn [expr {$x-0.1}]]um [sn [expr {$TRK($n)-0.1}]]um [sn [expr {$x+0.1}]]um [sn [expr {$TRK($n)+0.1}]]um
     label $n n metal2
