@@ -174,4 +174,6 @@ benches average with `integ`.
     mV, INN at -891 kV, gain -52 dB; the bias there is running normally. Cause: the servo's DC gain of 1e6
     times the amplifier's admits that solution, and which sample Newton takes there depends on the path
     (the same happened to one sample at ff_hot in a scratch form of this round). Fix: not in the bias
-    cell; the bench needs a guard that keeps Newton off the railed solution (reported to its owner).
+    cell. The same deck with `.nodeset` also on v(xdut.vbp) = vdd - 0.63 and v(xdut.vbn) = 0.77 (a copy
+    run by hand in build/) lands on the right state: gain 86.0 dB, ugf 16.5 MHz. Reported to the benches'
+    owner.

@@ -186,13 +186,18 @@ drawn cell (Magic, C only), commit 2332bd6 against 7859a7d (before this round, s
 | ac, ff_hot, 30 | gain_db / ugf_mhz | - | 74.293..78.182 (sigma 0.971) / 21.724..24.104 (sigma 0.613) |
 | ac, ss_hot, 30 | gain_db / ugf_mhz | - | 82.994..85.016 / 11.452..13.224 |
 | ac, ff_cold, 30 | gain_db / ugf_mhz | - | 86.167..88.978 / 21.883..25.473 |
-| ac, tt, 30 | gain_db | - | 29 samples 85-87.6; sample 11 -52.39 (its .op landed on the servo's railed state, INN at -891 kV, OUT 9 mV; the bias there is running) |
+| ac, tt, 30 | gain_db | - | up to 87.554; sample 11 -52.39 (its .op landed on the servo's railed state, INN at -891 kV, OUT 9 mV; the bias there is running; with nodesets on vbp and vbn as well, by hand, 86.0 dB) |
 | startup, ss_cold | settle_us (row at most 1) | 0.271 | 0.463 |
 | wake, ss_cold | wake_us (row at most 2, stretch 1) | 0.367 | 0.590 |
 | iq, tt, 30 | iq (row at most 260 uA) | 180-211 (README, 8d7a50c) | 210.1..229.3 |
 | ipd, ff_hot | idd_ua (row at most 1) | 0.280 (README, 8d7a50c) | 0.275 |
 
-`signoff run signoff/sciburst_core.toml -j 3` at 2332bd6: SIGNOFF PASS (Magic and KLayout DRC no
+eef26aa (labels `vbq`, `vnq` added in the layout, nothing else) gave the same figures for ac ss_cold,
+loop ff_hot, ac tt, startup and wake at ss_cold. Wake at the other corners (extracted, 2332bd6): tt
+0.647, ss_hot 0.774, ff_hot 0.686, ff_cold 0.546 us; startup: tt 0.496, ss_hot 0.574, ff_hot 0.490,
+ff_cold 0.394 us; model_wake 1.38% at tt and 2.58% at ss_hot (`signoff sim ... model`).
+
+`signoff run signoff/sciburst_core.toml -j 3` at 2332bd6 (and again at eef26aa): SIGNOFF PASS (Magic and KLayout DRC no
 violation, LVS 105 devices and 6 ports match, phase margin on the extraction 56.65 deg at ff_hot, the
 lowest of its four corners); area 63975 um2 (52272 before); the bias block is 238.5 x 34.1 um.
 
@@ -280,4 +285,5 @@ transient from all nodes at 0 with VDD present and PD low starts the core and re
 - The crossings (ss at 1.98 V, ff at 1.62 V, passives opposite) were not run in the third round.
 - Third round: the benches' 8.9 kOhm for R1 should become about 7.6 kOhm (L=33); MC1/MC2 at ff_hot
   need the P stack's headroom (architecture M3); the burst bench's power-down probes could add
-  `xbias.vbq` (to VDD) and `xbias.vnq` (to VSS), which would then need labels in the top cell.
+  `xbias.vbq` (to VDD) and `xbias.vnq` (to VSS): tests/test_probe_list.py fails until they are
+  there. Both are labelled in this cell's layout and appear as xbias_vbq, xbias_vnq in the extraction.
