@@ -109,7 +109,7 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 2020 1230 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 2020 1200 0 0 {name=l59 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1200 0 0 {name=MDP L=0.7 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MDP: vbpc diode, W/L 0.6 (was 0.55/0.6): vbpc about 100 mV lower, so the top sources MS1/MS2 keep 113 mV above VDsat at ss_cold (36 before); the cascodes MC1/MC2 then sit at -16/+39 mV at ff_hot, where VDD-ma (the P stack) leaves the two only about 130 mV together} 3040 1140 0 0 0.15 0.15 {}
+T {MDP: vbpc diode, W/L 0.6 (was 0.55/0.6): vbpc about 100 mV lower, so the top sources MS1/MS2 keep 114 mV above VDsat at ss_cold (42 before); the cascodes MC1/MC2 then sit at -15/+40 mV at ff_hot (88/137 before), where VDD-ma (the P stack) leaves the two only about 130 mV together} 3040 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 1170 0 0 {name=l60 lab=pc1}
 C {lab_pin.sym} 2980 1200 0 0 {name=l61 lab=vbpc}
 C {lab_pin.sym} 3020 1230 0 0 {name=l62 lab=vbpc}
