@@ -46,10 +46,10 @@ let op_vbp_margin_v = v(vdd) - v(xdut.vbp)
 let op_idd_ua = -i(vsup)*1e6
 let out_dc_v = v(out)
 print op_vbp_margin_v op_idd_ua out_dc_v
-let op_ibias_ua = (v(xdut.xbias.nr) - v(xdut.xbias.nrb))/8.9e3*1e6
+let op_ibias_ua = (v(xdut.xbias.nr) - v(xdut.xbias.nrb))/7.88e3*1e6
 let op_ratio = op_idd_ua/op_ibias_ua
 print op_ibias_ua op_ratio
-let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 8.15) and (op_ratio le 32.6)
+let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 10.25) and (op_ratio le 41.0)
 * carry the .op verdict into the ac plot as a variable (vectors stay in their own plot)
 set op_ok = $&op_ok
 

@@ -57,10 +57,10 @@ let dpd = v(xa.pde) - vd/2
 let dpdb = v(xa.pdeb) - vd/2
 let dpdl = v(xa.pdl) - vd/2
 let dpdlb = v(xa.pdlb) - vd/2
-* core current: across R1 (xbias.nr - xbias.nrb) over its 8.9 kOhm nominal (node voltages only)
-let ia = (v(xa.xbias.nr) - v(xa.xbias.nrb))/8.9e3
-let ib = (v(xb.xbias.nr) - v(xb.xbias.nrb))/8.9e3
-let ic = (v(xc.xbias.nr) - v(xc.xbias.nrb))/8.9e3
+* core current: across R1 (xbias.nr - xbias.nrb) over its 7.88 kOhm nominal (node voltages only)
+let ia = (v(xa.xbias.nr) - v(xa.xbias.nrb))/7.88e3
+let ib = (v(xb.xbias.nr) - v(xb.xbias.nrb))/7.88e3
+let ic = (v(xc.xbias.nr) - v(xc.xbias.nrb))/7.88e3
 * start-up branch state: the kick's gate drive (kg, MK's VGS) and the set's (det, MSS's VGS)
 let sua = max(v(xa.xbias.kg), v(xa.xbias.det))
 let sub = max(v(xb.xbias.kg), v(xb.xbias.det))

@@ -29,7 +29,7 @@ set blocks {
 # Internal nets the benches probe, labelled in the top cell as INSTANCE_NET (signoff rewrites a
 # probe xdut.xsum.pa to xdut.xsum_pa on the extraction).
 set probed {
-    xbias {det kg kp nc1 nr nrb pc1 sn}
+    xbias {det kg kp nc1 nr nrb pc1 sn vbq vnq}
     xpdsw {a a1 ad m1 my n1 nx}
     xin   {}
     xsum  {pa pb ma mb vsp vsn}

@@ -5,7 +5,7 @@
 * Model, awake: A(s) = A0 / ((1 + s/p1) (1 + s/p2)) on (v(INP) - v(INN) + vos), p1 = gbw/A0,
 * p2 = f2; OUT = kref*v(VDD) + vref0 + that, clipped to [VSS + clip_lo, VDD - clip_hi], from an
 * ideal source through a 1 mOhm switch. Supply current iq_on + ipd_i from VDD; vbp = VDD - vbp_drop;
-* the bias reference current iref across xbias's nr - nrb (8.9 kOhm).
+* the bias reference current iref across xbias's nr - nrb (7.88 kOhm).
 * Power-down: PD is copied through an ideal delay line of tdel; the cell is awake while that copy
 * is below VDD/2, so it wakes (and sleeps) tdel after PD's edge. Asleep: the OUT switch opens
 * (high impedance), both pole nodes are reset to 0 V (so OUT restarts at kref*VDD + vref0), the
@@ -89,14 +89,14 @@ Bgp gp VSS V = v(VDD) - 0.7*v(en)
 Bgn gn VSS V = 0.6*v(en)
 
 xout VSS OUT en sb_miller cc={cc} ilk_p={ilk_p} ilk_n={ilk_n}
-* the bias cell's reference: iref across its 8.9 kOhm resistor (nets nr, nrb), read by the ac and
+* the bias cell's reference: iref across its 7.88 kOhm resistor (nets nr, nrb), read by the ac and
 * loop guards as the ratio of the supply current to it (150 uA / 7.5 uA = 20, inside both benches' bands)
 xbias VSS en sb_bias iref={iref}
 .model swsb sw vt=0 vh=0 ron=1m roff=1e12
 .ends sciburst
 
 .subckt sb_bias VSS en iref=7.5u
-Bnr nr VSS V = iref*8.9e3*v(en)
+Bnr nr VSS V = iref*7.88e3*v(en)
 Rnrb nrb VSS 1
 .ends sb_bias
 

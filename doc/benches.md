@@ -87,9 +87,10 @@ op_idd_ua, servo_loop_1hz. gain_db and ugf_mhz are printed only if the guards ho
  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (vbp sits near VDD - 0.6 V when running,
    at VDD when the bias is dead or powered down) (design review R5);
  - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
-   cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 8.15..32.6, the design being
-   16.3 (188.9 uA over 11.58 uA at tt with OUT at VDD/2; signoff sim, schematic). The reference current is read across the bias
-   resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
+   cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 10.25..41.0, the design being
+   20.5 (219.9 uA over 10.74 uA at tt with OUT at VDD/2, inputs at 0 V; signoff sim, extracted, after
+   the bias cell gained its inner core in the third round). The reference current is read across the bias
+   resistor (xbias.nr - xbias.nrb over its 7.88 kOhm nominal (res_high_po_1p41, L=33, at tt and 27 C: a plain ngspice DC sweep of the kit's device); the res corners' +-15% sit inside the
    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
  - the servo's loop gain is at most 0.1 at 1 Hz, the lowest frequency read (R8).
@@ -105,9 +106,10 @@ Hand-written. Prints pm_deg and fc_mhz (the loop gain's unity crossing), and the
 op_vbp_margin_v, op_idd_ua, out_dc_v. pm_deg and fc_mhz are printed only if the guards hold:
  - the bias has started: VDD - v(xdut.vbp) >= 0.3 V (design review R5);
  - the supply current of the amplifier's own VDD source is within 2x of its design ratio to the bias
-   cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 7.3..29.2, the design being
-   14.6 (168.8 uA over 11.58 uA at tt, buffer at 0.5 V; signoff sim, schematic). The reference current is read across the bias
-   resistor (xbias.nr - xbias.nrb over its 8.9 kOhm nominal; the res corners' +-15% sit inside the
+   cell's reference current (R5): op_ratio = op_idd_ua / op_ibias_ua in 9.75..39.0, the design being
+   19.5 (the middle of 18.98..20.12 over two mismatch samples at tt, buffer at 0.5 V; signoff sim,
+   extracted, after the bias cell gained its inner core in the third round). The reference current is read across the bias
+   resistor (xbias.nr - xbias.nrb over its 7.88 kOhm nominal (res_high_po_1p41, L=33, at tt and 27 C: a plain ngspice DC sweep of the kit's device); the res corners' +-15% sit inside the
    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
 Loop break: Lbrk (1 MH) carries OUT's DC level to INN, so the .op is the buffer's own; the AC
@@ -273,7 +275,7 @@ Figures (time from the event at 100 us: PD's fall for A, the end of the ramp for
 - `settle_us`: the larger of A's and B's time until the bias core current reaches and stays within
   5% of its final value (last sample outside the band, then the next sample; tmax 20 ns). The core
   current is read from node voltages: across the bias resistor R1 (`xbias.nr` - `xbias.nrb`) over
-  its 8.9 kOhm nominal. Printed as the run's remaining length (4 us) instead unless
+  its 7.88 kOhm nominal. Printed as the run's remaining length (4 us) instead unless
   `kick_drive_mv` < 100, `final_match_pct` < 1 and C's current lies within 3.3..30 uA (3x of the
   10 uA design: the reference really runs at its design current).
 - `settle_wake_us`, `settle_ramp_us`: the two times.
