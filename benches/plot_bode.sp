@@ -35,6 +35,9 @@ xdut vdd 0 inp inn out pd sciburst
 * The servo's DC gain (1e6) times the amplifier's makes the .op able to land on a railed state with
 * INN at hundreds of kV (seen at ss_hot with the inputs at 0.5 V): start Newton at the servo's target.
 .nodeset v(sv)=0.5 v(out)={vdd/2}
+* and the bias near its running state: without it, Newton found the servo's railed state at tt in
+* one mismatch sample of 30 (INN at -3 kV, OUT 3 mV off VDD/2, gain read as 69 dB; third round)
+.nodeset v(xdut.vbp)={vdd-0.65} v(xdut.vbn)=0.77
 
 .control
 set num_threads=1
@@ -49,7 +52,11 @@ print op_vbp_margin_v op_idd_ua out_dc_v
 let op_ibias_ua = (v(xdut.xbias.nr) - v(xdut.xbias.nrb))/7.88e3*1e6
 let op_ratio = op_idd_ua/op_ibias_ua
 print op_ibias_ua op_ratio
-let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 10.25) and (op_ratio le 41.0)
+* the servo's residue: INN sits within 50 mV of INP in a true operating point (offset plus
+* (OUT - VDD/2)/A0); kilovolts in the railed state
+let op_inn_mv = (v(inn) - v(inp))*1000
+print op_inn_mv
+let op_ok = (op_vbp_margin_v ge 0.3) and (op_ibias_ua gt 0.5) and (op_ratio ge 10.25) and (op_ratio le 41.0) and (abs(op_inn_mv) le 50)
 * carry the .op verdict into the ac plot as a variable (vectors stay in their own plot)
 set op_ok = $&op_ok
 

@@ -94,6 +94,12 @@ op_idd_ua, servo_loop_1hz. gain_db and ugf_mhz are printed only if the guards ho
    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
  - the servo's loop gain is at most 0.1 at 1 Hz, the lowest frequency read (R8).
+ - INN within 50 mV of INP at the operating point (op_inn_mv): a true operating point leaves only
+   the offset and (OUT - VDD/2)/A0 there. With the servo's DC gain of 1e6, Newton can land on a railed
+   state (INN at kilovolts), in which OUT still sits within a few mV of VDD/2 and the gain reads low
+   (69 dB at tt, mismatch sample 21 of 30, extracted, third round); this guard withholds the figures
+   there, and nodesets on vbp and vbn (with those on the servo and OUT) start Newton near the running
+   state, which removed that case.
 Gain is v(OUT)/(v(INP) - v(INN)) at the pins, so the servo's residue on INN cancels.
 gain_db is read at 1 Hz, the sweep's first point (DC for a dominant pole above 10 Hz).
 ugf_mhz is the first 0 dB crossing of that gain, if the gain starts above 0 dB and ends below.
