@@ -44,7 +44,7 @@ CLC outc 0 5p
 
 .control
 set num_threads=1
-save v(vdda) v(xa.vbp) v(xa.pde) v(xa.pdeb) v(xa.pdl) v(xa.pdlb) v(xa.xbias.kg)
+save v(vdda) v(xa.xbias.vbq) v(xa.pde) v(xa.pdeb) v(xa.pdl) v(xa.pdlb) v(xa.xbias.kg)
 save v(xa.xbias.nr) v(xa.xbias.nrb) v(xb.xbias.nr) v(xb.xbias.nrb) v(xc.xbias.nr) v(xc.xbias.nrb)
 save v(xa.xbias.det) v(xb.xbias.kg) v(xb.xbias.det)
 tran 10n 104u 0 20n
@@ -90,7 +90,7 @@ if okread
   let matcha = 100 * abs(ifa - ifc) / ifc
   let matchb = 100 * abs(ifb - ifc) / ifc
   let match = max(matcha, matchb)
-  let sane = (ifc gt 3.3e-6) and (ifc lt 30e-6)
+  let sane = (ifc gt 5e-6) and (ifc lt 20e-6)
   let good = (drive lt 100) and (match lt 1) and sane
   let settle = 1e6 * (max(sa, sb) * good + (tend - tev) * (1 - good))
   let swake = 1e6 * sa
@@ -115,13 +115,14 @@ echo "icore_ua = $&icua"
 * measure can fail and leave a stale value; a missing crossing prints -1.
 let after = time ge tev
 let nlast = length(time) - 1
-* kick release (A): the kick gate falls through VDD/2 after the wake
+* kick release (A): the kick gate falls through VDD/2 after the wake; VDD - vbq (the core node the
+* kick pulls and the latch senses) then, in % of its final value
 let relpct = -1
 let krel = (vecmax(dk * after) gt 0) and (dk[nlast] lt 0)
 if krel
   meas tran trel when dk=0 fall=last
-  meas tran vbprel find v(xa.vbp) at=trel
-  meas tran vbpfin avg v(xa.vbp) from=103.5u to=104u
+  meas tran vbprel find v(xa.xbias.vbq) at=trel
+  meas tran vbpfin avg v(xa.xbias.vbq) from=103.5u to=104u
   let relpct = 100 * (vd - vbprel) / (vd - vbpfin)
 end
 echo "kick_release_pct = $&relpct"

@@ -91,7 +91,7 @@ set gx 1.6   ;# gap between a PMOS and an NMOS ring
 
 # ---- row B, left to right, tops on y = 0. PMOS first (one n-well), then NMOS.
 set XC 0.265 ;# the n-well reaches 0.265 um out of a PMOS ring
-devB 0   XMSP  pfet_01v8_lvt "w 8 l 2 nf 4 $PB"      ;# MSP W=32 L=2 nf=4: start-up sense, two vbp units, beside the mirror
+devB 0   XMSP  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MSP W=16 L=2 nf=2: start-up sense on the core node vbq, beside the mirror
 devB $gs XMPN  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPN W=16 L=2 nf=2: vbnc source, a vbp unit next to the vbp diodes
 devB $gs XMPa  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPa W=16 L=2 nf=2: vbp output diode (the PMOS unit)
 devB $gs XMPb  pfet_01v8_lvt "w 8 l 2 nf 2 $PB"      ;# MPb: second vbp diode unit
@@ -169,7 +169,7 @@ readgeom $CELL
 
 # ================================================================ wiring (s d g b as in bias.spice)
 # row B
-mosB XMSP  VDD sn   vbp  VDD
+mosB XMSP  VDD sn   vbq  VDD
 mosB XMPN  VDD vbnc vbp  VDD
 mosB XMPa  VDD vbp  vbp  VDD
 mosB XMPb  VDD vbp  vbp  VDD

@@ -138,10 +138,10 @@ C {lab_pin.sym} 1020 1970 0 0 {name=l84 lab=det}
 C {lab_pin.sym} 980 2000 0 0 {name=l85 lab=vbn}
 C {lab_pin.sym} 1020 2030 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1020 2000 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MSP L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MSP: latch sense, 2 vbp units (10 uA at tt): flips the latch when its current beats MSD (about 3 uA), so the kick ends near the final vbp (105-130% of the final VSG over the corners)} 2040 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2000 0 0 {name=MSP L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {MSP: latch sense on the core node vbq, W=16 L=2 (W/L 8, the core diode M4a's W/L at a shorter L): flips the latch when its current beats MSD (about 3 uA). On vbq the kick ends as the core itself comes up; sensing vbp (behind vnq and the vbp diodes) held it on into a 2.4x overshoot, and W=32 on vbq released it too early (wake 0.76 and 0.81 us at ss_hot against 0.56 us, extracted)} 2040 1940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 1970 0 0 {name=l88 lab=VDD}
-C {lab_pin.sym} 1980 2000 0 0 {name=l89 lab=vbp}
+C {lab_pin.sym} 1980 2000 0 0 {name=l89 lab=vbq}
 C {lab_pin.sym} 2020 2030 0 0 {name=l90 lab=sn}
 C {lab_pin.sym} 2020 2000 0 0 {name=l91 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2000 0 0 {name=MSD L=20 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

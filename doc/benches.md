@@ -282,15 +282,18 @@ Figures (time from the event at 100 us: PD's fall for A, the end of the ramp for
   5% of its final value (last sample outside the band, then the next sample; tmax 20 ns). The core
   current is read from node voltages: across the bias resistor R1 (`xbias.nr` - `xbias.nrb`) over
   its 7.88 kOhm nominal. Printed as the run's remaining length (4 us) instead unless
-  `kick_drive_mv` < 100, `final_match_pct` < 1 and C's current lies within 3.3..30 uA (3x of the
-  10 uA design: the reference really runs at its design current).
+  `kick_drive_mv` < 100, `final_match_pct` < 1 and C's current lies within 5..20 uA (2x of the
+  10.4 uA design: the reference really runs at its design current; the five corners read 8.25 to
+  13.7 uA, extracted, third round). The band was 3.3..30 uA (3x) until the bias cell gained its
+  inner core: a kick left on then ran the core at 28.5 uA at ss_cold, inside 3x.
 - `settle_wake_us`, `settle_ramp_us`: the two times.
 - `kick_drive_mv`: the start-up branch's state at the end, the worse of A and B: the larger of the
   kick's gate drive (`xbias.kg`, MK's VGS) and the set's (`xbias.det`, MSS's VGS), in mV.
 - `final_match_pct`: |I_core(A or B) - I_core(C)| / I_core(C) at the end, in %; the worse of A, B.
 - `icore_ua`: C's core current at the end.
-- `kick_release_pct`: A: VDD - vbp when the kick gate kg falls through VDD/2, in % of its final
-  value (R10: the kick holds until vbp is within 10% of its final value).
+- `kick_release_pct`: A: VDD - vbq (the bias core's PMOS gate, which the kick pulls and the latch
+  senses) when the kick gate kg falls through VDD/2, in % of its final value (R10: the kick holds
+  until the core is near its final value).
 - `gap_wake_ns`: A: last tie release (pde fall, pdeb rise) to first Miller-switch close (pdl fall,
   pdlb rise); `gap_sleep_ns`: last Miller-switch open to first tie engaged (pdsw break-before-make,
   R6); -1 if a crossing is missing.
@@ -304,8 +307,10 @@ detector MXP's standing current (a W=0.42 L=20 device, nanoamperes on the schema
 probes before this change), and it does not show that MK's gate is wired to kg: LVS shows that
 against the schematic. A kick left on by a wiring slip (the planted fault startup_left_on, in the
 schematic and the layout script alike) shows instead as the core current: 40 uA at tt against
-the design's 11 uA, outside the 3.3..30 uA band, and the row fails there (schematic, signoff sim
-at tt, commit a7c6095).
+the design's 11 uA, outside the band then used (3.3..30 uA), and the row failed there (schematic,
+signoff sim at tt, commit a7c6095). With the inner core (third round, extracted) the faulted core
+runs at 33 to 51 uA at four corners and 28.5 uA at ss_cold, each outside the 5..20 uA band.
+The MXP figure above is the first cut's; MXP is now W=0.55 L=20.
 
 ## Tests
 
