@@ -95,12 +95,16 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
         "RSH": "1e12", "VGP": f"{p['vgp_q']:.6f}", "VGN": f"{p['vgn_q']:.6f}"}),
         records=("first_stage_tran.txt", "first_stage_pos.txt", "first_stage_neg.txt", "first_stage_dc.txt"))
     tr = runs.read_record(folder / "first_stage" / "first_stage_tran.txt",
-                          ("time", "ib", "v(pdl)", "v(xsum.vsp)", "v(xsum.vsn)"), 100)
+                          ("time", "ib", "v(pdl)", "v(xsum.vsp)", "v(xsum.vsn)", "ia"), 100)
     t_fall = 5.0005e-6
     if abs(tr["ib"][-1]) < 1e-6:
         raise runs.RunError("first_stage: the bias did not start (no voltage across its resistor)")
     p["t_bias"] = tr["time"] - t_fall
-    p["x_bias"] = tr["ib"] / tr["ib"][-1]
+    # the amplifier's own bias current (its vbp diodes), over its final value: since the bias cell
+    # feeds vbp through copies of its core, this lags the core's current across R1 by up to 0.15 us
+    if abs(tr["ia"][-1]) < 1e-7:
+        raise runs.RunError("first_stage: no current in the vbp diodes at the end")
+    p["x_bias"] = tr["ia"] / tr["ia"][-1]
     # the class-AB control's own bias (its floating pair's gates vsp and vsn, released from the
     # rails by PD): how far each has come towards its final value
     e_p = (vdd - tr["v(xsum.vsp)"]) / (vdd - tr["v(xsum.vsp)"][-1])
@@ -127,11 +131,11 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     runs.run(folder, "bias_step", runs.fill(deck("bias_step"), {
         **base, "PARASITICS": runs.parasitics_lines(caps, LEAVES), "RSH": RSH}),
         records=("bias_step.txt",))
-    bs = runs.read_record(folder / "bias_step" / "bias_step.txt", ("time", "v(out)", "ib"), 1000)
+    bs = runs.read_record(folder / "bias_step" / "bias_step.txt", ("time", "v(out)", "ib", "ia"), 1000)
     ks = []
     for t0, t1 in ((3.0e-6, 6.0e-6), (6.0e-6, 9.0e-6)):
         m = (bs["time"] >= t0) & (bs["time"] < t1)
-        eps = bs["ib"][m] / bs["ib"][m][-1] - 1
+        eps = bs["ia"][m] / bs["ia"][m][-1] - 1
         err = bs["v(out)"][m] - bs["v(out)"][m][-1]
         # the tail: once the step's first 50 ns are over, while the excess is above 0.05%
         sel = (bs["time"][m] > t0 + 50e-9) & (np.abs(eps) > 5e-4)

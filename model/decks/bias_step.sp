@@ -31,11 +31,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear
-save v(out) v(xbias.nr) v(xbias.nrb)
+save v(out) v(xbias.nr) v(xbias.nrb) @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 1n 9u 0 5n
 linearize
 let ib = v(xbias.nr) - v(xbias.nrb)
-wrdata bias_step.txt v(out) ib
+let ia = abs(@m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[id])
+wrdata bias_step.txt v(out) ib ia
 echo "bias_step: wrote bias_step.txt"
 .endc
 .end

@@ -31,11 +31,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(xbias.nr) v(xbias.nrb) i(vgp) i(vgn) v(pdl) v(pde) v(xsum.vsp) v(xsum.vsn)
+save @m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[id] v(xbias.nr) v(xbias.nrb) i(vgp) i(vgn) v(pdl) v(pde) v(xsum.vsp) v(xsum.vsn)
 tran 1n 8u 0 2n
 let ib = v(xbias.nr) - v(xbias.nrb)
+* the amplifier's own bias: the current of the vbp diodes (MPa, MPb), which every PMOS unit copies
+let ia = abs(@m.xbias.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbias.xmpb.msky130_fd_pr__pfet_01v8_lvt[id])
 let i1 = i(vgp) + i(vgn)
-wrdata first_stage_tran.txt ib i1 v(pdl) v(pde) v(xsum.vsp) v(xsum.vsn)
+wrdata first_stage_tran.txt ib i1 v(pdl) v(pde) v(xsum.vsp) v(xsum.vsn) ia
 * the stage's current at full input, each way, through the same wake-up (INN 0.2 V above or below INP)
 alterparam vinn=0.7
 reset
