@@ -216,5 +216,37 @@ benches average with `integ`.
     times the amplifier's admits that solution, and which sample Newton takes there depends on the path
     (the same happened to one sample at ff_hot in a scratch form of this round). Fix: not in the bias
     cell. The same deck with `.nodeset` also on v(xdut.vbp) = vdd - 0.63 and v(xdut.vbn) = 0.77 (a copy
-    run by hand in build/) lands on the right state: gain 86.0 dB, ugf 16.5 MHz. Reported to the benches'
-    owner.
+    run by hand in build/) lands on the right state: gain 86.0 dB, ugf 16.5 MHz. The ac bench now has
+    those nodesets and a guard that withholds its figures when INN is more than 50 mV from INP (it met
+    the same railed state at tt, sample 21, INN at -3 kV, gain read as 69 dB, after the merge of this
+    round; with the nodesets it reads 86.8 dB there).
+33. **A multi-finger device simulates differently on the schematic and on the extraction** (ac, ss_cold,
+    nominal, third round before the bias change). The schematic read ugf 10.2 MHz and 9.28 uA in the
+    bias core, the extraction 8.40 MHz and 8.44 uA. The schematic's M2 is one instance W=16 nf=4; the
+    extraction has four W=4 devices, and the kit's models depend on the finger's width. The same
+    schematic netlist with M2 split into four W=4 instances reads 8.42 uA; with the extraction's
+    capacitance added on the schematic it still read 9.65 MHz. Consequence, not a fix: figures for the
+    rows are taken on the extraction only, and a change is judged there.
+34. **The gate nets gp and gn crossed the cell to their power-down ties** (extraction, third round):
+    their ties MTGP, MTGN sat in pdsw at the left of the row, so the tracks of gp and gn ran from pdsw
+    to the output block: 123 and 98 fF. Removing all the extracted capacitance of gp and gn in a copy
+    gave +3.4 deg of phase margin at ff_hot and +2.5% of ugf at ss_cold (nominal). Fix: the two ties
+    moved into the summing block (same devices and phases), beside the output: 104 and 79 fF, phase
+    margin +0.75 deg at ff_hot and +0.9 deg at ff_cold, nominal (loop, extracted, 018f760).
+35. **The start-up kick ran the bias core 2.4x over** (wake, ss_hot, extracted, after the bias cell's
+    inner core): wake 0.76 us against 0.40 us before. The latch's sense MSP sat on vbp, which the core
+    reaches only through its copies MNVa/b slewing the amplifier's gate load on vbp; the kick on vbq
+    stayed on until then, the core's current reached 2.4x its final value and decayed over 0.4 us.
+    Sensing vbq with MSP at W=32 released the kick too early (0.81 us, the core then crept up from
+    below). Fix: MSP at W=16 L=2 on vbq (release at 107-115% of vbq's final VSG), and a second kick
+    device MK2 on vbp, gated by kg like MK: wake 0.48 us at worst (ff_cold), startup 0.34 us (ss_cold),
+    extracted, commits 6fa5334 and the next. The startup bench's reference band went from 3x to 2x of
+    the design current: with the kick left on (the planted fault) the core ran at 28.5 uA at ss_cold,
+    inside 3x; every corner now fails the faulted copy.
+36. **model_wake missed at three corners after the bias cell's inner core** (model bench, extracted, five
+    corners): -17.3% at ff_hot, -16.2% at ss_hot, -15.4% at ss_cold. Cause: the model took the bias
+    excess from the core's current across R1, while the amplifier's units copy vbp, which the core now
+    reaches through its copies; the vbp diodes' current lagged the core's by up to 0.15 us. Fix: the
+    model's bias excess and its error per unit of excess are read on the vbp diodes' current (device
+    probes in the block decks, which run the leaves' schematics): 2.3% at tt, 4.0% ss_hot, 1.7% ss_cold,
+    0.24% ff_cold; ff_hot still -16.4% (doc/attempts/model-wake.md).
