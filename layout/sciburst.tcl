@@ -32,7 +32,7 @@ set probed {
     xbias {det kg kp nc1 nr nrb pc1 sn vbq vnq}
     xpdsw {a a1 ad m1 my n1 nx}
     xin   {}
-    xsum  {pa pb ma mb vsp vsn}
+    xsum  {pa pb ma mb vsp vsn vsk}
     xout  {cp cn rp rn}
 }
 

@@ -8,12 +8,13 @@
 #   p-tap ring on VSS around the N rows (and a p-tap strip across, under N2):
 #     N6..N3  MN1/MN2  (4/4 units of nf 2), ABAB / BABA / ABAB / BABA, a dummy at each row end
 #     N2      MNC1/MNC2 (7/2 units of nf 2), ABABABAB, dummies
-#     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MSP MT2 MT5 MT6 MTGN (MD4 at MB2's 4 um finger, L 1)
+#     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MT2 MT5 MT6 MT7 MTGN [dummy MSK/MSP dummy] (MD4 at
+#             MB2's 4 um finger, L 1; MSK and MSP one array, M3)
 #   n-well on VDD with its n-tap ring around P2..P0 (and an n-tap strip across, under P1):
 #     P2      MC1/MC2 (8/2 units of nf 2), ABABABABAB, dummies
 #     P1, P0  MS1/MS2 (12/3 units of nf 2), ABABA / BABAB (common centroid of the two rows), dummies
 #   above the ring, n-wells of their own, each with an n-tap strip on its net along its bottom (M3):
-#     P3      {sp1: dummy MD2} {gp: MB1 dummy} {ma: dummy MB3 dummy} MSN MT1 MT3 MT4 MTGP (MD2 at MB1's
+#     P3      {sp1: dummy MD2} {gp: MB1 dummy} {ma: dummy MB3 dummy} MSN/MSF MT1 MT3 MT4 MTGP (MD2 at MB1's
 #             8 um finger, L 1, at the end of MB1's array; MSN and the ties in the VDD well, carried up)
 #   CSP (MIM, vsp to VDD) over the right end of P2/P1; ports (metal2) on the top edge.
 # Wiring: metal1 on each source/drain strip; one metal2 bus a net a row, horizontal, over the strips
@@ -40,11 +41,11 @@ set rowdefs {
     N4 n {dn VSS dp} {mb} 4
     N3 n {dn VSS dp} {mb} 4
     N2 n {mb dn VSS dp gn} {vbnc} 7
-    N1 n {VSS gp sn1 vsn vsp ma mb gn} {vsn vbn pd} 4
+    N1 n {VSS gp sn1 vsn vsp vsk ma mb gn} {vsn vsk pd} 4
     P2 p {VDD pa pb ma gp} {vbpc} 8
     P1 p {VDD pa pb} {vbp} 12
     P0 p {VDD pa pb} {vbp} 12
-    P3 p {VDD gp vsn sp1 vsp ma mb gn} {vsp vbp pdb} 8
+    P3 p {VDD gp vsn vsk sp1 vsp ma mb gn} {vsp vbp pdb} 8
 }
 set ringw 0.41       ;# tap ring width
 set rx1 0.395        ;# rings' left centre line: n-well edge at x = 0
@@ -194,7 +195,8 @@ unitrow N3 $nf 4 4 BABA {VSS dn VSS} {VSS dp VSS} mb VSS XMN3
 # MNC1 (A: dn -> mb) / MNC2 (B: dp -> gn): 56/2 each, 4 units of 7/2 nf 2 each, interdigitated
 unitrow N2 $nf 7 2 ABABABAB {dn mb dn} {dp gn dp} vbnc VSS XMNC
 # N1: translinear diode MD4 (4/1) at MB2's finger width beside it, dummies at the array's ends;
-# MB4 the copy of MB2 for the mb branch; MSP sets vsp's current; MT2/5/6 and MTGN the power-down ties.
+# MB4 the copy of MB2 for the mb branch; MT2/5/6/7 and MTGN the power-down ties; MSP (MSK's copy) sets
+# vsp's current.
 at 1.7
 dev XN1_DL N1 $nl 4 1 1 [next 1 1] {VSS VSS} dummyL
 dev XMD4   N1 $nl 4 1 1 [next 1 1] {sn1 vsn} vsn
@@ -203,11 +205,16 @@ dev XN1_DR N1 $nl 4 1 1 [next 1 1 1.5] {VSS VSS} dummyR
 dev XN1_EL N1 $nl 4 1 1 [next 1 1] {VSS VSS} dummyL
 dev XMB4   N1 $nl 4 1 2 [next 1 2] {mb ma mb} vsn
 dev XN1_ER N1 $nl 4 1 1 [next 1 1 1.5] {VSS VSS} dummyR
-dev XMSP   N1 $nf 2 2 1 [next 2 1 1.5] {VSS vsp} vbn
 dev XMT2   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS mb} pd
 dev XMT5   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsn} pd
 dev XMT6   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS sn1} pd
-dev XMTGN  N1 $nf 1 0.35 1 [next 0.35 1 1.2] {VSS gn} pd
+dev XMT7   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsk} pd
+dev XMTGN  N1 $nf 1 0.35 1 [next 0.35 1 1.5] {VSS gn} pd
+# MSK (diode, drain vsk) / MSP (sink, drain vsp): W=16 L=2 each (4 fingers of 4 um), one array on the
+# common gate vsk with drains vsk vsp vsp vsk (common centroid), a dummy at each end (M3)
+dev XN1_FL N1 $nf 4 2 1 [next 2 1] {VSS VSS} dummyL
+dev XMSKP  N1 $nf 4 2 8 [next 2 8] {VSS vsk VSS vsp VSS vsp VSS vsk VSS} vsk
+dev XN1_FR N1 $nf 4 2 1 [next 2 1] {VSS VSS} dummyR
 # P3: translinear diode MD2 (32/1, 8 um fingers) at the end of MB1's array (64/1, nf 8); MB3 the copy
 # of MB1 for the ma/mb branch; MSN sets vsn's current; MT1/3/4 and MTGP the power-down ties.
 # MD2, MB1 and MB3 each sit in an n-well of its own tied to its source (sp1, gp, ma; M3), so the
@@ -239,9 +246,10 @@ dev XMB3   P3 $pl 8 1 8 [next 1 8] {ma mb ma mb ma mb ma mb ma} vsp
 set c [next 1 1 $igap]
 dev XP3_ER P3 $pl 8 1 1 $c {ma ma} dummyR
 lappend islands ma $x1 [expr {$c + [half 1 1]}] $xl
-set c [next 2 2 1.5]
-dev XMSN   P3 $pl 8 2 2 $c {VDD vsn VDD} vbp
-set vddx1 [expr {$c - [half 2 2]}]
+# MSN (drain vsn) and MSF (drain vsk, M3): two vbp units of W=16 L=2, one array of 8 um fingers
+set c [next 2 4 1.5]
+dev XMSNF  P3 $pl 8 2 4 $c {VDD vsn VDD vsk VDD} vbp
+set vddx1 [expr {$c - [half 2 4]}]
 dev XMT1   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD ma} pdb
 dev XMT3   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD vsp} pdb
 dev XMT4   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD sp1} pdb
@@ -255,7 +263,7 @@ unitrow P0 $pl 12 3 BABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS0
 
 # one metal3 riser a net (x, and whether it rises to a port): drawn below, after the buses' taps
 set risers {
-    mb 2.5 -   dn 5.0 port   dp 7.5 port   VSS 10.0 port   pd 12.5 port   vbn 15.0 port   gp 17.5 port
+    mb 2.5 -   dn 5.0 port   dp 7.5 port   VSS 10.0 port   pd 12.5 port   vsk 15.0 -   gp 17.5 port
     vsp 20.0 -   gn 22.5 port   vsn 25.0 -   sn1 27.5 port   vbnc 30.0 port   ma 32.5 -
     sp1 35.0 port   pdb 37.5 port   VDD 40.0 port   vbp 42.5 port   vbpc 45.0 port   pa 47.5 -
     pb 50.0 -
@@ -318,7 +326,13 @@ dict for {r d} $rows {
 
 # ---- risers (metal3), left to right; those of ports rise to the top edge ----
 
-set probed {pa pb ma mb vsp vsn}
+set probed {pa pb ma mb vsp vsn vsk}
+# vbn: no device here since M3 (MSP follows MSK); its pin stays on the top edge, above vsk's riser,
+# for the top's wiring
+set x 15.0
+rect metal2 [expr {$x-0.2}] [expr {$ytop - 1.0}] [expr {$x+0.2}] $ytop
+box [um [expr {$x-0.2}]] [um [expr {$ytop - 0.4}]] [um [expr {$x+0.2}]] [um $ytop]
+label vbn n metal2
 set probe_labels {}
 foreach {net x kind} $risers {
     set w [expr {$net in {VDD VSS} ? 0.8 : 0.4}]
