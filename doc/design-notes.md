@@ -218,3 +218,17 @@ benches average with `integ`.
     cell. The same deck with `.nodeset` also on v(xdut.vbp) = vdd - 0.63 and v(xdut.vbn) = 0.77 (a copy
     run by hand in build/) lands on the right state: gain 86.0 dB, ugf 16.5 MHz. Reported to the benches'
     owner.
+33. **iq_out missed at ss_cold, 1.62 V: 38.36 uA against 40** (M3; `signoff sim ... iqout`, schematic
+    leaves with the extraction's capacitance, 6fa5334). Cause: the P stack's sink MSP, a vbn copy W=2
+    L=2 (W/L 1, 3.1 uA there), sat at VDS = vsp of 107 mV under its VDsat, and the output pair follows
+    it around the loop. Fix: MSP a 1:1 copy of a local diode MSK (nfet_01v8 W=16 L=2 each, W/L 8, one
+    array, drains vsk vsp vsp vsk) fed by a vbp unit MSF, with MT7 tying vsk to VSS in power-down;
+    vbn no longer feeds this cell (its port stays for the top's wiring). iqout at 8ee7813 (uA, ratio to
+    80): tt 74.0 / 89.7, ss_hot 71.9 / 85.8, ss_cold 41.7 (0.52x) / 57.6, ff_hot 114.1 / 132.1 (1.65x),
+    ff_cold 73.4 / 91.3 at 1.62 / 1.98 V. What is left: at 1.62 V MSP sits at 94 mV and carries 12%
+    under MSK (VDS 0.66 V; a knee near 0.1 V and the slope beyond it, not VDsat, which reads 47 mV),
+    and the stack's own VSGs leave no more room; W/L 16 or 32 gave the same, L=4 0.54x (no room in
+    row N1). Costs (extracted, 30 samples, 8ee7813): wake 0.57 to 0.69 us at ss_cold (vsk's gate
+    charge on 3.9 uA; nominal; model_wake 4.68% there); phase margin 55.72..60.18 deg at ff_hot and 55.99..61.96 (sigma 1.58) at
+    ff_cold, ugf 8.94..11.54 MHz at ss_cold, iq 205..242 uA at tt, against 56.8 (ff_cold, sigma
+    1.04) and 9.48 MHz worst before (the samples are not comparable across a layout edit).
