@@ -7,7 +7,7 @@
 #   switches SWP2 SWP1 (left) ... SWN (right), right above their cap
 #   switch channel: metal1 tracks pdlb, pdl, VSS
 #   resistor row 1: RZN (L=27), lying horizontally, gn end left, rn end right above SWN
-#   resistor row 2: RZP (L=11), lying horizontally, rp end left, gp end right at the middle channel
+#   resistor row 2: RZP (L=9), lying horizontally, rp end left, gp end right at the middle channel
 #   MD1+MP array in one n-well ring (left) | MN+MD3 array in one p-tap ring (right)
 #   top channel: metal1 tracks gp/pdl, VSS, gn/pdlb, sp1; metal2 ports on the top edge
 # Middle channel (x 27..33): gp | OUT trunk | gn | pdl | pdlb, so that gp and gn stay apart.
@@ -158,7 +158,7 @@ V1 31.47 35.77 31.73 36.03             ;# pdl drop
 V1 59.3 36.47 59.56 36.73              ;# VSS track onto the right edge's metal2 (up to T2)
 
 # ------------------------------------------------------------------ nulling resistors
-# RZN res_high_po_0p69 L=27 (gn - rn) in row 1, RZP L=11 (gp - rp) in row 2 right above it:
+# RZN res_high_po_0p69 L=27 (gn - rn) in row 1, RZP L=9 (gp - rp) in row 2 right above it:
 # one straight body each, lying horizontally (2.35 um a row with the ring, RZN 32.8 um long).
 # Bodies on VSS through the kit's p-tap ring, whose (rotated) bottom side carries metal1: RZN's
 # lies on the VSS track, RZP's reaches it by a metal1 strap left of RZN.  Pad centres sit at
@@ -170,8 +170,9 @@ V1 51.47 37.345 51.73 37.605           ;# RZN right pad: rn
 V1 22.47 37.345 22.73 37.605           ;# RZN left pad: gn
 R metal2 22.41 37.285 31.0 37.665      ;# gn over RZN to the middle channel
 set oy $dy                              ;# row 2 and everything above it
-DEV res_high_po_0p69 RZP 12.49 36.3 {l 11 viagr 100} 90
-V1 27.27 37.345 27.53 37.605           ;# RZP right pad: gp
+DEV res_high_po_0p69 RZP 12.49 36.3 {l 9 viagr 100} 90
+V1 25.27 37.345 25.53 37.605           ;# RZP right pad: gp
+R metal2 25.2 37.285 27.6 37.665       ;# gp from RZP's right pad to the middle channel's gp riser
 V1 14.27 37.345 14.53 37.605           ;# RZP left pad: rp
 RS metal2 14.2 33.2 14.6 37.665        ;# rp down to the switches' rp bar
 RS metal1 17.0 36.4 17.4 36.68         ;# RZP's ring (VSS) down to the VSS track
