@@ -249,7 +249,10 @@ benches average with `integ`.
     reaches through its copies; the vbp diodes' current lagged the core's by up to 0.15 us. Fix: the
     model's bias excess and its error per unit of excess are read on the vbp diodes' current (device
     probes in the block decks, which run the leaves' schematics): 2.3% at tt, 4.0% ss_hot, 1.7% ss_cold,
-    0.24% ff_cold; ff_hot still -16.4% (doc/attempts/model-wake.md).
+    0.24% ff_cold; ff_hot still -16.4%: there the transistors, recovering from their undershoot near
+    VSS, overshot by 42 mV and rang, which the model's recovery does not. With RZP at L=9 (one commit
+    later; more phase margin at the fast corners) the transistors ring less and the model reads 5.5%
+    at tt, 6.8% ss_hot, 4.0% ss_cold, 7.1% ff_hot and 3.2% ff_cold (model bench, extracted).
     run by hand in build/) lands on the right state: gain 86.0 dB, ugf 16.5 MHz. Reported to the benches'
     owner.
 37. **iq_out missed at ss_cold, 1.62 V: 38.36 uA against 40** (M3; `signoff sim ... iqout`, schematic
