@@ -112,3 +112,28 @@ so and the part stands in ``signoff/pending``.
      - high
      - that crossing is a fourth corner of the kind-analog configuration, whose row is the phase margin
      - ``signoff run signoff/sciburst_core.toml`` in CI; doc/attempts/crossing-pm.md
+   * - M1
+     - the bias current's mismatch spread (3.4% sigma) breaks ugf at ss_cold (7.64 MHz) and the phase margin at ff_hot and ff_cold (54.1 and 54.4 deg) in some of 30 samples
+     - high
+     - the mismatch split showed the PMOS lvt mirror dominant (its Vth coefficient about four times the NMOS's), so the bias core moved onto inner nets (vbq, vnq) with a W=40 L=5 lvt mirror and W=5 L=4 NMOS (200 um2), and vbp and vbn come from unit diodes fed by copies of the core (doc/blocks/bias.md); the gate nets' ties moved beside the output; RZP at L=9 for phase margin at the fast corners; the start-up kick re-tuned for the slower core (MSP senses vbq, MK2 on vbp)
+     - locked rows ugf and phase_margin with 30 samples at every corner, and phase_margin_drawn with 30 samples at the four corners of signoff/sciburst_core.toml; rows startup and wake
+   * - M2
+     - the top sources MS1/MS2 have 39 mV above VDsat at ss_cold: dc_gain 68.86 dB in 3 of 30 samples
+     - high
+     - vbpc about 100 mV lower (MDP W=0.42 L=0.7): MS at 114 mV above VDsat at ss_cold; the cascodes MC1/MC2 keep under the plan's 100 mV at ff_hot (0 and 28 mV), which signoff/pending lists
+     - locked row dc_gain with 30 samples at every corner
+   * - M3
+     - the P stack's sink sits in triode at ss_cold: the output pair's quiescent current follows VDD (13 uA at 1.62 V, 52 uA at 1.98 V, loaded)
+     - high
+     - MB1, MB3 and MD2 in n-wells tied to their sources (with MIM caps on vsp and ma for the phase margin that the wells took), and the P stack's sink MSP fed by a local low-VDsat diode (MSF, MSK, tie MT7)
+     - project row iq_out (command bench iqout: 0.5x to 2x of the 80 uA design at every corner, 1.62 V and 1.98 V; worst 41.7 uA at ss_cold, 1.62 V)
+   * - M4
+     - the wake bench reads OUT against 0.5 V itself, so a mismatch sample with 2 mV of offset never settles
+     - medium
+     - wake_self_us: each sample against its own output before power-down, which must lie within 15 mV of 0.5 V; the row wake keeps its reading against 0.5 V at the nominal corners
+     - project row wake_mc (30 samples at every corner); tests/test_bench_standin.py (wake_self_us with offsets of either sign and a level 20 mV off)
+   * - M6
+     - the planted start-up fault at ff_cold rings through a 104 us run, about 23 minutes on one thread
+     - medium
+     - the startup bench's copies run with their loop open (INN on the input source); its reference band tightened from 3x to 2x of the design current, so the fault fails at every corner
+     - ``[[fault]]`` startup_left_on; .ci/run prints its own time
