@@ -6,73 +6,38 @@ the crossings that the specification's ranges allow beyond the five locked corne
 is signoff's own verdict at that corner; ipd's row holds at ff_hot only, so its figure here
 is printed against the 1 uA limit by reading, not judged. Every figure names its run.
 
-## Schematic (run at commit 0bc1494)
+## Extracted (run at commit 68810e9)
 
 | crossing | bench | figures | rows |
 |---|---|---|---|
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.1872, icore_ua 9.921 | startup met (0.1872 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 77.34, ugf_mhz 14.41 | dc_gain met (77.34 dB, at least 70) x_ss_cold_rclo; ugf met (14.41 MHz, at least 8) x_ss_cold_rclo; dc_gain_cm0 met (78.13 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (15.57 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 58.37 | phase_margin met (58.37 deg, at least 55) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.245, hold_err_mv 93.41 | wake met (0.2451 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.2451 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.05417 | ipd met (0.05417 uA, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.644, high_mv 34.88 | swing_low met (9.644 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (34.88 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.2343, icore_ua 14.3 | startup met (0.2343 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 83.21, ugf_mhz 20.89 | dc_gain met (83.21 dB, at least 70) x_ss_hot_rclo; ugf met (20.89 MHz, at least 8) x_ss_hot_rclo; dc_gain_cm0 met (82.86 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (22.13 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 62.58 | phase_margin met (62.58 deg, at least 55) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.3774, hold_err_mv 105.5 | wake met (0.3774 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.3774 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua -0.01167 | ipd met (-0.01167 uA, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 18.15, high_mv 51.36 | swing_low met (18.15 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (51.36 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.05517, icore_ua 13.19 | startup met (0.05517 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 76.07, ugf_mhz 20.57 | dc_gain met (76.07 dB, at least 70) x_ff_hot_lv_rclo; ugf met (20.57 MHz, at least 8) x_ff_hot_lv_rclo; dc_gain_cm0 met (75.76 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (21.6 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 65.25 | phase_margin met (65.25 deg, at least 55) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.1885, hold_err_mv 84.47 | wake met (0.1885 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.1885 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2248 | ipd met (0.2248 uA, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 21.47, high_mv 40.18 | swing_low met (21.47 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (40.18 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.2462, icore_ua 11.16 | startup met (0.2462 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 73.08, ugf_mhz 11.96 | dc_gain met (73.08 dB, at least 70) x_ff_hot_lv_rchi; ugf met (11.96 MHz, at least 8) x_ff_hot_lv_rchi; dc_gain_cm0 met (73.24 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.88 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 84.23 | phase_margin met (84.23 deg, at least 55) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.4922, hold_err_mv 52.28 | wake met (0.4922 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.4922 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2522 | ipd met (0.2522 uA, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.02, high_mv 37.5 | swing_low met (19.02 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (37.5 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.2933, icore_ua 7.94 | startup met (0.2933 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 75.33, ugf_mhz 11.27 | dc_gain met (75.33 dB, at least 70) x_ff_cold_lv_rchi; ugf met (11.27 MHz, at least 8) x_ff_cold_lv_rchi; dc_gain_cm0 met (76.04 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.68 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 85.98 | phase_margin met (85.99 deg, at least 55) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.4245, hold_err_mv 64.48 | wake met (0.4245 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.4245 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua -0.0334 | ipd met (-0.0334 uA, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.852, high_mv 26.17 | swing_low met (9.852 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (26.17 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
-
-## Extracted (run at commit 0bc1494)
-
-| crossing | bench | figures | rows |
-|---|---|---|---|
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.2123, icore_ua 9.849 | startup met (0.2123 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 76.56, ugf_mhz 13.28 | dc_gain met (76.56 dB, at least 70) x_ss_cold_rclo; ugf met (13.28 MHz, at least 8) x_ss_cold_rclo; dc_gain_cm0 met (77.36 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (14.34 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 56.85 | phase_margin met (56.85 deg, at least 55) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.2795, hold_err_mv 81.14 | wake met (0.2795 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.2795 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua -0.01805 | ipd met (-0.01805 uA, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.723, high_mv 33.9 | swing_low met (9.723 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (33.9 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.2829, icore_ua 14.24 | startup met (0.2829 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 83.09, ugf_mhz 19.61 | dc_gain met (83.09 dB, at least 70) x_ss_hot_rclo; ugf met (19.61 MHz, at least 8) x_ss_hot_rclo; dc_gain_cm0 met (82.8 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (20.77 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 59.59 | phase_margin met (59.59 deg, at least 55) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.421, hold_err_mv 93.47 | wake met (0.421 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.421 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.006143 | ipd met (0.006144 uA, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 17.96, high_mv 50.31 | swing_low met (17.96 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (50.31 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.1143, icore_ua 13.37 | startup met (0.1143 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 76.11, ugf_mhz 19.96 | dc_gain met (76.11 dB, at least 70) x_ff_hot_lv_rclo; ugf met (19.96 MHz, at least 8) x_ff_hot_lv_rclo; dc_gain_cm0 met (75.81 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (20.98 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 61.69 | phase_margin met (61.69 deg, at least 55) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.2939, hold_err_mv 78.51 | wake met (0.2939 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.2939 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2678 | ipd met (0.2678 uA, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 21.46, high_mv 39.13 | swing_low met (21.46 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (39.13 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.2422, icore_ua 11.3 | startup met (0.2422 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 73.16, ugf_mhz 11.7 | dc_gain met (73.16 dB, at least 70) x_ff_hot_lv_rchi; ugf met (11.7 MHz, at least 8) x_ff_hot_lv_rchi; dc_gain_cm0 met (73.32 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.61 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 81.66 | phase_margin met (81.66 deg, at least 55) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.4967, hold_err_mv 48.57 | wake met (0.4967 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.4967 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2992 | ipd met (0.2992 uA, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.2, high_mv 36.46 | swing_low met (19.2 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (36.46 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.3105, icore_ua 8.068 | startup met (0.3105 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 75.49, ugf_mhz 11.07 | dc_gain met (75.49 dB, at least 70) x_ff_cold_lv_rchi; ugf met (11.07 MHz, at least 8) x_ff_cold_lv_rchi; dc_gain_cm0 met (76.2 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.49 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 84.23 | phase_margin met (84.23 deg, at least 55) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.4478, hold_err_mv 58.39 | wake met (0.4478 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.4478 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua -0.006703 | ipd met (-0.006703 uA, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.849, high_mv 25.1 | swing_low met (9.849 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (25.1 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.2227, icore_ua 9.414 | startup met (0.2227 us, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | FAILED RUN: could not convert string to float: '0.81377..0.82237(sigma 0.00212)' | |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | FAILED RUN: could not convert string to float: '0.81377..0.82237(sigma 0.00212)' | |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.3233, hold_err_mv 103.1 | wake met (0.3233 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.3233 us, at most 1) x_ss_cold_rclo; wake_mc met (0.3621 us, at most 2) x_ss_cold_rclo sample 13; 30 values from 0.31271 to 0.36211 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.001903 | ipd met (0.001903 uA, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.701, high_mv 33.78 | swing_low met (9.701 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (33.78 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.4355, icore_ua 13.59 | startup met (0.4355 us, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | FAILED RUN: could not convert string to float: '0.64757..0.65628(sigma 0.00224)' | |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | FAILED RUN: could not convert string to float: '0.64757..0.65628(sigma 0.00224)' | |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.6039, hold_err_mv 98.34 | wake met (0.6039 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.6039 us, at most 1) x_ss_hot_rclo; wake_mc met (0.6167 us, at most 2) x_ss_hot_rclo sample 30; 30 values from 0.58385 to 0.61669 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.01041 | ipd met (0.01041 uA, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 19.3, high_mv 50.23 | swing_low met (19.3 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (50.23 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.3417, icore_ua 13.26 | startup met (0.3417 us, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | FAILED RUN: could not convert string to float: '0.48689..0.49572(sigma 0.00223)' | |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | FAILED RUN: could not convert string to float: '0.48689..0.49572(sigma 0.00223)' | |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.5122, hold_err_mv 77.84 | wake met (0.5123 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.5123 us, at most 1) x_ff_hot_lv_rclo; wake_mc met (0.5536 us, at most 2) x_ff_hot_lv_rclo sample 30; 30 values from 0.50898 to 0.55364 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2619 | ipd met (0.2619 uA, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 23.05, high_mv 39.53 | swing_low met (23.05 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (39.53 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.1071, icore_ua 11.37 | startup met (0.1071 us, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | FAILED RUN: could not convert string to float: '0.43829..0.44696(sigma 0.0021)' | |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | FAILED RUN: could not convert string to float: '0.43829..0.44696(sigma 0.0021)' | |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.368, hold_err_mv 49.97 | wake met (0.368 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.368 us, at most 1) x_ff_hot_lv_rchi; wake_mc met (0.3782 us, at most 2) x_ff_hot_lv_rchi sample 13; 30 values from 0.31295 to 0.37818 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2668 | ipd met (0.2668 uA, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 20.08, high_mv 36.66 | swing_low met (20.08 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (36.67 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.3621, icore_ua 8.111 | startup met (0.3621 us, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | FAILED RUN: could not convert string to float: '0.62034..0.62907(sigma 0.00206)' | |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | FAILED RUN: could not convert string to float: '0.62034..0.62907(sigma 0.00206)' | |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.5264, hold_err_mv 58.35 | wake met (0.5264 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.5264 us, at most 1) x_ff_cold_lv_rchi; wake_mc met (0.5496 us, at most 2) x_ff_cold_lv_rchi sample 15; 30 values from 0.5174 to 0.54957 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua -0.01563 | ipd met (-0.01563 uA, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.348, high_mv 24.95 | swing_low met (9.348 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (24.95 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
 

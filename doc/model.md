@@ -20,8 +20,8 @@ one after the other, in `$SIGNOFF_DIR`.
 |---|---|---|
 | `passives` | the Miller caps and nulling resistors at their netlisted sizes (read from the output leaf), alone | Ccp, Ccn, Rzp, Rzn |
 | `output_dc` | all five leaves; OUT held at 0.5 V, inputs at 0.5 V; a source sets gn, the class-AB control sets gp | the output stage's DC curve F (current into OUT against the drive vg = (gp + gn)/2); the drive node's admittance (R1, C1 + Cc); the most it sources and sinks against OUT (clipping) |
-| `first_stage` | bias, pdsw, inpair, summing; gp and gn held at their quiescent voltages; PD falls at 5 us | the bias current x(t) (over its final value); the caps' release (pdl's fall); the class-AB control's bias vsp, vsn; the same wake-up with the inputs 0.2 V apart each way: the stage's largest current each way, c_pos(t), c_neg(t); then its DC transfer T(vin), gm1, the tail current and the systematic offset |
-| `bias_step` | all five leaves as a buffer, rated load; a bench switch puts 500 kOhm across the bias resistor at 3 us and takes it off at 6 us | K: OUT's error over the bias current's excess in each step's tail, at the two bias currents (up and down agree within 0.3% at every corner) |
+| `first_stage` | bias, pdsw, inpair, summing; gp and gn held at their quiescent voltages; PD falls at 5 us | the amplifier's bias current x(t), the current of the bias cell's vbp diodes (MPa, MPb; device probes, the leaves being schematics) over its final value: since the third round the bias cell feeds vbp through copies of its inner core, and vbp's current lags the core's current across R1 by up to 0.15 us; the caps' release (pdl's fall); the class-AB control's bias vsp, vsn; the same wake-up with the inputs 0.2 V apart each way: the stage's largest current each way, c_pos(t), c_neg(t); then its DC transfer T(vin), gm1, the tail current and the systematic offset |
+| `bias_step` | all five leaves as a buffer, rated load; a bench switch puts 500 kOhm across the bias resistor at 3 us and takes it off at 6 us | K: OUT's error over the excess of the vbp diodes' current in each step's tail, at the two bias currents (up and down agree within 2% at every corner, model bench, extracted, third round) |
 | `res_noise` | RZN alone, fed by a noiseless current | that res_high_po makes thermal noise in `.noise`: its density over (4kTR)^0.5 (1.000 at every corner) |
 | `noise` | the extraction, open loop as in the bench ac, the bench's resistors noiseless | the input-referred density from `.noise` |
 | `amp_wake` | the extraction, the bench wake's set-up (5 ns step in place of 20 ns) | the transistors' OUT from PD's fall, and the plates' voltage over OUT at the release (the held charge) |
