@@ -106,15 +106,18 @@ current ones; the figures at the end are the first cut's unless they say otherwi
 - **vbpc.** One vbn unit (MNP) out of the diode MDP (pfet_01v8_lvt W=0.42 L=0.7), about 1/13 of the PMOS
   cascode unit's W/L (8).
 - **Start-up.** A latch holds a kick on until the core is up:
-  - kick MK (W=0.42 L=1) sinks current from the core's `vbq` while its gate `kg` is high;
+  - kick MK (W=0.42 L=1) sinks current from the core's `vbq`, and MK2 (the same size) from the
+    amplifier's `vbp`, while their gate `kg` is high (MK2: `vbp` need not wait for the core copies
+    MNVa/b to slew its gate load; design notes entry 35);
   - `kg` = NOR(`sn`, `pd`) (MIP1, MIP2, MIN1, MIN2), so the kick is off in power-down;
-  - `sn` is pulled up by the sense MSP (two vbp units) and pulled down by MSD (gate `kg`, the latch's
+  - `sn` is pulled up by the sense MSP (W=16 L=2, gate on the core's `vbq`) and pulled down by MSD (gate `kg`, the latch's
     hold, about 3 uA at every corner) and MSS (gate `det`, the set);
   - the detector MXP (standard PMOS, W=0.55 L=20, gate `vbnc`) / MXN (gate `vbn`) holds `det` high
     whenever the bias is off, so the kick is re-armed by DC, not only by a PD edge; MTD ties `det` to
     VDD in power-down, so every wake starts with the kick on. With the core at zero current, `vbn` (fed
     only by MQN) and `vbnc` (fed by MPN from `vbp`, fed by MNV) are low too, so the detector still sees it.
-  - The latch flips when MSP's current beats MSD's, near the final `vbp`; after that the start-up
+  - The latch flips when MSP's current beats MSD's, with `vbq` at 107-115% of its final VSG (startup
+    bench's kick_release_pct, extracted, five corners); after that the start-up
     branch carries only MXP's and MK's leakage (nA).
 
 ## Sizes and why
@@ -134,7 +137,8 @@ current ones; the figures at the end are the first cut's unless they say otherwi
 | MSWN / MSWP | nfet W=1 / pfet W=4, L=0.35 | series switches of the cascode branches; L=0.35 because L=0.15 leaked (design notes below) |
 | MTR, MTN, MTP, MTD | W=0.42 L=0.35 | power-down ties of inner nets; minimum size, L for leakage |
 | MK | nfet_01v8 W=0.42 L=1 | kick on the core's `vbq`: 45-65 uA peak (4-6x a branch) |
-| MSP | pfet_01v8_lvt W=32 L=2 nf=4 | two vbp units: the latch flips near the final `vbp` |
+| MSP | pfet_01v8_lvt W=16 L=2 nf=2 | senses the core's `vbq`: the latch flips as the core reaches its current (on `vbp` it held the kick on into a 2.4x overshoot; at W=32 on `vbq` it let go too early) |
+| MK2 | nfet_01v8 W=0.42 L=1 | second kick, on `vbp`, gate `kg`: wake 0.57 to 0.48 us at the worst corner (extracted) |
 | MSD, MSS | nfet_01v8 W=0.55 L=20 | weak hold and set (about 3 uA); W=0.55 because W=0.42 with L of 8 or more is a broken model bin at ss |
 | MXP | pfet_01v8 W=0.55 L=20 | weak detector pull-up; one device (a stack of long devices misbehaved, below); W=0.55 because the W=0.42 L=20 bin fails BSIM4's check at ss, -40 C |
 | MXN | nfet_01v8 W=0.42 L=1 | pulls `det` down within ~100 ns once `vbn` is up |
@@ -161,7 +165,7 @@ rail:
 | nc1 | VDD | MTN (gate pdb); MSWN open |
 | pc1 | VSS | MTP (gate pd); MSWP open |
 | det | VDD | MTD (gate pdb); MXP off (gate vbnc = VDD), MXN off (gate vbn = VSS) |
-| sn | VSS | MSS (gate det = VDD); MSP off (gate vbp = VDD) |
+| sn | VSS | MSS (gate det = VDD); MSP off (gate vbq = VDD) |
 | kg | VSS | MIN2 (gate pd); MIP2 open |
 | kp | VDD | MIP1 (gate sn = VSS) |
 
@@ -212,6 +216,13 @@ What these leave: the ugf row at ss_cold and the phase-margin row at ff_hot stil
 (3 and 1 of 30 samples); the bias current's share of their spread is now small (its sigma 1.5%), and
 their nominal values moved little (ugf at ss_cold 9.22 MHz at vcm 0, extracted, against 9.23; the
 core's phase margin at ff_hot 56.65 deg against 57.6).
+
+After this block merged with the summing block's changes (source-tied wells, the P stack's local sink,
+the gate nets' ties beside the output), the start-up re-tuned (MSP on `vbq`, MK2) and RZP at L=9, the
+whole cell reads over 30 samples at every corner (extracted, `signoff sim signoff/sciburst.toml ac
+loop`, seed 1): ugf at ss_cold 9.43..11.08 MHz (sigma 0.44), phase margin at ff_cold 59.15..63.73 deg
+(sigma 1.22) and at ff_hot 59.30..62.46 deg (sigma 0.86); with seeds 2 and 3 the lowest samples are
+9.08 MHz and 58.55 deg. Startup 0.34 us and wake 0.48 us at their worst corners (nominal).
 
 ## Figures (first cut)
 
