@@ -4,14 +4,18 @@ Hand-written. Sciburst is a class-AB operational amplifier with a rail-to-rail o
 power-down pin, hard IP on SKY130 (1.8 V devices only). It buffers into the gm-C and
 switched-capacitor stages of a mixed-signal chip that is powered in bursts: between bursts PD puts
 it in power-down, where it draws a fraction of a microamp, and on PD's fall it must be settled to
-0.1% before the next stage samples. Its main figure is that wake-up: 0.333 to 0.404 us at the five
-corners (row wake, CI run below), against a limit of 2 us (stretch goal 1 us).
+0.1% before the next stage samples. Its main figure is that wake-up: 0.302 to 0.484 us at the five
+corners (row wake, CI run below), and at most 0.512 us over 30 mismatch samples a corner (row
+wake_mc), against a limit of 2 us (stretch goal 1 us).
 
-Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit 8d7a50c
-with an empty HOME (1954 s on 8 cores), which runs `signoff run signoff/sciburst.toml`: every
-bench there simulates Magic's extraction of the drawn cell (capacitance only; the schematic serves
-LVS). Its verdict: SIGNOFF PASS, every row met, both planted circuit faults caught; and SIGNOFF
-PASS for `signoff/sciburst_core.toml` (DRC, LVS, the layout fault).
+Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit 13fe391
+with an empty HOME (580 s on 8 cores), which runs `signoff run` on `signoff/sciburst.toml` and
+`signoff/sciburst_core.toml`: every bench there simulates Magic's extraction of the drawn cell
+(capacitance only; the schematic serves LVS; the command benches model and iqout run the leaves'
+schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
+met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
+corner), the three planted faults caught. The plots (below) are older: `doc/plots/plots.md` names
+their commit.
 
 ## Pins
 
@@ -33,7 +37,7 @@ end at the left edge, OUT at the right edge ([layout.png](plots/layout.png)).
 ```
             PD --[pdsw: PD buffer, early phase pde/pdeb, late phase pdl/pdlb, ties of the inter-block nets]
                                       | vbp vbn vbpc vbnc
-   [bias: beta multiplier, res_high_po, latched start-up] -------+
+   [bias: beta multiplier on inner nets, res_high_po, latched start-up; vbp, vbn from unit diodes] -+
  INP --+   [inpair: PMOS lvt pair,   dp  [summing: folded cascode, gp    [output: MP, MN;          OUT
  INN --+    PMOS tail]  -----------> dn   NMOS cascode mirror, ------->   per gate: Rz, switch, --->
                                           floating class-AB pair    gn    Cc to OUT]
@@ -41,14 +45,17 @@ end at the left edge, OUT at the right edge ([layout.png](plots/layout.png)).
                                           stacks]
 ```
 
-- bias: a beta multiplier with a res_high_po resistor, its cascode biases, and a latched start-up
-  kick that turns itself off (doc/blocks/bias.md).
+- bias: a beta multiplier with a res_high_po resistor on inner nets (vbq, vnq) that no amplifier
+  gate sees, large devices for a low mismatch spread; vbp and vbn from unit diodes fed by copies of
+  the core; its cascode biases; and a latched start-up kick that turns itself off (doc/blocks/bias.md).
 - inpair: the PMOS lvt input pair (common-centroid) and its tail.
 - summing: the folded cascode (PMOS top sources, NMOS cascode mirror) whose output branch carries
-  the floating class-AB pair MB1/MB2, biased by two translinear stacks.
+  the floating class-AB pair MB1/MB2, biased by two translinear stacks; MB1, MB3 and MD2 sit in
+  n-wells tied to their sources, and the P stack's sink follows a local low-VDsat diode, so the
+  output's quiescent current holds at 1.62 V; the ties of the output gates gp and gn.
 - output: the push-pull pair MP/MN; on each gate a nulling resistor, a switch and a MIM Miller cap
   to OUT.
-- pdsw: the PD buffer with break-before-make phases, and the ties of the inter-block nets
+- pdsw: the PD buffer with break-before-make phases, and the ties of the bias nets and the tail
   (doc/blocks/pdsw.md).
 
 ## Operation
@@ -58,7 +65,9 @@ both output gates together through the floating class-AB pair, so MP and MN shar
 current set by device ratios (the translinear loops VSG(MD1) + VSG(MD2) = VSG(MP) + VSG(MB1) and
 VGS(MD3) + VGS(MD4) = VGS(MN) + VGS(MB2)) and both add their gm for signal. It is used closed loop,
 as a unity-gain buffer or an inverting stage; the rows below hold it with the rated load. It draws
-180 to 211 uA at tt (30 mismatch samples, row iq). Its open-loop response is in
+219 to 238 uA at tt (30 mismatch samples, row iq). The output pair's quiescent current is 80 uA at
+tt; over the corners and both supply ends it stays within 41.7 uA (ss_cold, 1.62 V) and 132.1 uA
+(ff_hot, 1.98 V) (project row iq_out, CI run). Its open-loop response is in
 [bode.png](plots/bode.png) and its swing at 1.62 V in [swing.png](plots/swing.png) (the runs and
 commit of each plot: `doc/plots/plots.md`).
 
@@ -66,57 +75,70 @@ commit of each plot: `doc/plots/plots.md`).
 gate's nulling resistor and its Miller cap open, so the caps' plates float with their charge. One
 delay later (about 9 ns at tt, doc/blocks/pdsw.md) the early phase pde ties every inter-block net to a rail: vbp, vbnc
 and gp to VDD, vbn, vbpc, tail and gn to VSS. The output pair is off and OUT is high-impedance (the
-rated load takes it to mid-supply). The supply current is 0.280 uA at ff_hot (row ipd, CI run). The
-plates' voltage over OUT droops in 100 us of power-down, by 31 to 102 mV on MP's side and 18 to 52
+rated load takes it to mid-supply). The supply current is 0.290 uA at ff_hot (row ipd, CI run). The
+plates' voltage over OUT droops in 100 us of power-down, by 33 to 100 mV on MP's side and 17 to 52
 mV on MN's (the bench wake's hold_cp_mv and hold_cn_mv over the five corners, CI run); the droop
-moves the wake-up's first swing, not its tail.
+moves the wake-up's first swing, not its tail. With OUT driven by another circuit in power-down the
+P-side plate is not held (design review M5; listed in `signoff/pending`).
 
 **Wake-up (PD low again).** PD's fall drops pde within a few ns: the ties let go and the bias
-cell's start-up kick charges vbp. One delay later pdl falls and the plates reconnect to the gates
-through the nulling resistors. The bias current reaches half its final value 36 ns (ff_cold) to
-89 ns (ss_hot) after PD's fall and peaks at 1.02 (ss_hot) to 1.81 (ff_cold) times its final value
-(the model bench's bias block run, CI run; [wake.png](plots/wake.png)). OUT, held at mid-supply by the load, falls as
-the output stage turns on, undershoots to 0.19-0.34 V while the first stage is still pushing, and
-recovers; its last millivolts follow the bias current's excess over its final value, 0.37 to 0.51
-mV of output error per 1% of excess (the model bench's K, CI run). It stays within 0.5 mV of 0.5 V
-from 0.333 us (ss_hot) to 0.404 us (tt) after PD's fall (row wake, CI run). The burst bench runs the
+cell's start-up kick pulls the core's vbq and the amplifier's vbp; the latch releases the kick as
+the core reaches its current (vbq at 107-115% of its final VSG, the startup bench's
+kick_release_pct at the five corners, extracted). One delay later pdl falls and the plates
+reconnect to the gates through the nulling resistors. OUT, held at mid-supply by the load, falls as
+the output stage turns on, undershoots while the first stage is still pushing, and recovers; its
+last millivolts follow the excess of the amplifier's bias current (the vbp diodes') over its final
+value, 0.11 to 0.14 mV of output error per 1% of excess (the model bench's K, CI run). It stays
+within 0.5 mV of 0.5 V from 0.302 us (ff_hot) to 0.484 us (ss_hot) after PD's fall (row wake, CI
+run). The burst bench runs the
 whole cycle (wake, steps, power-down with every tie checked, second wake) at every corner with no
 failed check (row function).
 
 ## Specification
 
-From the CI run's `build/signoff/sciburst/spec/table.md` (and `values.csv` for the tt column);
-every row is met. "Worst" is the worst corner of those the row runs at; the corners are tt (1.8 V,
-27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, res and cap high), ff_hot and ff_cold (1.98 V, 85
-and -40 C, res and cap low). All figures are on the extraction except model_wake (below).
+From the CI run's `build/signoff/sciburst/spec/table.md` and `values.csv`; every row is met. The
+corners are tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, res and cap high), ff_hot
+and ff_cold (1.98 V, 85 and -40 C, res and cap low). "Nominal worst" is the worst corner without
+mismatch; "worst sample" the worst of the 30 fixed-seed mismatch samples that the row holds at each
+of its corners. The nominal figures of the three sampled locked rows come from the same run's decks
+with the mismatch switch off (plain ngspice). All figures are on the extraction except model_wake
+and iq_out (below).
 
-| row | limit | tt | worst (corner) |
-|---|---|---|---|
-| dc_gain: open-loop DC gain, rated load, OUT at VDD/2 | at least 70 dB | 82.7 dB | 71.9 dB (ss_cold) |
-| ugf: unity-gain frequency, rated load | at least 8 MHz | 16.4 MHz | 8.40 MHz (ss_cold) |
-| phase_margin: unity-gain buffer, rated load | at least 55 deg | 71.9 deg | 57.6 deg (ff_hot) |
-| swing_low: gain -1 with 100 kOhm, 1.62 V, where the error reaches 1% | at most 150 mV | 12.9 mV | 21.5 mV (ff_hot) |
-| swing_high: the same, from VDD | at most 150 mV | 35.5 mV | 45.7 mV (ss_hot) |
-| wake: PD's fall to OUT within 0.5 mV of 0.5 V, after 100 us off | at most 2 us | 0.404 us | 0.404 us (tt) |
-| wake_stretch (stretch) | at most 1 us | 0.404 us | 0.404 us (tt) |
-| iq: PD low, buffer, unloaded, 30 mismatch samples | at most 260 uA | 180-211 uA | 211 uA (tt, sample 30) |
-| ipd: PD high, rated load | at most 1 uA | - | 0.280 uA (ff_hot) |
-| offset_stretch (stretch): untrimmed offset sigma, 30 samples | at most 3 mV | 2.37 mV | - |
-| function_tt / function: burst cycle, failed checks | 0 | 0 | 0 (every corner) |
-| startup: bias within 5% of its final current | at most 1 us | 0.251 us | 0.271 us (ss_cold) |
-| model_wake: model against transistors, wake-up time | at most 15% | 0.04% | 4.70% (ss_cold) |
-| dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 83.1 dB | 72.7 dB (ss_cold) |
-| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 17.8 MHz | 9.23 MHz (ss_cold) |
+| row | limit | tt | nominal worst (corner) | worst sample (corner; sigma there) |
+|---|---|---|---|---|
+| dc_gain: open-loop DC gain, rated load, OUT at VDD/2 | at least 70 dB | 87.1 dB | 78.0 dB (ff_hot) | 76.5 dB (ff_hot; 0.73 dB) |
+| ugf: unity-gain frequency, rated load | at least 8 MHz | 15.8 MHz | 10.3 MHz (ss_cold) | 9.43 MHz (ss_cold; 0.44 MHz) |
+| phase_margin: unity-gain buffer, rated load | at least 55 deg | 73.8 deg | 61.0 deg (ff_hot) | 59.2 deg (ff_cold; 1.22 deg) |
+| swing_low: gain -1 with 100 kOhm, 1.62 V, where the error reaches 1% | at most 150 mV | 12.7 mV | 23.1 mV (ff_hot) | - |
+| swing_high: the same, from VDD | at most 150 mV | 35.6 mV | 45.9 mV (ss_hot) | - |
+| wake: PD's fall to OUT within 0.5 mV of 0.5 V, after 100 us off | at most 2 us | 0.454 us | 0.484 us (ss_hot) | - |
+| wake_stretch (stretch) | at most 1 us | 0.454 us | 0.484 us (ss_hot) | - |
+| iq: PD low, buffer, unloaded, 30 mismatch samples | at most 260 uA | 219-238 uA | - | 238.0 uA (tt) |
+| ipd: PD high, rated load | at most 1 uA | - | 0.290 uA (ff_hot) | - |
+| offset_stretch (stretch): untrimmed offset sigma, 30 samples | at most 3 mV | 2.95 mV | - | - |
+| function_tt / function: burst cycle, failed checks | 0 | 0 | 0 (every corner) | - |
+| startup: bias within 5% of its final current | at most 1 us | 0.285 us | 0.336 us (ss_cold) | - |
+| model_wake: model against transistors, wake-up time | at most 15% | 5.55% | 7.06% (ff_hot) | - |
+| dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 87.3 dB | 77.9 dB (ff_hot) | - |
+| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 17.2 MHz | 11.5 MHz (ss_cold) | - |
+| iq_out (project row): output pair's quiescent current, each corner at 1.62 and 1.98 V | 40 to 160 uA | 74.0 / 89.7 uA | 41.7 uA (ss_cold, 1.62 V); 132.1 uA (ff_hot, 1.98 V) | - |
+| wake_mc (project row): wake against each sample's own output before power-down | at most 2 us | 0.443-0.472 us | - | 0.512 us (ss_hot) |
 
+The drawn cell's phase margin (`signoff/sciburst_core.toml`, same run) over 30 samples: 59.3 deg
+worst at ff_hot and 61.3 deg at the crossing ss, 1.62 V, -40 C, res and cap low. The cell is
+495.4 x 131.3 um, 65066 um2 (signoff's sciburst.area_um2), with 3031 fF of wiring capacitance.
+
+iq_out runs the leaves' schematics with the extraction's capacitance added and the output block on
+its own supply source, since MP has no sense element in the drawn cell (doc/benches.md, iqout).
 model_wake compares the model with the transistors of the extraction: the model bench's own wake-up
 run simulates `sciburst` from Magic's extraction, and its block decks run the leaves' schematics
 with the extraction's capacitance added. signoff labels that row "met on the schematic", because the
 leaves it hands the bench have no layout of their own.
 
-Beyond the five corners, every row was met at five crossings on the schematic and on the extraction
-(`make crossings`, doc/crossings.md, commit 0bc1494; the circuit and the drawing are unchanged
-since): the thinnest are a phase margin of 56.85 deg (ss, 1.62 V, -40 C, res and cap low), ugf
-11.07 MHz and wake 0.497 us (ff, 1.62 V, res and cap high, -40 and 85 C).
+Beyond the five corners, every row was met at five crossings on the extraction, the sampled rows
+over 30 samples at each (`make crossings VIEW=extracted`, doc/crossings.md, commit f069f92, the
+circuit of the CI run): the thinnest is a wake of 0.604 us (ss, 1.62 V, 85 C, res and cap low).
+The schematic view of that table is older (its commit is in the table).
 
 ## Three changes from the base two-stage op-amp
 
@@ -129,19 +151,21 @@ figures are context only; nothing here is held to them.
 1. **The first stage is a folded cascode.** The base loads its pair with a current mirror and takes
    its gain from the output resistances of its channels, which short channels lose. Here a PMOS
    pair folds into an NMOS cascode mirror, whose low fold nodes also leave the pair room for inputs
-   at ground: 71.9 to 83.3 dB over the corners, and 72.7 dB with the inputs at 0 V (CI run).
+   at ground: 78.0 to 88.2 dB over the corners (nominal), and 77.9 dB with the inputs at 0 V (CI run).
 2. **The output is a push-pull pair behind a floating translinear class-AB control.** The base's
    output stage is a common-source device with a current-source load, whose sinking current is its
    bias. Here MB1/MB2 in the folded cascode's output branch keep MP and MN at a quiescent current set
    by device ratios, and the output sources or sinks well over a milliamp (the model bench's output
    stage DC curve with OUT held at 0.5 V: 1.32 mA sourced at tt with gn at 0.30 V, 0.68 mA at
-   ss_cold): swing within 21.5 mV of VSS and 45.7 mV of VDD at 1.62 V with the rated load (CI run).
+   ss_cold; those two figures from the CI run of 8d7a50c): swing within 23.1 mV of VSS and 45.9 mV of VDD
+   at 1.62 V with the rated load (CI run of 13fe391).
 3. **Each Miller cap has a nulling resistor.** Section IV.2 of the reference notes that its 48 deg
    phase margin was limited by the Miller capacitor alone, and that a zero-cancelling resistor in
-   series would raise it. Here each gate has its own: RZP (res_high_po 0.69 x 11 um, 5.71 kOhm at
-   tt) and RZN (0.69 x 27 um, 13.2 kOhm), each in series with a 20 x 20 um MIM cap (0.81 pF):
-   phase margin 57.6 to 80.8 deg over the corners (CI run). The per-side values were set at the
-   crossing ss, 1.62 V, -40 C, res and cap low (design notes entry 15).
+   series would raise it. Here each gate has its own: RZP (res_high_po 0.69 x 9 um) and RZN (0.69
+   x 27 um), each in series with a 20 x 20 um MIM cap (0.81 pF): phase margin 61.0 to 82.2 deg over
+   the corners, nominal (CI run's decks). The per-side values were first set at the crossing ss,
+   1.62 V, -40 C, res and cap low (design notes entry 15); RZP went from 11 to 9 um once that
+   crossing had room, for margin at the fast corners over mismatch.
 
 A fourth change, not in the base at all, is the power-down with held Miller charge and the
 break-before-make phases that make the wake-up fast.
@@ -155,11 +179,11 @@ RZN's density against (4kTR)^0.5: ratio 1.000 at every corner).
 
 | corner | input density at 1 kHz | at 100 kHz | unity-gain buffer's output noise, 1 Hz to 100 MHz |
 |---|---|---|---|
-| tt | 254 nV/sqrt(Hz) | 55.4 nV/sqrt(Hz) | 299 uV rms |
-| ss_hot | 272 | 65.0 | 319 |
-| ss_cold | 263 | 55.4 | 221 |
-| ff_hot | 246 | 53.9 | 327 |
-| ff_cold | 225 | 44.2 | 260 |
+| tt | 257 nV/sqrt(Hz) | 55.8 nV/sqrt(Hz) | 284 uV rms |
+| ss_hot | 275 | 65.3 | 300 |
+| ss_cold | 269 | 56.4 | 242 |
+| ff_hot | 247 | 53.9 | 315 |
+| ff_cold | 228 | 44.8 | 252 |
 
 The floor above 1 MHz is about 45 nV/sqrt(Hz) at tt; the integral is dominated by it over the
 buffer's bandwidth. (The integral uses the model's A(s) for the buffer's closed-loop response.)
@@ -167,37 +191,37 @@ buffer's bandwidth. (The integral uses the model's A(s) for the buffer's closed-
 ## Distortion at 1 kHz (non-binding)
 
 The unity-gain buffer at 1 kHz, 0.5 V peak about mid-supply into the rated load, from the output
-stage's DC curve and the loop gain (doc/model.md): -105.8 dB at tt, -99.8 dB at ss_cold (the worst),
--104.0 at ss_hot, -106.5 at ff_hot, -108.8 at ff_cold (model bench, CI run). It gates nothing.
+stage's DC curve and the loop gain (doc/model.md): -110.7 dB at tt, -105.4 dB at ff_hot (the worst),
+-109.7 at ss_hot, -107.2 at ss_cold, -112.4 at ff_cold (model bench, CI run). It gates nothing.
 
 ## The model and how well it matches
 
 `model/` is a behavioural model in numpy, with its parameters from block runs at each corner
 (doc/model.md). Its wake-up is integrated large-signal from the release of the Miller caps, driven
-by the bias block's current waveform and the first stage's current each way through the same
-wake-up, through the output stage's DC curve, with the output error per unit of bias excess from
-block runs at two bias currents. Model bench, CI run:
+by the amplifier's own bias current (the current of the bias cell's vbp diodes) and the first
+stage's current each way through the same wake-up, through the output stage's DC curve, with the
+output error per unit of bias excess from block runs at two bias currents. Model bench, CI run:
 
 | corner | transistors (extraction) | model | wake_err_pct |
 |---|---|---|---|
-| tt | 0.396 us | 0.396 us | 0.04% |
-| ss_hot | 0.315 us | 0.308 us | 2.31% |
-| ss_cold | 0.356 us | 0.373 us | 4.70% |
-| ff_hot | 0.378 us | 0.361 us | 4.46% |
-| ff_cold | 0.358 us | 0.367 us | 2.51% |
+| tt | 0.452 us | 0.427 us | 5.55% |
+| ss_hot | 0.476 us | 0.443 us | 6.85% |
+| ss_cold | 0.481 us | 0.461 us | 4.01% |
+| ff_hot | 0.282 us | 0.262 us | 7.06% |
+| ff_cold | 0.439 us | 0.425 us | 3.18% |
 
 (The model bench's transistor run takes a 5 ns time step where the bench wake takes 20 ns, so it
-reads 0.396 us at tt where the row wake reads 0.404 us.) The model's undershoot is deeper than the
-transistors' (to about 0.01 V against 0.30 V at tt); the timing of the recovery and the tail match
-([wake.png](plots/wake.png)).
+reads 0.452 us at tt where the row wake reads 0.454 us.) The model settles 3-7% early at every
+corner. At ff_hot the transistors, recovering from their undershoot, overshoot and ring, which the
+model's recovery does not (design notes entry 36).
 
 Its small-signal part, the two-pole Miller form with the zero, is the rough part of the model:
-against the ac and loop benches (CI run) its DC gain reads 1.9 to 5.8 dB high, its unity-gain
-frequency 10% low to 19% high, and its phase margin 81 to 96 deg where the loop bench reads 58 to
-81 deg: the form leaves out the folded cascode's and the class-AB control's own poles. Its slew
-limit, the first stage's largest current over the Miller caps, is 7.4 V/us at ss_cold to 19.9 V/us
-at ff_hot (12.3 at tt); its clipping points at the corner's own supply sit 6-11 mV from VSS and
-20-32 mV from VDD; its systematic offset is -51 to +114 uV.
+against the ac and loop benches (nominal, the CI run's decks) its DC gain reads 1.7 to 4.3 dB high,
+its unity-gain frequency 9.5% low to 4.9% high, and its phase margin 88 to 91 deg where the loop
+bench reads 61 to 82 deg: the form leaves out the folded cascode's and the class-AB control's own
+poles. Its slew limit, the first stage's largest current over the Miller caps, is 7.5 V/us at
+ss_cold to 20.6 V/us at ff_hot (12.6 at tt); its clipping points at the corner's own supply sit 6-11
+mV from VSS and 20-32 mV from VDD; its systematic offset is -26 to +88 uV (model bench, CI run).
 
 The second planted circuit fault, tail_half_width (the tail source drawn at half its width in the
 schematic and the layout script), moves the model's slew limit from 12.3 to 7.30 V/us at tt (the
