@@ -20,7 +20,7 @@ one after the other, in `$SIGNOFF_DIR`.
 |---|---|---|
 | `passives` | the Miller caps and nulling resistors at their netlisted sizes (read from the output leaf), alone | Ccp, Ccn, Rzp, Rzn |
 | `output_dc` | all five leaves; OUT held at 0.5 V, inputs at 0.5 V; a source sets gn, the class-AB control sets gp | the output stage's DC curve F (current into OUT against the drive vg = (gp + gn)/2); the drive node's admittance (R1, C1 + Cc); the most it sources and sinks against OUT (clipping) |
-| `first_stage` | bias, pdsw, inpair, summing; gp and gn held at their quiescent voltages; PD falls at 5 us | the amplifier's bias current x(t), the current of the bias cell's vbp diodes (MPa, MPb; device probes, the leaves being schematics) over its final value: since the third round the bias cell feeds vbp through copies of its inner core, and vbp's current lags the core's current across R1 by up to 0.15 us; the caps' release (pdl's fall); the class-AB control's bias vsp, vsn; the same wake-up with the inputs 0.2 V apart each way: the stage's largest current each way, c_pos(t), c_neg(t); then its DC transfer T(vin), gm1, the tail current and the systematic offset |
+| `first_stage` | bias, pdsw, inpair, summing; gp and gn held at their quiescent voltages; PD falls at 5 us | the amplifier's bias current x(t), the current of the bias cell's vbp diodes (MPa, MPb; device probes, the leaves being schematics) over its final value: since the third round the bias cell feeds vbp through copies of its inner core, and vbp's current lags the core's current across the bias cell's resistor by up to 0.15 us; the caps' release (pdl's fall); the class-AB control's bias vsp, vsn; the same wake-up with the inputs 0.2 V apart each way: the stage's largest current each way, c_pos(t), c_neg(t); then its DC transfer T(vin), gm1, the tail current and the systematic offset |
 | `bias_step` | all five leaves as a buffer, rated load; a bench switch puts 500 kOhm across the bias resistor at 3 us and takes it off at 6 us | K: OUT's error over the excess of the vbp diodes' current in each step's tail, at the two bias currents (up and down agree within 2% at every corner, model bench, extracted, third round) |
 | `res_noise` | RZN alone, fed by a noiseless current | that res_high_po makes thermal noise in `.noise`: its density over (4kTR)^0.5 (1.000 at every corner) |
 | `noise` | the extraction, open loop as in the bench ac, the bench's resistors noiseless | the input-referred density from `.noise` |
@@ -63,15 +63,21 @@ forms that missed are in design notes entry 20.
 ## What it matches and what it does not
 
 The figures of the model bench at every corner, and the row model_wake, are in the datasheet
-(`doc/datasheet.md`), from the CI run of 8d7a50c: wake_err_pct 0.04% (tt), 2.31% (ss_hot), 4.70%
-(ss_cold), 4.46% (ff_hot), 2.51% (ff_cold). Where the model is not the amplifier (same run):
+(`doc/datasheet.md`), from the CI run of 13fe391: wake_err_pct 5.55% (tt), 6.85% (ss_hot), 4.01%
+(ss_cold), 7.06% (ff_hot), 3.18% (ff_cold); the model settles 3-7% early at every corner. Where the
+model is not the amplifier (same run; the small-signal comparison against the ac and loop benches'
+nominal figures from that run's decks with the mismatch switch off):
 
-- Its small-signal part: against the ac and loop benches its DC gain reads 1.9 to 5.8 dB high, its
-  unity-gain frequency 10% low to 19% high, and its phase margin 81-96 deg where the loop bench reads
-  58-81 deg. The two-pole form with a left-half-plane zero (Rz above 1/Gm2) leaves out the folded
-  cascode's and the class-AB control's own poles, and gives each gate's Rz one mean value.
-- In the wake-up it undershoots deeper than the transistors (to 0.01-0.07 V against 0.19-0.34 V)
-  before it recovers; the recovery's timing and the tail that follows the bias match.
+- Its small-signal part: its DC gain reads 1.7 to 4.3 dB high, its unity-gain frequency 9.5% low to
+  4.9% high, and its phase margin 88-91 deg where the loop bench reads 61-82 deg. The two-pole form
+  with a left-half-plane zero (Rz above 1/Gm2) leaves out the folded cascode's and the class-AB
+  control's own poles, and gives each gate's Rz one mean value.
+- In the wake-up, at ff_hot the transistors overshoot by about 40 mV as they recover from their
+  undershoot and ring before they settle; the model's recovery does not overshoot (design notes
+  entry 36).
+- Since the bias cell feeds vbp through copies of its inner core, the model's bias drive is the
+  current of the vbp diodes, not the core's current across the bias cell's resistor, which leads it by up to 0.15 us;
+  driven by the core's current the model missed by 15-17% at three corners (design notes entry 36).
 - With the planted fault tail_half_width (tail current 0.59 of its design value), model_wake read
   20.3% at ss_cold (model bench on a faulted copy of 3110da4): the form is checked on the design, not
   on every circuit.
