@@ -14,8 +14,8 @@ with an empty HOME (580 s on 8 cores), which runs `signoff run` on `signoff/scib
 (capacitance only; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
 met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
-corner), the three planted faults caught. The plots (below) are older: `doc/plots/plots.md` names
-their commit.
+corner), the three planted faults caught. The plots (below) were made at b701846, whose circuit and
+drawing are those of 13fe391 (`doc/plots/plots.md` names each plot's runs).
 
 ## Pins
 
