@@ -51,7 +51,7 @@ SIMS = {
     "wake": [("signoff/sciburst.toml", "model", c, f"model_{c}") for c in ("tt", "ss_cold")],
     "layout": [],
 }
-# figures each plot's bench must print (any figure line is required; the model's names are the lead's)
+# figures each plot's bench must print (any figure line is required; the model's are the names its bench prints)
 NEEDS = {"bode": ["gain_db", "ugf_mhz"], "swing": ["low_mv", "high_mv", "low_ideal_v", "high_ideal_v"],
          "wake": ["wake_tr_us", "wake_model_us", "wake_err_pct"], "layout": []}
 

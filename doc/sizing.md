@@ -112,8 +112,8 @@ one 5 uA unit an instance: 6 instances a side for the sink, 4 for the source.
 ## The generator's runs
 
 All at tt, 1.8 V, 27 C, Ro read at 0.4 V, on the test circuit above, run one after another with the
-sizing code of commit 54391ca (the first run printed the units' old name, "the lead's units", which
-that commit renamed; its figures are the same). Times are wall-clock on the 8-core machine while
+sizing code of commit 54391ca (the first run printed the units under an older name, which that
+commit renamed; its figures are the same). Times are wall-clock on the 8-core machine while
 other simulations ran beside them.
 
 | run | command | mirror simulations | other ngspice runs | wall time |
