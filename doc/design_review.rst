@@ -60,7 +60,7 @@ so and the part stands in ``signoff/pending``.
    * - R9
      - no vbn into summing, sinks under 1.2 I_tail: a cascode cuts off while the pair slews
      - medium
-     - vbn enters summing; top sources 25 uA (1.25 I_tail)
+     - vbn entered summing for the P stack's sink (since the third round that sink follows a local diode fed from vbp, and vbn leaves the cell again); top sources 25 uA (1.25 I_tail)
      - rows function_tt and function (burst steps); row wake
    * - R10
      - bias start about 0.85 us at ss_cold against a 1 us row

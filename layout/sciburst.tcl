@@ -23,7 +23,7 @@ set blocks {
     bias    xbias  {VDD VDD VSS VSS pd pde pdb pdeb vbp vbp vbn vbn vbpc vbpc vbnc vbnc}
     pdsw    xpdsw  {VDD VDD VSS VSS PD PD pde pde pdeb pdeb pdl pdl pdlb pdlb vbp vbp vbn vbn vbpc vbpc vbnc vbnc tail tail}
     inpair  xin    {VDD VDD VSS VSS INP INP INN INN vbp vbp tail tail dp dp dn dn}
-    summing xsum   {VDD VDD VSS VSS vbp vbp vbn vbn vbpc vbpc vbnc vbnc dp dp dn dn gp gp gn gn pd pde pdb pdeb sp1 xsum_sp1 sn1 xsum_sn1}
+    summing xsum   {VDD VDD VSS VSS vbp vbp vbpc vbpc vbnc vbnc dp dp dn dn gp gp gn gn pd pde pdb pdeb sp1 xsum_sp1 sn1 xsum_sn1}
     output  xout   {VDD VDD VSS VSS gp gp gn gn OUT OUT pdl pdl pdlb pdlb sp1 xsum_sp1 sn1 xsum_sn1}
 }
 # Internal nets the benches probe, labelled in the top cell as INSTANCE_NET (signoff rewrites a

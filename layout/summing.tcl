@@ -327,12 +327,6 @@ dict for {r d} $rows {
 # ---- risers (metal3), left to right; those of ports rise to the top edge ----
 
 set probed {pa pb ma mb vsp vsn vsk}
-# vbn: no device here since M3 (MSP follows MSK); its pin stays on the top edge, above vsk's riser,
-# for the top's wiring
-set x 15.0
-rect metal2 [expr {$x-0.2}] [expr {$ytop - 1.0}] [expr {$x+0.2}] $ytop
-box [um [expr {$x-0.2}]] [um [expr {$ytop - 0.4}]] [um [expr {$x+0.2}]] [um $ytop]
-label vbn n metal2
 set probe_labels {}
 foreach {net x kind} $risers {
     set w [expr {$net in {VDD VSS} ? 0.8 : 0.4}]

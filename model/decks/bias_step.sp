@@ -17,7 +17,7 @@ Rinn out inn 1k
 Vpd pd 0 0
 xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
-xsum   vdd 0 vbp vbn vbpc vbnc dp dn gp gn pde pdeb summing
+xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb summing
 xout   vdd 0 gp gn out pdl pdlb output
 xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 @PARASITICS@

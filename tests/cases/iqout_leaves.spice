@@ -22,7 +22,7 @@ Rdn dn VSS 1meg
 Rt tail VSS 1meg
 .ends
 
-.subckt summing VDD VSS vbp vbn vbpc vbnc dp dn gp gn pd pdb
+.subckt summing VDD VSS vbp vbpc vbnc dp dn gp gn pd pdb
 Egp gp VSS dp VSS 1
 Egn gn VSS dp VSS 1
 .ends

@@ -260,7 +260,7 @@ benches average with `integ`.
     L=2 (W/L 1, 3.1 uA there), sat at VDS = vsp of 107 mV under its VDsat, and the output pair follows
     it around the loop. Fix: MSP a 1:1 copy of a local diode MSK (nfet_01v8 W=16 L=2 each, W/L 8, one
     array, drains vsk vsp vsp vsk) fed by a vbp unit MSF, with MT7 tying vsk to VSS in power-down;
-    vbn no longer feeds this cell (its port stays for the top's wiring). iqout at 8ee7813 (uA, ratio to
+    vbn no longer feeds this cell; its port was later taken out of the cell, the top and the block decks. iqout at 8ee7813 (uA, ratio to
     80): tt 74.0 / 89.7, ss_hot 71.9 / 85.8, ss_cold 41.7 (0.52x) / 57.6, ff_hot 114.1 / 132.1 (1.65x),
     ff_cold 73.4 / 91.3 at 1.62 / 1.98 V. What is left: at 1.62 V MSP sits at 94 mV and carries 12%
     under MSK (VDS 0.66 V; a knee near 0.1 V and the slope beyond it, not VDsat, which reads 47 mV),
