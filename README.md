@@ -28,8 +28,8 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 13fe391 with an empty
-HOME (CI=true, 8 cores, 580 s), which runs `signoff run` on both configurations: every bench
+Every figure below comes from one run: `.ci/run` on a clean clone of commit f25e95e with an empty
+HOME (CI=true, 8 cores, 540 s), which runs `signoff run` on both configurations: every bench
 simulates the extracted netlist of the drawn cell (Magic extraction with its wiring capacitance; the
 schematic is used for LVS, and the command benches model and iqout run the leaves' schematics with
 the extraction's capacitance added). Its verdicts: SIGNOFF PASS for `signoff/sciburst.toml` (16 of
@@ -44,26 +44,26 @@ locked rows are the same run's decks with the mismatch switch off (ngspice, outs
 |---|---|---|---|---|---|
 | dc_gain: open-loop gain, rated load, OUT at VDD/2 | at least 70 dB | 87.1 dB | 78.0 dB (ff_hot) | 76.5 dB (ff_hot; 0.73 dB) | met |
 | ugf: unity-gain frequency | at least 8 MHz | 15.8 MHz | 10.3 MHz (ss_cold) | 9.43 MHz (ss_cold; 0.44 MHz) | met |
-| phase_margin: unity-gain buffer | at least 55 deg | 73.8 deg | 61.0 deg (ff_hot) | 59.2 deg (ff_cold; 1.22 deg) | met |
+| phase_margin: unity-gain buffer | at least 55 deg | 73.8 deg | 61.0 deg (ff_hot) | 59.1 deg (ff_cold; 1.22 deg) | met |
 | swing_low at 1.62 V (gain -1, 100 kOhm) | at most 150 mV | 12.7 mV | 23.1 mV (ff_hot) | - | met |
 | swing_high at 1.62 V | at most 150 mV | 35.6 mV | 45.9 mV (ss_hot) | - | met |
-| wake: PD fall to 0.1% of 0.5 V | at most 2 us | 0.454 us | 0.484 us (ss_hot) | - | met |
-| wake_stretch | at most 1 us | 0.454 us | 0.484 us (ss_hot) | - | met (stretch) |
+| wake: PD fall to 0.1% of 0.5 V | at most 2 us | 0.454 us | 0.483 us (ss_hot) | - | met |
+| wake_stretch | at most 1 us | 0.454 us | 0.483 us (ss_hot) | - | met (stretch) |
 | iq at tt, 30 mismatch samples | at most 260 uA | 218.8-238.0 uA | - | 238.0 uA (tt) | met |
-| ipd at ff_hot | at most 1 uA | - | 0.290 uA (ff_hot) | - | met |
+| ipd at ff_hot | at most 1 uA | - | 0.301 uA (ff_hot) | - | met |
 | offset_stretch: sigma of 30 samples at tt | at most 3 mV | 2.95 mV | - | - | met (stretch) |
 | function_tt, function: burst cycle, failed checks | 0 | 0 | 0 (every corner) | - | met |
-| startup: bias within 5% of final | at most 1 us | 0.285 us | 0.336 us (ss_cold) | - | met |
-| model_wake: model against transistors | at most 15% | 5.55% | 7.06% (ff_hot) | - | met (signoff labels it "on the schematic": the model's leaves have no layout) |
+| startup: bias within 5% of final | at most 1 us | 0.283 us | 0.334 us (ss_cold) | - | met |
+| model_wake: model against transistors | at most 15% | 5.56% | 6.87% (ss_hot) | - | met (signoff labels it "on the schematic": the model's leaves have no layout) |
 | dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 87.3 dB | 77.9 dB (ff_hot) | - | met |
 | ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 17.2 MHz | 11.5 MHz (ss_cold) | - | met |
 | iq_out (project row): output pair's quiescent current, 1.62 and 1.98 V | 40 to 160 uA | 74.0 / 89.7 uA | 41.7 uA (ss_cold, 1.62 V); 132.1 uA (ff_hot, 1.98 V) | - | met |
-| wake_mc (project row): wake against each sample's own output, 30 samples a corner | at most 2 us | 0.443-0.472 us | - | 0.512 us (ss_hot) | met |
+| wake_mc (project row): wake against each sample's own output, 30 samples a corner | at most 2 us | 0.443-0.472 us | - | 0.513 us (ss_hot) | met |
 
 The drawn cell (`signoff/sciburst_core.toml`, same run): 495.4 um wide and 131.3 um tall, 65066 um2
-(signoff's figure sciburst.area_um2), wiring capacitance 3031 fF; zero DRC errors in Magic and in
+(signoff's figure sciburst.area_um2), wiring capacitance 3022 fF; zero DRC errors in Magic and in
 KLayout, LVS matched; phase margin over 30 samples: 59.3 deg worst at ff_hot (mean 61.1, sigma 0.86),
-61.3 deg worst at the crossing ss, 1.62 V, -40 C, res and cap low (mean 62.6, sigma 0.65).
+61.2 deg worst at the crossing ss, 1.62 V, -40 C, res and cap low (mean 62.5, sigma 0.65).
 
 The planted faults of that run: startup_left_on (the start-up kick's gate wired to VDD, in the bias
 schematic and in `layout/bias.tcl`) fails spec:startup at every corner; tail_half_width (the input
@@ -71,7 +71,7 @@ pair's tail source drawn at half its width, schematic and layout) fails spec:ugf
 pair_drain_via_missing (a missing via on a pair finger's drain in `layout/inpair.tcl`) fails LVS.
 
 The crossings beyond the five corners (`make crossings VIEW=extracted`, outside CI, at f069f92, the
-circuit of the run above; `doc/crossings.md`): every run completed and every row met, the sampled
+circuit of the run above but for the summing block's unused vbn pin, taken out since; `doc/crossings.md`): every run completed and every row met, the sampled
 rows over 30 samples at each crossing. The thinnest there: wake 0.604 us at ss, 1.62 V, 85 C, res
 and cap low.
 

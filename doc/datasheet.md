@@ -4,18 +4,19 @@ Hand-written. Sciburst is a class-AB operational amplifier with a rail-to-rail o
 power-down pin, hard IP on SKY130 (1.8 V devices only). It buffers into the gm-C and
 switched-capacitor stages of a mixed-signal chip that is powered in bursts: between bursts PD puts
 it in power-down, where it draws a fraction of a microamp, and on PD's fall it must be settled to
-0.1% before the next stage samples. Its main figure is that wake-up: 0.302 to 0.484 us at the five
-corners (row wake, CI run below), and at most 0.512 us over 30 mismatch samples a corner (row
+0.1% before the next stage samples. Its main figure is that wake-up: 0.303 to 0.483 us at the five
+corners (row wake, CI run below), and at most 0.513 us over 30 mismatch samples a corner (row
 wake_mc), against a limit of 2 us (stretch goal 1 us).
 
-Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit 13fe391
-with an empty HOME (580 s on 8 cores), which runs `signoff run` on `signoff/sciburst.toml` and
+Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit f25e95e
+with an empty HOME (540 s on 8 cores), which runs `signoff run` on `signoff/sciburst.toml` and
 `signoff/sciburst_core.toml`: every bench there simulates Magic's extraction of the drawn cell
 (capacitance only; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
 met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
 corner), the three planted faults caught. The plots (below) were made at b701846, whose circuit and
-drawing are those of 13fe391 (`doc/plots/plots.md` names each plot's runs).
+drawing are those of f25e95e but for the summing block's unused vbn pin, taken out since
+(`doc/plots/plots.md` names each plot's runs).
 
 ## Pins
 
@@ -75,7 +76,7 @@ commit of each plot: `doc/plots/plots.md`).
 gate's nulling resistor and its Miller cap open, so the caps' plates float with their charge. One
 delay later (about 9 ns at tt, doc/blocks/pdsw.md) the early phase pde ties every inter-block net to a rail: vbp, vbnc
 and gp to VDD, vbn, vbpc, tail and gn to VSS. The output pair is off and OUT is high-impedance (the
-rated load takes it to mid-supply). The supply current is 0.290 uA at ff_hot (row ipd, CI run). The
+rated load takes it to mid-supply). The supply current is 0.301 uA at ff_hot (row ipd, CI run). The
 plates' voltage over OUT droops in 100 us of power-down, by 33 to 100 mV on MP's side and 17 to 52
 mV on MN's (the bench wake's hold_cp_mv and hold_cn_mv over the five corners, CI run); the droop
 moves the wake-up's first swing, not its tail. With OUT driven by another circuit in power-down the
@@ -89,7 +90,7 @@ reconnect to the gates through the nulling resistors. OUT, held at mid-supply by
 the output stage turns on, undershoots while the first stage is still pushing, and recovers; its
 last millivolts follow the excess of the amplifier's bias current (the vbp diodes') over its final
 value, 0.11 to 0.14 mV of output error per 1% of excess (the model bench's K, CI run). It stays
-within 0.5 mV of 0.5 V from 0.302 us (ff_hot) to 0.484 us (ss_hot) after PD's fall (row wake, CI
+within 0.5 mV of 0.5 V from 0.303 us (ff_hot) to 0.483 us (ss_hot) after PD's fall (row wake, CI
 run). The burst bench runs the
 whole cycle (wake, steps, power-down with every tie checked, second wake) at every corner with no
 failed check (row function).
@@ -108,25 +109,25 @@ and iq_out (below).
 |---|---|---|---|---|
 | dc_gain: open-loop DC gain, rated load, OUT at VDD/2 | at least 70 dB | 87.1 dB | 78.0 dB (ff_hot) | 76.5 dB (ff_hot; 0.73 dB) |
 | ugf: unity-gain frequency, rated load | at least 8 MHz | 15.8 MHz | 10.3 MHz (ss_cold) | 9.43 MHz (ss_cold; 0.44 MHz) |
-| phase_margin: unity-gain buffer, rated load | at least 55 deg | 73.8 deg | 61.0 deg (ff_hot) | 59.2 deg (ff_cold; 1.22 deg) |
+| phase_margin: unity-gain buffer, rated load | at least 55 deg | 73.8 deg | 61.0 deg (ff_hot) | 59.1 deg (ff_cold; 1.22 deg) |
 | swing_low: gain -1 with 100 kOhm, 1.62 V, where the error reaches 1% | at most 150 mV | 12.7 mV | 23.1 mV (ff_hot) | - |
 | swing_high: the same, from VDD | at most 150 mV | 35.6 mV | 45.9 mV (ss_hot) | - |
-| wake: PD's fall to OUT within 0.5 mV of 0.5 V, after 100 us off | at most 2 us | 0.454 us | 0.484 us (ss_hot) | - |
-| wake_stretch (stretch) | at most 1 us | 0.454 us | 0.484 us (ss_hot) | - |
+| wake: PD's fall to OUT within 0.5 mV of 0.5 V, after 100 us off | at most 2 us | 0.454 us | 0.483 us (ss_hot) | - |
+| wake_stretch (stretch) | at most 1 us | 0.454 us | 0.483 us (ss_hot) | - |
 | iq: PD low, buffer, unloaded, 30 mismatch samples | at most 260 uA | 219-238 uA | - | 238.0 uA (tt) |
-| ipd: PD high, rated load | at most 1 uA | - | 0.290 uA (ff_hot) | - |
+| ipd: PD high, rated load | at most 1 uA | - | 0.301 uA (ff_hot) | - |
 | offset_stretch (stretch): untrimmed offset sigma, 30 samples | at most 3 mV | 2.95 mV | - | - |
 | function_tt / function: burst cycle, failed checks | 0 | 0 | 0 (every corner) | - |
-| startup: bias within 5% of its final current | at most 1 us | 0.285 us | 0.336 us (ss_cold) | - |
-| model_wake: model against transistors, wake-up time | at most 15% | 5.55% | 7.06% (ff_hot) | - |
+| startup: bias within 5% of its final current | at most 1 us | 0.283 us | 0.334 us (ss_cold) | - |
+| model_wake: model against transistors, wake-up time | at most 15% | 5.56% | 6.87% (ss_hot) | - |
 | dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 87.3 dB | 77.9 dB (ff_hot) | - |
 | ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 17.2 MHz | 11.5 MHz (ss_cold) | - |
 | iq_out (project row): output pair's quiescent current, each corner at 1.62 and 1.98 V | 40 to 160 uA | 74.0 / 89.7 uA | 41.7 uA (ss_cold, 1.62 V); 132.1 uA (ff_hot, 1.98 V) | - |
-| wake_mc (project row): wake against each sample's own output before power-down | at most 2 us | 0.443-0.472 us | - | 0.512 us (ss_hot) |
+| wake_mc (project row): wake against each sample's own output before power-down | at most 2 us | 0.443-0.472 us | - | 0.513 us (ss_hot) |
 
 The drawn cell's phase margin (`signoff/sciburst_core.toml`, same run) over 30 samples: 59.3 deg
-worst at ff_hot and 61.3 deg at the crossing ss, 1.62 V, -40 C, res and cap low. The cell is
-495.4 x 131.3 um, 65066 um2 (signoff's sciburst.area_um2), with 3031 fF of wiring capacitance.
+worst at ff_hot and 61.2 deg at the crossing ss, 1.62 V, -40 C, res and cap low. The cell is
+495.4 x 131.3 um, 65066 um2 (signoff's sciburst.area_um2), with 3022 fF of wiring capacitance.
 
 iq_out runs the leaves' schematics with the extraction's capacitance added and the output block on
 its own supply source, since MP has no sense element in the drawn cell (doc/benches.md, iqout).
@@ -137,7 +138,7 @@ leaves it hands the bench have no layout of their own.
 
 Beyond the five corners, every row was met at five crossings on the extraction, the sampled rows
 over 30 samples at each (`make crossings VIEW=extracted`, doc/crossings.md, commit f069f92, the
-circuit of the CI run): the thinnest is a wake of 0.604 us (ss, 1.62 V, 85 C, res and cap low).
+circuit of the CI run but for the summing block's unused vbn pin): the thinnest is a wake of 0.604 us (ss, 1.62 V, 85 C, res and cap low).
 The schematic view of that table is older (its commit is in the table).
 
 ## Three changes from the base two-stage op-amp
@@ -158,7 +159,7 @@ figures are context only; nothing here is held to them.
    by device ratios, and the output sources or sinks well over a milliamp (the model bench's output
    stage DC curve with OUT held at 0.5 V: 1.32 mA sourced at tt with gn at 0.30 V, 0.68 mA at
    ss_cold; those two figures from the CI run of 8d7a50c): swing within 23.1 mV of VSS and 45.9 mV of VDD
-   at 1.62 V with the rated load (CI run of 13fe391).
+   at 1.62 V with the rated load (CI run of f25e95e).
 3. **Each Miller cap has a nulling resistor.** Section IV.2 of the reference notes that its 48 deg
    phase margin was limited by the Miller capacitor alone, and that a zero-cancelling resistor in
    series would raise it. Here each gate has its own: RZP (res_high_po 0.69 x 9 um) and RZN (0.69
@@ -204,14 +205,14 @@ output error per unit of bias excess from block runs at two bias currents. Model
 
 | corner | transistors (extraction) | model | wake_err_pct |
 |---|---|---|---|
-| tt | 0.452 us | 0.427 us | 5.55% |
-| ss_hot | 0.476 us | 0.443 us | 6.85% |
-| ss_cold | 0.481 us | 0.461 us | 4.01% |
-| ff_hot | 0.282 us | 0.262 us | 7.06% |
-| ff_cold | 0.439 us | 0.425 us | 3.18% |
+| tt | 0.453 us | 0.428 us | 5.56% |
+| ss_hot | 0.474 us | 0.442 us | 6.87% |
+| ss_cold | 0.480 us | 0.461 us | 4.05% |
+| ff_hot | 0.285 us | 0.267 us | 6.25% |
+| ff_cold | 0.439 us | 0.425 us | 3.15% |
 
 (The model bench's transistor run takes a 5 ns time step where the bench wake takes 20 ns, so it
-reads 0.452 us at tt where the row wake reads 0.454 us.) The model settles 3-7% early at every
+reads 0.453 us at tt where the row wake reads 0.454 us.) The model settles 3-7% early at every
 corner. At ff_hot the transistors, recovering from their undershoot, overshoot and ring, which the
 model's recovery does not (design notes entry 36).
 

@@ -63,8 +63,8 @@ forms that missed are in design notes entry 20.
 ## What it matches and what it does not
 
 The figures of the model bench at every corner, and the row model_wake, are in the datasheet
-(`doc/datasheet.md`), from the CI run of 13fe391: wake_err_pct 5.55% (tt), 6.85% (ss_hot), 4.01%
-(ss_cold), 7.06% (ff_hot), 3.18% (ff_cold); the model settles 3-7% early at every corner. Where the
+(`doc/datasheet.md`), from the CI run of f25e95e: wake_err_pct 5.56% (tt), 6.87% (ss_hot), 4.05%
+(ss_cold), 6.25% (ff_hot), 3.15% (ff_cold); the model settles 3-7% early at every corner. Where the
 model is not the amplifier (same run; the small-signal comparison against the ac and loop benches'
 nominal figures from that run's decks with the mismatch switch off):
 
