@@ -8,7 +8,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 BLOCKS    := bias pdsw inpair summing output
 VIEW      ?= schematic
 
-.PHONY: all netlist layout test signoff burst crossings datasheet clean
+.PHONY: all netlist layout test burst crossings datasheet clean
 all: netlist layout
 
 netlist: $(NETLISTS) build/netlist/sciburst.spice
@@ -58,7 +58,7 @@ crossings: netlist $(if $(filter extracted,$(VIEW)),layout)
 # Outside CI: the datasheet's plots (doc/plots/*.png and doc/plots/plots.md) from the extraction, at
 # most 3 runs at once; runs in build/datasheet/. ONLY=bode,swing,layout makes some of them.
 datasheet: netlist layout
-	python3 -m pip install -q matplotlib numpy
+	@python3 -c 'import matplotlib, numpy' 2>/dev/null || { echo "datasheet: needs the Python packages matplotlib and numpy (python3 -m pip install matplotlib numpy)"; exit 1; }
 	python3 doc/plots/make_plots.py $(if $(ONLY),--only $(ONLY))
 
 clean:

@@ -20,7 +20,7 @@ Rpd pds pd 1k
 xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
 xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb summing
-xout   vddo 0 gp gn out pdl pdlb output
+xout   vddo 0 gp gn out pdl pdlb pde output
 xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 @PARASITICS@
 .control

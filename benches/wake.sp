@@ -5,14 +5,29 @@
 
 * supply: the amplifier's own current is this source's alone
 Vsup vdd 0 {vdd}
-* rated load: 10 kOhm to a separate VDD/2 source, 5 pF to ground
+* What OUT sees in power-down (design review M5, D2): pdcase 0, the rated load alone (the
+* specification's wake row); 1 and 2, the rated load and another circuit driving OUT to VDD (1) or to
+* VSS (2) through 100 ohm from 15 us to 105 us of the 100 us off; 3, 5 pF alone, nothing else on OUT.
+.param pdcase=0
+* OUT's pin current is read by Vam: the IP's pin is out, the world outside is ox
+Vam out ox 0
+* rated load: 10 kOhm to a separate VDD/2 source (none in case 3), 5 pF to ground
 Vmid mid 0 {vdd/2}
-RL out mid 10k
-CL out 0 5p
+RL ox mid {pdcase == 3 ? 1e15 : 10k}
+CL ox 0 5p
+* the other circuit: 100 ohm switched onto its own rail, 100 ns edges on the switch's control
+Vdh dh 0 {vdd}
+.param drvh = {pdcase == 1 ? 1 : 0}
+.param drvl = {pdcase == 2 ? 1 : 0}
+Vctlh ctlh 0 PWL(0 0 15u 0 15.1u {drvh} 105u {drvh} 105.1u 0)
+Vctll ctll 0 PWL(0 0 15u 0 15.1u {drvl} 105u {drvl} 105.1u 0)
+Sdh ox dh ctlh 0 drv
+Sdl ox 0 ctll 0 drv
+.model drv sw vt=0.5 vh=0 ron=100 roff=1e12
 * INP at 0.5 V through 1 kOhm; unity-gain feedback through 1 kOhm
 Vinp inps 0 0.5
 Rinp inps inp 1k
-Rinn out inn 1k
+Rinn ox inn 1k
 * PD through 1 kOhm, 1 ns edges: rises at 10 us, falls at 110 us
 Vpd pds 0 PWL(0 0 10u 0 10.001u {vdd} 110u {vdd} 110.001u 0)
 Rpd pds pd 1k
@@ -21,7 +36,7 @@ xdut vdd 0 inp inn out pd sciburst
 
 .control
 set num_threads=1
-save v(out) v(xdut.xout.cp) v(xdut.xout.cn)
+save v(out) v(vdd) v(xdut.xout.cp) v(xdut.xout.cn) v(xdut.xout.co) vam#branch
 tran 1n 116u 0 20n
 
 * ---- wake-up: last exit from the 0.5 mV band after PD's fall, against two references in turn:
@@ -82,9 +97,12 @@ if fin[1] = 0
 end
 print settled wake_us self_ref_mv wake_self_us
 
-* ---- hold error of the two Miller caps over the power-down
-let vcp = v(xdut.xout.cp) - v(out)
-let vcn = v(xdut.xout.cn) - v(out)
+* ---- the Miller caps over the power-down (design review M5, D2). Each cap's voltage is its top plate
+* (cp, cn: the isolated plates) over its bottom plate co, which is OUT while the amplifier runs and
+* is tied to VSS in power-down. hold_err_mv: the larger change of the two from 10 ns before PD rises
+* to 10 ns before PD falls (hold_cp_mv, hold_cn_mv signed).
+let vcp = v(xdut.xout.cp) - v(xdut.xout.co)
+let vcn = v(xdut.xout.cn) - v(xdut.xout.co)
 meas tran m_cp_on find vcp at=9.99u
 meas tran m_cp_off find vcp at=109.99u
 meas tran m_cn_on find vcn at=9.99u
@@ -96,6 +114,35 @@ if abs(hold_cn_mv) gt hold_err_mv
   let hold_err_mv = abs(hold_cn_mv)
 end
 print hold_cp_mv hold_cn_mv hold_err_mv
+* plate_over_mv: how far either isolated plate goes beyond a rail while PD is high (10.1-109.99 us),
+* zero while both stay inside; plate_max_v, plate_min_v: the highest and lowest plate voltage there.
+meas tran m_cp_max max v(xdut.xout.cp) from=10.1u to=109.99u
+meas tran m_cp_min min v(xdut.xout.cp) from=10.1u to=109.99u
+meas tran m_cn_max max v(xdut.xout.cn) from=10.1u to=109.99u
+meas tran m_cn_min min v(xdut.xout.cn) from=10.1u to=109.99u
+meas tran m_vdd find v(vdd) at=50u
+let plate_max_v = m_cp_max
+if m_cn_max gt plate_max_v
+  let plate_max_v = m_cn_max
+end
+let plate_min_v = m_cp_min
+if m_cn_min lt plate_min_v
+  let plate_min_v = m_cn_min
+end
+let plate_over_mv = 0
+if (plate_max_v - m_vdd) gt plate_over_mv
+  let plate_over_mv = plate_max_v - m_vdd
+end
+if (0 - plate_min_v) gt plate_over_mv
+  let plate_over_mv = 0 - plate_min_v
+end
+let plate_over_mv = plate_over_mv*1000
+print plate_max_v plate_min_v plate_over_mv
+* iout_ua: the magnitude of OUT's pin current, averaged over 95-105 us (the last 10 us of the
+* drive in cases 1 and 2; the leakage onto the load or the lone capacitor in cases 0 and 3)
+meas tran m_iout integ i(vam) from=95u to=105u
+let iout_ua = abs(m_iout/10e-6)*1e6
+print iout_ua
 .endc
 
 .end

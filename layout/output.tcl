@@ -88,8 +88,10 @@ proc RING {kind x1 y1 x2 y2} {
 # OUT trunk between them.  Nothing crosses them but their own metal4 top-plate lead.
 DEV cap_mim_m3_1 CCP 6.34 0 {w 20 l 20}
 DEV cap_mim_m3_1 CCN 29.8 0 {w 20 l 20} 0 1
-# OUT trunk, metal3 1.6 um wide from the caps' bottom plates to the OUT port
-R metal3 28.2 0 29.8 [expr {46.06 + $dy}]
+# Trunk between the caps, metal3 1.6 um wide, in two parts: co (the bottom plates) up to the
+# OUT-side gate's co bar, OUT from its OUT bar up to the OUT port.
+R metal3 28.2 0 29.8 25.2
+R metal3 28.2 27.5 29.8 [expr {46.06 + $dy}]
 
 # ------------------------------------------------------------------ Miller switches
 # SWP2: pfet_01v8 W=80 (10 um x 8) L=0.5, gate pdl, body VDD (own n-tap ring)
@@ -148,6 +150,64 @@ V1 49.07 29.32 49.33 29.58
 R metal2 49.0 29.25 49.4 36.8
 V1 49.07 36.47 49.33 36.73
 R metal2 51.4 27.54 51.8 37.6          ;# rn up to RZN
+
+# ------------------------------------------------------------------ OUT-side gate and co tie
+# SWO2 pfet_01v8_lvt W=40 (5 um x 8) L=1, gate pdl, its own n-well and n-tap ring on VDD
+# SWO1 nfet_01v8_lvt W=40 (5 um x 8) L=1, gate pdlb, p-tap ring on VSS
+# MTCO nfet_01v8 W=1 L=0.35, gate pde: co to VSS
+# In a row above the caps, either side of the trunk. Strips u_k = 19.235 + 1.29k (SWO2) and
+# 32.235 + 1.29k (SWO1): even k OUT, odd k co. co leaves on a low metal2 bar (y 24.2) to the
+# trunk's co part, OUT on a high one (y 28.2) to its OUT part; gates are contacted at the top.
+DEV pfet_01v8_lvt SWO2 18.4 23.0 {w 5 l 1 nf 8 guard 1 topc 1 botc 0}
+DEV nfet_01v8_lvt SWO1 31.4 23.0 {w 5 l 1 nf 8 guard 1 topc 1 botc 0}
+DEV nfet_01v8     MTCO 44.6 23.0 {w 1 l 0.35 nf 1 guard 1 topc 1 botc 0}
+foreach x0 {19.235 32.235} {
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$x0 + 1.29*$k}]
+        if {$k % 2 == 0} {
+            V1 [expr {$x-0.13}] 27.9 [expr {$x+0.13}] 28.5   ;# OUT strips
+        } else {
+            V1 [expr {$x-0.13}] 23.9 [expr {$x+0.13}] 24.5   ;# co strips
+        }
+    }
+}
+V1 45.305 23.9 45.565 24.5                ;# MTCO drain (co)
+R metal2 20.335 23.84 45.625 24.56      ;# co bar over SWO2, the trunk, SWO1 and MTCO
+V2 28.4 23.9 29.6 24.5                  ;# co bar onto the trunk's co part
+R metal2 19.045 27.84 42.745 28.56      ;# OUT bar over SWO2, the trunk and SWO1
+V2 28.4 27.9 29.6 28.5                  ;# OUT bar onto the trunk's OUT part
+# SWO2's ring (its n-well, VDD): metal2 from SWP2's ring (VDD) across SWP1 at y 26.2, between the
+# switches' via rows, onto the left side of SWO2's ring
+MC 0.58 26.0 0.75 26.4
+V1 0.535 26.07 0.795 26.33
+MC 18.58 26.0 18.75 26.4
+V1 18.535 26.07 18.795 26.33
+R metal2 0.475 26.01 18.855 26.39
+# SWO2 gates (pdl): bar on the poly contacts, up on metal2 over the pdlb track to the pdl track
+R metal1 19.27 28.945 29.52 29.175
+V1 23.62 28.93 23.88 29.19
+R metal2 23.56 28.87 23.94 36.09
+V1 23.62 35.77 23.88 36.03
+# SWO1 gates (pdlb): bar on the poly contacts, metal1 up between two strips to the pdlb track
+R metal1 32.27 28.9 42.52 29.13
+R metal1 37.8 28.9 38.2 35.4
+# MTCO source (VSS) onto its own ring's right side; SWO1's ring strapped to MTCO's ring
+MC 46.56 23.9 46.73 24.3
+R metal1 45.96 23.9 46.79 24.3
+MC 43.04 24.8 43.21 25.2
+MC 44.78 24.8 44.95 25.2
+R metal1 43.0 24.8 45.0 25.2
+# MTCO's ring up to the VSS track on metal2
+MC 46.2 25.44 46.6 25.61
+V1 46.27 25.4 46.53 25.66
+R metal2 46.21 25.34 46.59 36.79
+V1 46.27 36.47 46.53 36.73
+# MTCO gate (pde): up off the poly contact, metal2 left to the pde riser, metal3 to the top edge
+R metal1 45.6 24.9 45.91 25.82
+V1 45.62 25.5 45.88 25.76
+R metal2 42.64 25.3 45.94 25.96
+V2 42.7 25.36 43.3 25.9
+R metal3 42.6 25.24 43.4 [expr {48.3 + $dy}]
 
 # ------------------------------------------------------------------ switch channel
 R metal1 12.8 35.0 50.9 35.4           ;# pdlb track
@@ -294,6 +354,8 @@ V1 39.87 45.67 40.13 45.93
 R metal2 45.6 46.3 46.4 $ytop          ;# sp1
 V1 45.87 46.37 46.13 46.63
 R metal2 55.87 47.2 56.67 $ytop        ;# sn1
+R metal2 42.6 47.4 43.4 $ytop          ;# pde, via2 off its metal3 riser
+V2 42.7 47.5 43.3 48.1
 set py [expr {$ytop - 1.0}]
 LBL VDD metal2 5.0 $py 7.0 $ytop
 LBL VSS metal2 9.0 $py 11.0 $ytop
@@ -304,6 +366,7 @@ LBL pdl metal2 35.6 $py 36.4 $ytop
 LBL pdlb metal2 39.6 $py 40.4 $ytop
 LBL sp1 metal2 45.6 $py 46.4 $ytop
 LBL sn1 metal2 55.87 $py 56.67 $ytop
+LBL pde metal2 42.6 $py 43.4 $ytop
 
 # probed internal nets, all below the resistor rows
 set oy 0.0
@@ -311,6 +374,7 @@ LBL cp metal2 11.1 22.5 11.9 23.5
 LBL cn metal2 50.3 22.5 50.7 23.5
 LBL rp metal2 14.2 34.5 14.6 35.5
 LBL rn metal2 51.4 30.0 51.8 31.0
+LBL co metal2 30.5 23.84 31.2 24.56
 
 # ------------------------------------------------------------------ save
 property FIXED_BBOX {}

@@ -24,7 +24,7 @@ set blocks {
     pdsw    xpdsw  {VDD VDD VSS VSS PD PD pde pde pdeb pdeb pdl pdl pdlb pdlb vbp vbp vbn vbn vbpc vbpc vbnc vbnc tail tail}
     inpair  xin    {VDD VDD VSS VSS INP INP INN INN vbp vbp tail tail dp dp dn dn}
     summing xsum   {VDD VDD VSS VSS vbp vbp vbpc vbpc vbnc vbnc dp dp dn dn gp gp gn gn pd pde pdb pdeb sp1 xsum_sp1 sn1 xsum_sn1}
-    output  xout   {VDD VDD VSS VSS gp gp gn gn OUT OUT pdl pdl pdlb pdlb sp1 xsum_sp1 sn1 xsum_sn1}
+    output  xout   {VDD VDD VSS VSS gp gp gn gn OUT OUT pdl pdl pdlb pdlb pde pde sp1 xsum_sp1 sn1 xsum_sn1}
 }
 # Internal nets the benches probe, labelled in the top cell as INSTANCE_NET (signoff rewrites a
 # probe xdut.xsum.pa to xdut.xsum_pa on the extraction).
@@ -33,7 +33,7 @@ set probed {
     xpdsw {a a1 ad m1 my n1 nx}
     xin   {}
     xsum  {pa pb ma mb vsp vsn vsk}
-    xout  {cp cn rp rn}
+    xout  {cp cn rp rn co}
 }
 
 # ---- Channel tracks, bottom to top: net, width (um). gp and gn sit either side of VDD, dp and dn

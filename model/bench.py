@@ -154,17 +154,21 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
 
     # the transistors' wake-up, on the extraction
     flat = "xout_cp" in netlist.subckt(text, "sciburst")
-    cp, cn = ("xdut.xout_cp", "xdut.xout_cn") if flat else ("xdut.xout.cp", "xdut.xout.cn")
-    runs.run(folder, "amp_wake", runs.fill(deck("amp_wake"), {**base, "CP": cp, "CN": cn}),
+    cp, cn, co = (("xdut.xout_cp", "xdut.xout_cn", "xdut.xout_co") if flat
+                  else ("xdut.xout.cp", "xdut.xout.cn", "xdut.xout.co"))
+    runs.run(folder, "amp_wake", runs.fill(deck("amp_wake"), {**base, "CP": cp, "CN": cn, "CO": co}),
              records=("amp_wake.txt",))
-    aw = runs.read_record(folder / "amp_wake" / "amp_wake.txt", ("t_us", "v(out)", f"v({cp})", f"v({cn})"), 1000)
+    aw = runs.read_record(folder / "amp_wake" / "amp_wake.txt",
+                          ("t_us", "v(out)", f"v({cp})", f"v({cn})", f"v({co})"), 1000)
     p["tr_t"], p["tr_out"] = aw["t_us"] * 1e-6, aw["v(out)"]
-    p["tr_cp"], p["tr_cn"] = aw[f"v({cp})"], aw[f"v({cn})"]
+    p["tr_cp"], p["tr_cn"], p["tr_co"] = aw[f"v({cp})"], aw[f"v({cn})"], aw[f"v({co})"]
 
-    # the extracted capacitance on OUT, apart from the plates (those add to Cc)
-    p["c_out_ext"] = sum(c for a, b, c in caps if "out" in (a, b) and not {"xout.cp", "xout.cn"} & {a, b}
-                         and a != b)
-    p["c_plate_ext"] = sum(c for a, b, c in caps if "out" in (a, b) and {"xout.cp", "xout.cn"} & {a, b})
+    # the extracted capacitance on OUT, apart from the plates (those add to Cc). The caps' bottom
+    # plates co join OUT through the OUT-side gate while the amplifier runs, so co counts as OUT.
+    out_side, plates = {"out", "xout.co"}, {"xout.cp", "xout.cn"}
+    p["c_out_ext"] = sum(c for a, b, c in caps if out_side & {a, b} and not plates & {a, b}
+                         and not {a, b} <= out_side)
+    p["c_plate_ext"] = sum(c for a, b, c in caps if out_side & {a, b} and plates & {a, b})
     return p
 
 
@@ -218,9 +222,10 @@ def main() -> int:
     thd = eq.buffer_thd(THD_AMPLITUDE, vmid, THD_FREQ, RL, q["CL"], p["vg_table"], p["iout_table"],
                         q["gm1"], q["R1"], q["C1"], q["Cc"], g_out=p["g_out"], v_curve=V_INP)
 
-    # the wake-up: the plates' voltage over OUT, held at the release, from the transistors' run
+    # the wake-up: each cap's held voltage (its isolated plate over its bottom plate co) at the
+    # release, from the transistors' run
     k_rel = int(np.searchsorted(p["tr_t"], -10e-9))
-    v_held = 0.5 * ((p["tr_cp"][k_rel] - p["tr_out"][k_rel]) + (p["tr_cn"][k_rel] - p["tr_out"][k_rel]))
+    v_held = 0.5 * ((p["tr_cp"][k_rel] - p["tr_co"][k_rel]) + (p["tr_cn"][k_rel] - p["tr_co"][k_rel]))
     wp = dict(t_bias=p["t_bias"], x_bias=p["x_bias"], c_pos=p["c_pos"], c_neg=p["c_neg"], ab_on=p["ab_on"],
               t_rel=p["t_rel"], vin_table=p["vin_table"],
               i1_table=p["i1_table"], vg_table=p["vg_table"], iout_table=p["iout_table"],

@@ -198,8 +198,8 @@ def wake_transient(p, t_end, dt=0.05e-9):
     current over its final value), c_pos and c_neg (the first stage, first_stage_current); t_rel
     (the caps' release); vin_table and i1_table (the first stage's DC transfer); vg_table and
     iout_table (the output stage's DC curve F, at OUT = v_curve), g_out (its output conductance); C1, R1, vg_q (drive at rest), Cc, Rz, CL, RL, vmid,
-    v_inp, K (output error per unit of bias excess), vo0 and v_held (OUT and the plates' mean
-    voltage over OUT at the release) and vg0 (the drive before the release).
+    v_inp, K (output error per unit of bias excess), vo0 and v_held (OUT, and the caps' mean
+    held voltage, each isolated plate over its bottom plate, at the release) and vg0 (the drive before the release).
 
         i1  = first_stage_current(vo - v_inp - K eps(t))
         C1 dvg/dt = i1 - (vg - vx)/Rz - (vg - vg_q)/R1

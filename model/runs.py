@@ -2,8 +2,8 @@
 
 Hand-written. Every deck in model/decks/ is a plain ngspice deck with placeholders: @HEADER@ (the
 corner's models, temperature and supply, from signoff's $SIGNOFF_HEADER), @CELLS@ (the cells that
-signoff gives in $SIGNOFF_NETLIST), @PARASITICS@ (the extracted capacitance of gp, gn, cp, cn and
-OUT, design review L2) and @NAME@ values. A run that fails, a figure that is missing or garbled and
+signoff gives in $SIGNOFF_NETLIST), @PARASITICS@ (the extracted capacitance of gp, gn, cp, cn, co
+and OUT, design review L2) and @NAME@ values. A run that fails, a figure that is missing or garbled and
 a record that is missing, short or not numeric all raise RunError: nothing is turned into a number.
 """
 from __future__ import annotations
@@ -25,8 +25,8 @@ DECKS = Path(__file__).resolve().parent / "decks"
 # The leaves' instance names in the top, which the block decks keep: Magic's flat name x<inst>_<net>
 # is the net <net> inside instance x<inst> (x<inst>.<net> in a deck).
 INSTANCES = ("xbias", "xin", "xsum", "xout", "xpdsw")
-# The five nets whose extracted capacitance every block deck must find (design review L2).
-REQUIRED_NETS = ("gp", "gn", "xout_cp", "xout_cn", "OUT")
+# The six nets whose extracted capacitance every block deck must find (design review L2).
+REQUIRED_NETS = ("gp", "gn", "xout_cp", "xout_cn", "xout_co", "OUT")
 
 
 class RunError(RuntimeError):
@@ -57,7 +57,7 @@ def deck_node(magic_name: str) -> str:
 
 def extracted_caps(netlist_text: str) -> list[tuple[str, str, float]]:
     """Every capacitor of the flat cell `sciburst` as (node, node, F) in the block decks' names.
-    Raises RunError when the cell, a number, or the capacitance of gp, gn, cp, cn or OUT is missing
+    Raises RunError when the cell, a number, or the capacitance of gp, gn, cp, cn, co or OUT is missing
     (the netlist is then not the extraction)."""
     try:
         body = subckt(netlist_text, "sciburst")

@@ -7,6 +7,6 @@
 xbias  VDD VSS pde pdeb vbp vbn vbpc vbnc bias
 xin    VDD VSS INP INN vbp tail dp dn inpair
 xsum   VDD VSS vbp vbpc vbnc dp dn gp gn pde pdeb summing
-xout   VDD VSS gp gn OUT pdl pdlb output
+xout   VDD VSS gp gn OUT pdl pdlb pde output
 xpdsw  VDD VSS PD pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 .ends sciburst

@@ -299,6 +299,53 @@ def test_wake_hold_error(tmp_path, ilk_p, ilk_n, cc):
     assert one(fig, "hold_err_mv", log) == pytest.approx(max(abs(dp), abs(dn)), rel=0.01)
 
 
+# ---- the held plates with OUT idle, driven or floating (design review M5, D2). The stand-in sleeps
+# 50 ns after PD rises, so the bench's window (10.1-109.99 us) is all power-down: there each isolated
+# plate sits at its drive level less OUT's level before power-down (its bottom plate co goes from OUT
+# to VSS), plus its leak current's drift.
+def pdcase_edit(case):
+    def edit(deck):
+        assert deck.count(".param pdcase=0\n") == 1
+        return deck.replace(".param pdcase=0\n", f".param pdcase={case}\n")
+    return edit
+
+
+@pytest.mark.parametrize("vdp,vdn,pdcase", [
+    (1.2, 0.3, 0),     # cn below VSS
+    (2.6, 1.0, 1),     # cp over VDD, OUT driven to VDD
+    (1.5, 0.8, 2),     # both inside, OUT driven to VSS
+    (1.5, 0.8, 3),     # both inside, 5 pF alone
+])
+def test_wake_plates(tmp_path, vdp, vdn, pdcase):
+    fig, log = run_deck(tmp_path, "wake", 1.8, {"vdp": vdp, "vdn": vdn, "tdel": "50n"},
+                        deck_edit=pdcase_edit(pdcase))
+    vout0 = (0.9 + 1e4 * 0.5) / (1 + 1e4)
+    t_float = 109.99e-6 - (10.0005e-6 + 50e-9)
+    cp = vdp - vout0 + 20e-12 * t_float / 1e-12          # ilk_p = 20 pA: rises
+    cn0 = vdn - vout0                                      # ilk_n = -30 pA: falls from here
+    cn = cn0 - 30e-12 * t_float / 1e-12
+    assert one(fig, "plate_max_v", log) == pytest.approx(max(cp, cn0), abs=2e-3)
+    assert one(fig, "plate_min_v", log) == pytest.approx(min(cp, cn), abs=2e-3)
+    over = max(0.0, max(cp, cn0) - 1.8, -min(cp, cn)) * 1000
+    assert one(fig, "plate_over_mv", log) == pytest.approx(over, abs=2)
+    # the held voltages are the plates over co: OUT's level and the drive do not enter them
+    assert one(fig, "hold_cp_mv", log) == pytest.approx(20e-12 * (109.99e-6 - 10.0505e-6) / 1e-12 * 1000, rel=0.01)
+
+
+@pytest.mark.parametrize("pdcase,kref,expected_ua", [
+    # driven to VDD, then to VSS, through 100 ohm that also feeds the load's 10 kOhm to 0.9 V,
+    # against the stand-in's 1 MOhm to its reset level 0.9 V
+    (1, 0.5, (1.8 - 0.9 * 100 / 10100 - 0.9)),
+    (2, 0.5, (0.9 - 0.9 * 100 / 10100)),
+    (0, 0.4, (0.9 - 0.72) / (1e6 + 1e4) * 1e6),  # idle on the rated load, reset level 0.72 V
+    (3, 0.4, 0.0),                              # 5 pF alone: OUT drifts to the reset level
+])
+def test_wake_out_pin_current(tmp_path, pdcase, kref, expected_ua):
+    fig, log = run_deck(tmp_path, "wake", 1.8, {"gpd": "1u", "kref": kref},
+                        deck_edit=pdcase_edit(pdcase))
+    assert one(fig, "iout_ua", log) == pytest.approx(expected_ua, abs=0.002)
+
+
 def test_iq_average(tmp_path):
     fig, log = run_deck(tmp_path, "iq", 1.8, {"iq_on": "120u", "ipd_i": "1u"})
     assert one(fig, "idd_ua", log) == pytest.approx(121.0, abs=0.05)
@@ -362,14 +409,13 @@ def test_burst_counts_late_wakes(tmp_path):
 def test_burst_counts_output_not_released(tmp_path):
     # OUT still driven in power-down (1 Ohm to the reset level 0.4*VDD = 0.72 V, against the
     # load's 10 kOhm to 0.9 V): D's output check fails, one failure
-    fig, log = run_deck(tmp_path, "burst", 1.8, {"kref": 0.4},
-                        replace={"(1k*v(en) + 1e-12)": "(1k*v(en) + 1)"})
+    fig, log = run_deck(tmp_path, "burst", 1.8, {"kref": 0.4, "gpd": 1})
     assert one(fig, "d_out_err_mv", log) == pytest.approx(180 * 10000 / 10001, abs=0.5)
     assert one(fig, "fails", log) == 1
 
 
 @pytest.mark.parametrize("bench,figures", [
-    ("ac", ["gain_db", "ugf_mhz"]), ("loop", ["pm_deg"]), ("wake", ["wake_us", "hold_err_mv"]),
+    ("ac", ["gain_db", "ugf_mhz"]), ("loop", ["pm_deg"]), ("wake", ["wake_us", "hold_err_mv", "plate_over_mv", "iout_ua"]),
     ("iq", ["idd_ua"]), ("ipd", ["idd_ua"]), ("offset", ["vos_mv"]), ("burst", ["fails"]),
 ])
 def test_missing_netlist_gives_no_figure(tmp_path, bench, figures):

@@ -216,6 +216,7 @@ Cw0 gp VSS 1e-15
 Cw1 gn xsum_mb 2e-15
 Cw2 OUT xout_cp 3e-15
 Cw3 xout_cn VDD 4e-15
+Cw4 xout_co VSS 5e-15
 .ends
 """
 

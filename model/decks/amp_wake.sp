@@ -1,7 +1,8 @@
 * Sciburst model reference: the whole amplifier's wake-up, on the netlist that signoff gives (the extraction)
 * Hand-written; the set-up of the bench wake (benches/wake.sp): unity-gain buffer, rated load,
 * INP at 0.5 V through 1 kOhm, PD high 10-110 us and falling at 110 us (1 ns edge through 1 kOhm).
-* The record from 109.9 us on holds OUT and the Miller caps' plates (the held charge at release).
+* The record from 109.9 us on holds OUT and the Miller caps' plates, the isolated ones (cp, cn) and their
+* bottom plates (co): the held charge at release.
 @HEADER@
 @CELLS@
 Vsup vdd 0 {vdd}
@@ -18,11 +19,11 @@ xdut vdd 0 inp inn out pd sciburst
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(@CP@) v(@CN@)
+save v(out) v(@CP@) v(@CN@) v(@CO@)
 tran 1n 113u 0 5n
 linearize
 let t_us = (time - 110.0005e-6)*1e6
-wrdata amp_wake.txt t_us v(out) v(@CP@) v(@CN@)
+wrdata amp_wake.txt t_us v(out) v(@CP@) v(@CN@) v(@CO@)
 echo "amp_wake: wrote amp_wake.txt"
 .endc
 .end

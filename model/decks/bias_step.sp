@@ -1,6 +1,6 @@
 * Sciburst model block run: the amplifier's output error per unit of bias excess, at two bias currents
 * Hand-written. All five leaves as in the top (schematics) as a unity-gain buffer with the rated
-* load, the extracted capacitance of gp, gn, cp, cn and OUT added (design review L2). A bench switch
+* load, the extracted capacitance of gp, gn, cp, cn, co and OUT added (design review L2). A bench switch
 * puts a resistor across the bias cell's resistor at 3 us (the bias current rises by about 10%) and
 * takes it off at 6 us; after each step the bias current settles with the bias cell's own dynamics,
 * and OUT's error against its final value, over the bias current's excess over its final value, is
@@ -18,7 +18,7 @@ Vpd pd 0 0
 xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
 xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb summing
-xout   vdd 0 gp gn out pdl pdlb output
+xout   vdd 0 gp gn out pdl pdlb pde output
 xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 @PARASITICS@
 * the bench switch (not part of the IP): on between 3 us and 6 us, 1 ns edges

@@ -10,9 +10,10 @@
 * is below VDD/2, so it wakes (and sleeps) tdel after PD's edge. Asleep: the OUT switch opens
 * (high impedance), both pole nodes are reset to 0 V (so OUT restarts at kref*VDD + vref0), the
 * supply current is ipd_i, and every inter-block net sits at the rail that the burst bench expects.
-* The "Miller caps" in xout (cc each, plates cp and cn against OUT) are tied to fixed drive nodes
-* while awake and float while asleep, where the currents ilk_p and ilk_n charge them:
-* the hold error is ilk*t_float/cc.
+* The "Miller caps" in xout (cc each, isolated plates cp and cn against the bottom plate co) have
+* cp and cn tied to fixed drive nodes (vdp, vdn) and co to OUT while awake; asleep cp and cn float,
+* co is tied to VSS, and the currents ilk_p and ilk_n charge them: the hold error is ilk*t_float/cc.
+* Asleep, OUT sees the conductance gpd to the output source (1 TOhm by default).
 * The tests edit the .param lines below (one a line) to make variants.
 * Its OUT is an ideal source behind 1 mOhm, loaded with picofarads: a mode of femtoseconds, on
 * which trapezoidal integration rings without decay at nanosecond steps. Gear integration damps it;
@@ -36,6 +37,9 @@
 .param cc = 1p
 .param ilk_p = 20p
 .param ilk_n = -30p
+.param vdp = 1.2
+.param vdn = 0.3
+.param gpd = 1e-12
 .param a0 = {pwr(10, a0db/20)}
 .param r1 = {a0}
 .param c1 = {a0/(6.283185307179586*gbw*r1)}
@@ -65,9 +69,9 @@ E2 n2x VSS n1 VSS 1
 R2 n2x n2 1k
 C2 n2 VSS {c2}
 Br2 n2 VSS I = v(n2)*2k*max(0, 0.5 - v(en))
-* output: clipped ideal source, onto OUT through 1 mOhm while awake, 1 TOhm asleep
+* output: clipped ideal source, onto OUT through 1 mOhm while awake, the conductance gpd asleep
 Bo o1 VSS V = min(max(kref*v(VDD) + vref0 + v(n2), v(VSS) + clip_lo), v(VDD) - clip_hi)
-Bo2 o1 OUT I = (v(o1) - v(OUT))*(1k*v(en) + 1e-12)
+Bo2 o1 OUT I = (v(o1) - v(OUT))*(1k*max(v(en) - 1m, 0) + gpd)
 
 * supply current from VDD
 Bq VDD VSS I = ipd_i + iq_on*v(en)
@@ -88,7 +92,7 @@ Bdn dn VSS V = 0.3*v(en)
 Bgp gp VSS V = v(VDD) - 0.7*v(en)
 Bgn gn VSS V = 0.6*v(en)
 
-xout VSS OUT en sb_miller cc={cc} ilk_p={ilk_p} ilk_n={ilk_n}
+xout VSS OUT en sb_miller cc={cc} ilk_p={ilk_p} ilk_n={ilk_n} vdp={vdp} vdn={vdn}
 * the bias cell's reference: iref across its 7.88 kOhm resistor (nets nr, nrb), read by the ac and
 * loop guards as the ratio of the supply current to it (150 uA / 7.5 uA = 20, inside both benches' bands)
 xbias VSS en sb_bias iref={iref}
@@ -100,15 +104,18 @@ Bnr nr VSS V = iref*7.88e3*v(en)
 Rnrb nrb VSS 1
 .ends sb_bias
 
-* the two held plates: cp and cn, each a cap to OUT, tied to a drive while awake
-.subckt sb_miller VSS OUT en cc=1p ilk_p=0 ilk_n=0
+* the two held plates: cp and cn, each a cap to co, tied to a drive while awake; co on OUT awake,
+* on VSS asleep
+.subckt sb_miller VSS OUT en cc=1p ilk_p=0 ilk_n=0 vdp=1.2 vdn=0.3
 Vh half VSS 0.5
-Vdp drvp VSS 1.2
-Vdn drvn VSS 0.3
+Vdp drvp VSS {vdp}
+Vdn drvn VSS {vdn}
 Scp drvp cp en half swsbm
 Scn drvn cn en half swsbm
-Ccp cp OUT {cc}
-Ccn cn OUT {cc}
+Sco OUT co en half swsbm
+Sct co VSS half en swsbm
+Ccp cp co {cc}
+Ccn cn co {cc}
 Ilp VSS cp {ilk_p}
 Iln VSS cn {ilk_n}
 .model swsbm sw vt=0 vh=0 ron=1m roff=1e16

@@ -27,7 +27,7 @@ Egp gp VSS dp VSS 1
 Egn gn VSS dp VSS 1
 .ends
 
-.subckt output VDD VSS gp gn OUT pdl pdlb
+.subckt output VDD VSS gp gn OUT pdl pdlb pde
 Eo OUT VSS gp VSS 1
 Rq VDD VSS {ro_q}
 Rcp cp VSS 1meg
@@ -47,5 +47,6 @@ C0 gp VSS 10e-15
 C1 gn VSS 10e-15
 C2 xout_cp VSS 5e-15
 C3 xout_cn VSS 5e-15
+C5 xout_co VSS 5e-15
 C4 OUT VSS 20e-15
 .ends

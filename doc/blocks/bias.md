@@ -16,7 +16,7 @@ attempts that led here are below (mismatch split) and in `doc/design-notes.md`, 
 |---|---|---|---|
 | M4a/b, M3a/b | lvt W=16 L=2 nf=2, gates on `vbp` | lvt W=40 L=5 nf=2 on `vbq` | the mirror's Vth mismatch was 3.8 of the 4.4% sigma of the core current |
 | M1a/b, M2 | W=2 L=2; W=16 L=2 nf=4, on `vbn` | W=5 L=4; W=40 L=4 nf=4, on `vnq` | 200 um2 of NMOS; W/L 1.25 keeps the old ss_cold/ff_hot ratio of the current |
-| R1 | L=38.5 (about 8.9 kOhm in the benches) | L=33 (about 7.6 kOhm, scaled by length) | 10.4 uA a branch at tt with the new core |
+| R1 | L=38.5 | L=33 (7.88 kOhm nominal, the value the benches use) | 10.4 uA a branch at tt with the new core |
 | MPa/b, MNVa/b | - | lvt W=16 L=2 nf=2; nfet W=5 L=4 | `vbp` output: unit diodes, fed by copies of M1 |
 | MNa/b, MQNa/b | - | nfet W=2 L=2; lvt W=40 L=5 nf=2 | `vbn` output: unit diodes, fed by copies of M4 |
 | MTQ, MTQN | - | pfet / nfet W=0.42 L=0.35 | power-down ties: `vbq` to VDD, `vnq` to VSS |
@@ -25,9 +25,9 @@ attempts that led here are below (mismatch split) and in `doc/design-notes.md`, 
 | MXP | pfet W=0.42 L=20 | pfet W=0.55 L=20 | the 0.42 x 20 bin fails BSIM4's check at ss, -40 C |
 
 The two output branches add 20.8 uA at tt (iq 210-229 uA over 30 samples at tt, extracted, against
-180-211 before; the row's limit is 260 uA). The benches' guards divide the voltage across R1 by 8.9 kOhm;
-with L=33 the nominal is about 7.6 kOhm, so their `op_ibias_ua` now reads about 14% under the true
-branch current (the guards' limits still hold; the figures below are the benches' readings).
+180-211 before; the row's limit is 260 uA). Every bench that reads the branch current (the ac and
+loop guards, startup) divides the voltage across R1 by its nominal 7.88 kOhm, at every resistor
+corner, so `op_ibias_ua` is the nominal reading and the guards' bands sit about the design ratio.
 
 ### Mismatch split (M1)
 
@@ -294,7 +294,6 @@ transient from all nodes at 0 with VDD present and PD low starts the core and re
   vbpc/vbnc diodes are still minimum width and their spread moves the source/sink VDS margins (not
   measured over mismatch).
 - The crossings (ss at 1.98 V, ff at 1.62 V, passives opposite) were not run in the third round.
-- Third round: the benches' 8.9 kOhm for R1 should become about 7.6 kOhm (L=33); MC1/MC2 at ff_hot
-  need the P stack's headroom (architecture M3); the burst bench's power-down probes could add
-  `xbias.vbq` (to VDD) and `xbias.vnq` (to VSS): tests/test_probe_list.py fails until they are
-  there. Both are labelled in this cell's layout and appear as xbias_vbq, xbias_vnq in the extraction.
+- MC1/MC2 at ff_hot lack the plan's 100 mV of headroom (listed in signoff/pending as cascode
+  headroom). `xbias.vbq` and `xbias.vnq` are in the burst bench's power-down probes (to VDD, to
+  VSS), labelled in this cell's layout (xbias_vbq, xbias_vnq in the extraction).
