@@ -23,6 +23,11 @@ Rinn brk inn 1k
 
 xdut vdd 0 inp inn out pd sciburst
 
+* KLU, not Sparse 1.3: Sparse keeps the pivot order it chose at 1 Hz over the whole sweep, and with
+* the 1 MH break that order gave a loop gain rising to 200 dB at 1 GHz in some mismatch samples at
+* ss, -40 C (doc/design-notes.md); KLU agrees with a Sparse sweep started at 1 MHz
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) v(out) v(brk) v(xdut.vbp) vsup#branch v(xdut.xbias.nr) v(xdut.xbias.nrb)

@@ -1,7 +1,7 @@
 # sciburst_inpair: input pair M1/M2 (pfet_01v8_lvt 40/1, nf 4) and tail MT (64/2, nf 8).
 # Schematic: xschem/inpair.sch.  Run in the output folder with the kit's magicrc:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/inpair.tcl
-# Plan (architecture.md, Layout): M1/M2 as a 2 x 4 common centroid of 10/1 fingers,
+# Matching: M1/M2 as a 2 x 4 common centroid of 10/1 fingers,
 # row A = A B B A, row B = B A A B (A = M1, B = M2), a dummy at each row end, one n-well on VDD
 # with one n-tap ring around the pair and MT (MT beside the pair, in two rows of 4 fingers).
 # Layers: metal1 inside a row, metal2 horizontal buses over the rows, metal3 vertical risers to

@@ -1,10 +1,12 @@
-# sciburst_output: class-AB output stage (MP, MN), nulling resistors RZP/RZN,
-# Miller switches SWP1/SWP2/SWN, Miller caps CCP/CCN, and the two translinear
-# diodes MD1/MD3 of the summing leaf drawn beside their partners (plan, matching table).
+# sciburst_output: the class-AB output stage's layout (schematic xschem/output.sch).
+# MP, MN, nulling resistors RZP/RZN, Miller switches SWP1/SWP2/SWN, Miller caps CCP/CCN, the
+# OUT-side gate SWO1/SWO2 with its tie MTCO, and the summing leaf's translinear diodes MD1/MD3,
+# each drawn at the end of its partner's array (MP's n-well ring, MN's p-tap ring).
 # Devices come from the kit's generators; the script only places them and wires them.
 # Coordinates in um.  Floorplan (bottom to top):
-#   caps CCP | OUT trunk (metal3) | CCN
-#   switches SWP2 SWP1 (left) ... SWN (right), right above their cap
+#   caps CCP | trunk (metal3: co, the caps' bottom plates, then OUT) | CCN
+#   switches SWP2 SWP1 (left), OUT-side gate SWO2 | trunk | SWO1, tie MTCO, SWN (right),
+#   above the caps; the bottom plates meet the OUT trunk only through SWO1/SWO2
 #   switch channel: metal1 tracks pdlb, pdl, VSS
 #   resistor row 1: RZN (L=27), lying horizontally, gn end left, rn end right above SWN
 #   resistor row 2: RZP (L=9), lying horizontally, rp end left, gp end right at the middle channel
@@ -94,18 +96,18 @@ R metal3 28.2 0 29.8 25.2
 R metal3 28.2 27.5 29.8 [expr {46.06 + $dy}]
 
 # ------------------------------------------------------------------ Miller switches
-# SWP2: pfet_01v8 W=80 (10 um x 8) L=0.5, gate pdl, body VDD (own n-tap ring)
+# SWP2: pfet_01v8 W=40 (10 um x 4) L=0.5, gate pdl, body VDD (own n-tap ring)
 # SWP1: nfet_01v8_lvt W=80 (10 um x 8) L=0.5, gate pdlb, body VSS (own p-tap ring)
 # Both sit right above CCP: cp (odd strips) leaves downward to the cap, rp (even strips)
 # goes up to RZP.  Gates contacted at the top only, toward the pd tracks, away from cp.
-DEV pfet_01v8     SWP2 0.4 22.9 {w 10 l 0.5 nf 8 guard 1 topc 1 botc 0}
+DEV pfet_01v8     SWP2 0.4 22.9 {w 10 l 0.5 nf 4 guard 1 topc 1 botc 0}
 DEV nfet_01v8_lvt SWP1 9.0 22.9 {w 10 l 0.5 nf 8 guard 1 topc 1 botc 0}
 # SWN: nfet_01v8 W=10 (5 um x 2) L=0.5, gate pdlb, right above CCN's top-plate corner
 DEV nfet_01v8     SWN 48.875 22.9 {w 5 l 0.5 nf 2 guard 1 topc 1 botc 0}
 
-# strip centres: SWP2 u_k = 1.235 + 0.79k, SWP1 u_k = 9.835 + 0.79k (k = 0..8)
-foreach x0 {1.235 9.835} {
-    for {set k 0} {$k <= 8} {incr k} {
+# strip centres: SWP2 u_k = 1.235 + 0.79k (k = 0..4), SWP1 u_k = 9.835 + 0.79k (k = 0..8)
+foreach {x0 kn} {1.235 4 9.835 8} {
+    for {set k 0} {$k <= $kn} {incr k} {
         set x [expr {$x0 + 0.79*$k}]
         if {$k % 2 == 0} {
             V1 [expr {$x-0.13}] 32.4 [expr {$x+0.13}] 33.2   ;# rp strips
@@ -117,8 +119,8 @@ foreach x0 {1.235 9.835} {
 R metal2 1.045 32.34 16.345 33.26     ;# rp bar over SWP2 and SWP1
 R metal2 2.0 23.94 15.555 24.86       ;# cp bar over SWP2 and SWP1
 # gate bars on the top poly-contact rows
-R metal1 1.4 33.845 7.39 34.075       ;# SWP2 gates (pdl)
-R metal1 4.0 34.0 4.4 36.1            ;# up to the pdl track
+R metal1 1.4 33.845 4.23 34.075       ;# SWP2 gates (pdl)
+R metal1 3.0 34.0 3.4 36.1            ;# up to the pdl track
 R metal1 10.0 33.8 15.99 34.03        ;# SWP1 gates (pdlb)
 R metal1 13.0 33.95 13.4 35.4         ;# up to the pdlb track
 # cp: short metal2 drop, via stack to metal4 outside the cap, metal4 onto CCP's top plate
@@ -152,17 +154,18 @@ V1 49.07 36.47 49.33 36.73
 R metal2 51.4 27.54 51.8 37.6          ;# rn up to RZN
 
 # ------------------------------------------------------------------ OUT-side gate and co tie
-# SWO2 pfet_01v8_lvt W=40 (5 um x 8) L=1, gate pdl, its own n-well and n-tap ring on VDD
+# SWO2 pfet_01v8_lvt W=40 (10 um x 4) L=1, gate pdl, its own n-well and n-tap ring on VDD
 # SWO1 nfet_01v8_lvt W=40 (5 um x 8) L=1, gate pdlb, p-tap ring on VSS
 # MTCO nfet_01v8 W=1 L=0.35, gate pde: co to VSS
-# In a row above the caps, either side of the trunk. Strips u_k = 19.235 + 1.29k (SWO2) and
-# 32.235 + 1.29k (SWO1): even k OUT, odd k co. co leaves on a low metal2 bar (y 24.2) to the
-# trunk's co part, OUT on a high one (y 28.2) to its OUT part; gates are contacted at the top.
-DEV pfet_01v8_lvt SWO2 18.4 23.0 {w 5 l 1 nf 8 guard 1 topc 1 botc 0}
+# In a row above the caps, either side of the trunk. Strips u_k = 19.235 + 1.29k (SWO2, k = 0..4)
+# and 32.235 + 1.29k (SWO1, k = 0..8): even k OUT, odd k co. co leaves on a low metal2 bar
+# (y 24.2) to the trunk's co part, OUT on a high one (y 28.2) to its OUT part; gates are
+# contacted at the top.
+DEV pfet_01v8_lvt SWO2 18.4 23.0 {w 10 l 1 nf 4 guard 1 topc 1 botc 0}
 DEV nfet_01v8_lvt SWO1 31.4 23.0 {w 5 l 1 nf 8 guard 1 topc 1 botc 0}
 DEV nfet_01v8     MTCO 44.6 23.0 {w 1 l 0.35 nf 1 guard 1 topc 1 botc 0}
-foreach x0 {19.235 32.235} {
-    for {set k 0} {$k <= 8} {incr k} {
+foreach {x0 kn} {19.235 4 32.235 8} {
+    for {set k 0} {$k <= $kn} {incr k} {
         set x [expr {$x0 + 1.29*$k}]
         if {$k % 2 == 0} {
             V1 [expr {$x-0.13}] 27.9 [expr {$x+0.13}] 28.5   ;# OUT strips
@@ -184,9 +187,9 @@ MC 18.58 26.0 18.75 26.4
 V1 18.535 26.07 18.795 26.33
 R metal2 0.475 26.01 18.855 26.39
 # SWO2 gates (pdl): bar on the poly contacts, up on metal2 over the pdlb track to the pdl track
-R metal1 19.27 28.945 29.52 29.175
-V1 23.62 28.93 23.88 29.19
-R metal2 23.56 28.87 23.94 36.09
+R metal1 19.27 33.945 24.36 34.175
+V1 23.62 33.93 23.88 34.19
+R metal2 23.56 33.87 23.94 36.09
 V1 23.62 35.77 23.88 36.03
 # SWO1 gates (pdlb): bar on the poly contacts, metal1 up between two strips to the pdlb track
 R metal1 32.27 28.9 42.52 29.13
@@ -211,7 +214,7 @@ R metal3 42.6 25.24 43.4 [expr {48.3 + $dy}]
 
 # ------------------------------------------------------------------ switch channel
 R metal1 12.8 35.0 50.9 35.4           ;# pdlb track
-R metal1 4.0 35.7 31.8 36.1            ;# pdl track
+R metal1 3.0 35.7 31.8 36.1            ;# pdl track
 R metal1 9.0 36.4 59.68 36.8           ;# VSS track (also RZN's ring's bottom metal1)
 V1 32.27 35.07 32.53 35.33             ;# pdlb drop
 V1 31.47 35.77 31.73 36.03             ;# pdl drop

@@ -16,7 +16,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# ---- Blocks, left to right (the plan's floor: bias left, pair and summing centre, output right,
+# ---- Blocks, left to right (bias left, pair and summing centre, output right,
 # so OUT is short to the right edge and pdsw sits beside the bias nets it ties).
 # Each entry: block, instance name (the schematic's, so probed names match), port -> top net.
 set blocks {

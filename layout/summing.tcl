@@ -1,6 +1,6 @@
 # sciburst_summing: the folded-cascode summing stage with the class-AB bias of the output
 # (schematic xschem/summing.sch) but for the translinear diodes MD1 and MD3, which the output block
-# draws beside MP and MN (plan, matching table); their nets sp1 and sn1 are ports here.
+# draws at the ends of MP's and MN's arrays, in their rings; their nets sp1 and sn1 are ports here.
 # Run in the output folder with the kit's magicrc:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/summing.tcl
 #
