@@ -1,8 +1,8 @@
 Sciburst design review: failing cases, fixes and what covers them
 ==================================================================
 
-The findings of the plan's review (R1-R12), the two cases of its second review, and the layout and
-model findings (L1-L5), as the Sciburst design review of the plan states them. Severity: high where
+The findings of the plan's review (R1-R12), the two cases of its second review, the layout and
+model findings (L1-L5) and the third round's (M1-M6), as the Sciburst design review of the plan states them. Severity: high where
 the failing case takes a row of the specification under its limit or hides a failure from the
 sign-off; medium where it narrows a margin or misleads a bench; low where it costs time only. Each
 covering test or run exists in the project; where the part that covers it is not built, the row says
@@ -84,9 +84,9 @@ so and the part stands in ``signoff/pending``.
      - project rows dc_gain_cm0 and ugf_cm0 at every corner (signoff/sciburst.toml)
    * - second review, case 2
      - the P-side held plate lifted above VDD in power-down
-     - none (did not hold)
-     - no fix: the plate stays below VDD (about 1.86 V at ff_hot) and the switch's PMOS half is standard-Vt; the held charge moves by charge injection instead (hold_err_mv)
-     - wake prints hold_err_mv at every corner; row wake
+     - high (holds in this form: with OUT driven to VDD in power-down; see M5)
+     - with OUT idle the plate stayed below VDD (about 1.86 V at ff_hot); with OUT driven it did not, and M5's fix holds it
+     - the rows of M5
    * - L1
      - a circuit fault in the schematic alone is blind once every bench simulates the extraction
      - high
@@ -132,6 +132,11 @@ so and the part stands in ``signoff/pending``.
      - medium
      - wake_self_us: each sample against its own output before power-down, which must lie within 15 mV of 0.5 V; the row wake keeps its reading against 0.5 V at the nominal corners
      - project row wake_mc (30 samples at every corner); tests/test_bench_standin.py (wake_self_us with offsets of either sign and a level 20 mV off)
+   * - M5
+     - held plate pushed past VDD with OUT driven in power-down: OUT forced to VDD at ff_hot lifted cp 0.66 V over VDD, SWP2's drain junction conducted and cp came back 0.51 V off its held value
+     - high
+     - a switch on each side of each cap, opened together on the late phase: the gate side as before, and on the OUT side one transmission gate SWO1/SWO2 (L=1, n-well on VDD) shared by both caps, whose bottom plates form one net co, tied to VSS by the early-phase NMOS MTCO; SWP2 at W=40 so that its charge into cp as the gate opens keeps the held voltage within 100 mV at ff_hot
+     - project rows hold_plate (no plate more than 0.3 V beyond a rail), hold_drift (each cap's held voltage moves at most 100 mV), hold_wake (wake within 2 us with OUT driven) at every corner with OUT on the rated load, driven to VDD and to VSS through 100 ohm, and on 5 pF alone; hold_iout (abs(I(OUT)) at most 1 uA at ff_hot, OUT driven to each rail); all in signoff/sciburst.toml, bench wake
    * - M6
      - the planted start-up fault at ff_cold rings through a 104 us run, about 23 minutes on one thread
      - medium

@@ -73,14 +73,33 @@ tt; over the corners and both supply ends it stays within 41.7 uA (ss_cold, 1.62
 commit of each plot: `doc/plots/plots.md`).
 
 **Power-down (PD high).** PD's rise first lifts the late phase pdl: the switches between each output
-gate's nulling resistor and its Miller cap open, so the caps' plates float with their charge. One
-delay later (about 9 ns at tt, doc/blocks/pdsw.md) the early phase pde ties every inter-block net to a rail: vbp, vbnc
-and gp to VDD, vbn, vbpc, tail and gn to VSS. The output pair is off and OUT is high-impedance (the
-rated load takes it to mid-supply). The supply current is 0.301 uA at ff_hot (row ipd, CI run). The
-plates' voltage over OUT droops in 100 us of power-down, by 33 to 100 mV on MP's side and 17 to 52
-mV on MN's (the bench wake's hold_cp_mv and hold_cn_mv over the five corners, CI run); the droop
-moves the wake-up's first swing, not its tail. With OUT driven by another circuit in power-down the
-P-side plate is not held (design review M5; listed in `signoff/pending`).
+gate's nulling resistor and its Miller cap open, and so does the OUT-side gate SWO1/SWO2 between OUT
+and the caps' bottom plates (one net, co), so each cap floats with its charge. One delay later
+(about 9 ns at tt, doc/blocks/pdsw.md) the early phase pde ties every inter-block net to a rail:
+vbp, vbnc and gp to VDD, vbn, vbpc, tail and gn to VSS, and co to VSS, so the isolated plates cp and
+cn rest at their held voltages above VSS whatever OUT does. The output pair is off and OUT is
+high-impedance: the rated load takes it to mid-supply, and another circuit may drive it anywhere
+from VSS to VDD. The supply current is 0.301 uA at ff_hot (row ipd, CI run).
+
+Held plates in power-down, on the extraction (`signoff sim signoff/sciburst.toml wake`, bench wake,
+five corners, commit f84b5e2, the circuit of the CI run below): OUT on the rated load; the same
+with OUT driven to VDD or to VSS through 100 ohm from 5 to 95 us of the 100 us off; OUT on 5 pF
+alone. "Held voltage" is each cap's voltage, cp or cn over co, from 10 ns before PD rises to 10 ns
+before it falls; it includes the step as PD rises (charge from the opening switches, and the plates
+following co's fall to VSS), which the wake-up takes back as co returns to OUT.
+
+| corner | held voltage change, cp / cn (mV), rated load and OUT driven | the same, 5 pF alone | plates (V), lowest / highest, any case | abs(I(OUT)) with OUT driven to VDD / VSS (uA) | wake (us), the four cases |
+|---|---|---|---|---|---|
+| tt | -12.9 / -17.6 | -17.1 / -18.3 | 0.080 / 0.609 | 0.0002 / 0.0007 | 0.420-0.454 |
+| ss_hot | -12.5 / -11.2 | -16.1 / -11.6 | 0.074 / 0.449 | 0.0010 / 0.0029 | 0.441-0.473 |
+| ss_cold | -23.6 / -7.6 | -27.6 / -8.2 | 0.105 / 0.314 | 0.00004 / 0.00003 | 0.453-0.482 |
+| ff_hot | +42.3 / -32.2 | +34.0 / -32.6 | 0.061 / 0.924 | 0.029 / 0.105 | 0.279-0.308 |
+| ff_cold | -16.5 / -27.7 | -20.6 / -28.5 | 0.086 / 0.757 | 0.00005 / 0.00007 | 0.420-0.430 |
+
+No plate leaves the rails in any case (rows hold_plate, at most 0.3 V beyond; hold_drift, at most
+100 mV of held voltage; hold_wake, 2 us; hold_iout, 1 uA at ff_hot). Driving OUT moves the held
+voltage by less than 0.01 mV at any corner: co is on VSS, and the OUT-side gate (L=1) leaks at most
+0.105 uA from the driven pin at ff_hot.
 
 **Wake-up (PD low again).** PD's fall drops pde within a few ns: the ties let go and the bias
 cell's start-up kick pulls the core's vbq and the amplifier's vbp; the latch releases the kick as

@@ -269,3 +269,32 @@ benches average with `integ`.
     charge on 3.9 uA; nominal; model_wake 4.68% there); phase margin 55.72..60.18 deg at ff_hot and 55.99..61.96 (sigma 1.58) at
     ff_cold, ugf 8.94..11.54 MHz at ss_cold, iq 205..242 uA at tt, against 56.8 (ff_cold, sigma
     1.04) and 9.48 MHz worst before (the samples are not comparable across a layout edit).
+38. **Held plate pushed past VDD with OUT driven in power-down** (M5; wake bench, extracted, ce32892
+    before the fix). With OUT forced to VDD through 100 ohm at ff_hot, cp rose 0.66 V over VDD through
+    CCP, forward-biased SWP2's drain junction and came back 0.51 V off its held value. Cause: the caps'
+    bottom plates sat on OUT, so whatever drove OUT moved the isolated plates with it. Fix: the bottom
+    plates of both caps are one net co, joined to OUT by a transmission gate SWO1/SWO2 (nfet_01v8_lvt and
+    pfet_01v8_lvt, W=40 L=1, late phase, opened with the gate-side switches) and tied to VSS by MTCO
+    (nfet_01v8 W=1 L=0.35, early phase) in power-down. The gate adds about 130 ohm in series with both
+    caps at OUT = 0.5 V (1.8 kOhm at most, near 1 V at ss_cold); loop phase margin moved by less than
+    1 deg (schematic, ff_hot 64.4 -> 63.9).
+39. **Held voltage moved 115 mV at ff_hot on entering power-down** (row hold_drift, wake bench,
+    extracted, 7103ee2 with SWP2 W=80). Not leakage: the plate stayed within 1 mV over the 100 us. Three
+    steps as PD rises (node by node, scratch run at 0.05 ns): +38 mV as the late phase opens SWP1/SWP2
+    (at ff_hot cp sits at 1.37 V, so SWP2's PMOS channel is the larger and leaves its holes on cp); +70
+    mV as MTCO pulls co from 0.63 V to VSS, since cp's parasitics to fixed nets (about 100 fF: switch
+    junctions and overlaps, wiring) make it follow co by 11% of that step (co had floated up from OUT's
+    0.5 V while both sides were open); +9 mV as rp rises to VDD. The co step reverses on wake when co
+    returns to OUT, but the row reads the cap's voltage as it stands. Fix: SWP2 at W=40 (four 10 um
+    fingers): less channel charge and less parasitic on cp; the gate stays 200-660 ohm over the five
+    corners (NMOS half carries it except at ff_hot). Held voltage now moves 12 to 42 mV (ff_hot worst),
+    phase margin improved at the fast corners (worst sample 60.8 deg over all five, was 59.1).
+40. **Loop gain read as 200 dB at 1 GHz in some samples at ss, -40 C** (phase_margin_drawn at
+    x_ss_cold_rclo, extracted, 3 of 30 samples, then 7 of 30 after a layout edit: no pm_deg). Cause: a
+    numerical artefact of the loop bench, not the circuit. Sparse 1.3 keeps the pivot order it chose at
+    the sweep's first point (1 Hz) for every later frequency, and with the 1 MH loop break the matrix
+    spans about 1e15 at 1 GHz; in those samples the reused order gave garbage (OUT rising as f^2). The
+    same sample swept from 1 MHz, or with KLU from 1 Hz, gives a normal curve crossing at 17-19 MHz.
+    Removing or resizing SWO2 moved which samples broke (it changes the matrix), which first looked like
+    a model-bin fault of the 5 um lvt PMOS fingers. Fix: the loop bench runs KLU (.options klu); all 30
+    samples give 60.1-63.9 deg there. SWO2 stays at four 10 um fingers (as tall as the switch row).
