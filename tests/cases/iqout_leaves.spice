@@ -32,6 +32,7 @@ Eo OUT VSS gp VSS 1
 Rq VDD VSS {ro_q}
 Rcp cp VSS 1meg
 Rcn cn VSS 1meg
+Rco co VSS 1meg
 .ends
 
 .subckt pdsw VDD VSS PD pd pdb pdl pdlb vbp vbn vbpc vbnc tail
