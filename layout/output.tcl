@@ -63,6 +63,15 @@ proc DEV {dev name x y params {rot 0} {flip 0}} {
     move to [um $x] [um [expr {$y+$::oy}]]
     select clear
 }
+# via1 on each source/drain strip of a generated device: strip k at x0 + pitch*k (k = 0..kn), even
+# strips at y span ye, odd strips at yo (each a list {y1 y2})
+proc STRIPS {x0 kn pitch ye yo} {
+    for {set k 0} {$k <= $kn} {incr k} {
+        set x [expr {$x0 + $pitch*$k}]
+        set y [expr {$k % 2 == 0 ? $ye : $yo}]
+        V1 [expr {$x-0.13}] [lindex $y 0] [expr {$x+0.13}] [lindex $y 1]
+    }
+}
 # tap ring drawn with the kit's own guard-ring routine, contact centre lines at x1..x2, y1..y2
 proc RING {kind x1 y1 x2 y2} {
     set y1 [expr {$y1+$::oy}]
@@ -106,16 +115,8 @@ DEV nfet_01v8_lvt SWP1 9.0 22.9 {w 10 l 0.5 nf 8 guard 1 topc 1 botc 0}
 DEV nfet_01v8     SWN 48.875 22.9 {w 5 l 0.5 nf 2 guard 1 topc 1 botc 0}
 
 # strip centres: SWP2 u_k = 1.235 + 0.79k (k = 0..4), SWP1 u_k = 9.835 + 0.79k (k = 0..8)
-foreach {x0 kn} {1.235 4 9.835 8} {
-    for {set k 0} {$k <= $kn} {incr k} {
-        set x [expr {$x0 + 0.79*$k}]
-        if {$k % 2 == 0} {
-            V1 [expr {$x-0.13}] 32.4 [expr {$x+0.13}] 33.2   ;# rp strips
-        } else {
-            V1 [expr {$x-0.13}] 24.0 [expr {$x+0.13}] 24.8   ;# cp strips
-        }
-    }
-}
+STRIPS 1.235 4 0.79 {32.4 33.2} {24.0 24.8}   ;# SWP2: rp (even), cp (odd)
+STRIPS 9.835 8 0.79 {32.4 33.2} {24.0 24.8}   ;# SWP1
 R metal2 1.045 32.34 16.345 33.26     ;# rp bar over SWP2 and SWP1
 R metal2 2.0 23.94 15.555 24.86       ;# cp bar over SWP2 and SWP1
 # gate bars on the top poly-contact rows
@@ -164,16 +165,8 @@ R metal2 51.4 27.54 51.8 37.6          ;# rn up to RZN
 DEV pfet_01v8_lvt SWO2 18.4 23.0 {w 10 l 1 nf 4 guard 1 topc 1 botc 0}
 DEV nfet_01v8_lvt SWO1 31.4 23.0 {w 5 l 1 nf 8 guard 1 topc 1 botc 0}
 DEV nfet_01v8     MTCO 44.6 23.0 {w 1 l 0.35 nf 1 guard 1 topc 1 botc 0}
-foreach {x0 kn} {19.235 4 32.235 8} {
-    for {set k 0} {$k <= $kn} {incr k} {
-        set x [expr {$x0 + 1.29*$k}]
-        if {$k % 2 == 0} {
-            V1 [expr {$x-0.13}] 27.9 [expr {$x+0.13}] 28.5   ;# OUT strips
-        } else {
-            V1 [expr {$x-0.13}] 23.9 [expr {$x+0.13}] 24.5   ;# co strips
-        }
-    }
-}
+STRIPS 19.235 4 1.29 {27.9 28.5} {23.9 24.5}  ;# SWO2: OUT (even), co (odd)
+STRIPS 32.235 8 1.29 {27.9 28.5} {23.9 24.5}  ;# SWO1
 V1 45.305 23.9 45.565 24.5                ;# MTCO drain (co)
 R metal2 20.335 23.84 45.625 24.56      ;# co bar over SWO2, the trunk, SWO1 and MTCO
 V2 28.4 23.9 29.6 24.5                  ;# co bar onto the trunk's co part

@@ -8,38 +8,38 @@ is printed against the 1 uA limit by reading, not judged. Where a row carries mi
 (dc_gain, ugf, phase_margin, wake_mc), its bench runs those 30 samples at each crossing and the
 table gives the range over them. Every figure names its run.
 
-## Extracted (run at commit f069f92)
+## Extracted (run at commit 4a7a52b with uncommitted changes)
 
 | crossing | bench | figures | rows |
 |---|---|---|---|
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.2227, icore_ua 9.414 | startup met (0.2227 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 87.15..89.89 (sigma 0.727, mismatch samples), ugf_mhz 15.54..17.08 (sigma 0.454, mismatch samples) | dc_gain met (87.15 dB, at least 70) x_ss_cold_rclo sample 10; 30 values from 87.147 to 89.89; ugf met (15.54 MHz, at least 8) x_ss_cold_rclo sample 15; 30 values from 15.536 to 17.083; dc_gain_cm0 met (89.15 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (17.79 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 61.26..64.11 (sigma 0.654, mismatch samples) | phase_margin met (61.26 deg, at least 55) x_ss_cold_rclo sample 2; 30 values from 61.26 to 64.109 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.3233, hold_err_mv 103.1 | wake met (0.3233 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.3233 us, at most 1) x_ss_cold_rclo; wake_mc met (0.3621 us, at most 2) x_ss_cold_rclo sample 13; 30 values from 0.31271 to 0.36211 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.001903 | ipd met (0.001903 uA, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.701, high_mv 33.78 | swing_low met (9.701 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (33.78 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.4355, icore_ua 13.59 | startup met (0.4355 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 84.08..86.19 (sigma 0.491, mismatch samples), ugf_mhz 18.12..19.91 (sigma 0.483, mismatch samples) | dc_gain met (84.09 dB, at least 70) x_ss_hot_rclo sample 17; 30 values from 84.085 to 86.191; ugf met (18.12 MHz, at least 8) x_ss_hot_rclo sample 9; 30 values from 18.116 to 19.911; dc_gain_cm0 met (84.93 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (20.26 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 61.69..64.16 (sigma 0.568, mismatch samples) | phase_margin met (61.69 deg, at least 55) x_ss_hot_rclo sample 17; 30 values from 61.693 to 64.156 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.6039, hold_err_mv 98.34 | wake met (0.6039 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.6039 us, at most 1) x_ss_hot_rclo; wake_mc met (0.6167 us, at most 2) x_ss_hot_rclo sample 30; 30 values from 0.58385 to 0.61669 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.01041 | ipd met (0.01041 uA, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 19.3, high_mv 50.23 | swing_low met (19.3 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (50.23 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.3417, icore_ua 13.26 | startup met (0.3417 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 73.55..76.51 (sigma 0.785, mismatch samples), ugf_mhz 18.45..20.5 (sigma 0.535, mismatch samples) | dc_gain met (73.55 dB, at least 70) x_ff_hot_lv_rclo sample 17; 30 values from 73.552 to 76.514; ugf met (18.45 MHz, at least 8) x_ff_hot_lv_rclo sample 9; 30 values from 18.45 to 20.495; dc_gain_cm0 met (74.86 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (20.58 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 62.11..64.77 (sigma 0.614, mismatch samples) | phase_margin met (62.11 deg, at least 55) x_ff_hot_lv_rclo sample 17; 30 values from 62.109 to 64.766 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.5122, hold_err_mv 77.84 | wake met (0.5123 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.5123 us, at most 1) x_ff_hot_lv_rclo; wake_mc met (0.5536 us, at most 2) x_ff_hot_lv_rclo sample 30; 30 values from 0.50898 to 0.55364 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2619 | ipd met (0.2619 uA, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 23.05, high_mv 39.53 | swing_low met (23.05 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (39.53 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.1071, icore_ua 11.37 | startup met (0.1071 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 72.73..75.44 (sigma 0.782, mismatch samples), ugf_mhz 11.12..12.74 (sigma 0.437, mismatch samples) | dc_gain met (72.73 dB, at least 70) x_ff_hot_lv_rchi sample 12; 30 values from 72.731 to 75.438; ugf met (11.13 MHz, at least 8) x_ff_hot_lv_rchi sample 15; 30 values from 11.125 to 12.74; dc_gain_cm0 met (74.39 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.92 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 80.61..83.27 (sigma 0.616, mismatch samples) | phase_margin met (80.61 deg, at least 55) x_ff_hot_lv_rchi sample 2; 30 values from 80.611 to 83.265 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.368, hold_err_mv 49.97 | wake met (0.368 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.368 us, at most 1) x_ff_hot_lv_rchi; wake_mc met (0.3782 us, at most 2) x_ff_hot_lv_rchi sample 13; 30 values from 0.31295 to 0.37818 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2668 | ipd met (0.2668 uA, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 20.08, high_mv 36.66 | swing_low met (20.08 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (36.67 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.3621, icore_ua 8.111 | startup met (0.3621 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 77.92..83.67 (sigma 1.41, mismatch samples), ugf_mhz 10.36..12.25 (sigma 0.51, mismatch samples) | dc_gain met (77.92 dB, at least 70) x_ff_cold_lv_rchi sample 9; 30 values from 77.92 to 83.669; ugf met (10.36 MHz, at least 8) x_ff_cold_lv_rchi sample 15; 30 values from 10.362 to 12.253; dc_gain_cm0 met (81.89 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.76 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 81.83..85.49 (sigma 0.889, mismatch samples) | phase_margin met (81.84 deg, at least 55) x_ff_cold_lv_rchi sample 2; 30 values from 81.835 to 85.494 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.5264, hold_err_mv 58.35 | wake met (0.5264 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.5264 us, at most 1) x_ff_cold_lv_rchi; wake_mc met (0.5496 us, at most 2) x_ff_cold_lv_rchi sample 15; 30 values from 0.5174 to 0.54957 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua -0.01563 | ipd met (-0.01563 uA, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.348, high_mv 24.95 | swing_low met (9.348 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (24.95 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.224, icore_ua 9.414 | startup met (0.224 us, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 87.21..89.61 (sigma 0.672, mismatch samples), ugf_mhz 15.44..17.36 (sigma 0.481, mismatch samples) | dc_gain met (87.21 dB, at least 70) x_ss_cold_rclo sample 24; 30 values from 87.213 to 89.61; ugf met (15.44 MHz, at least 8) x_ss_cold_rclo sample 14; 30 values from 15.438 to 17.359; dc_gain_cm0 met (89.15 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (17.77 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 59.99..62.93 (sigma 0.744, mismatch samples) | phase_margin met (59.99 deg, at least 55) x_ss_cold_rclo sample 7; 30 values from 59.99 to 62.933 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.3262, hold_err_mv 32.62 | wake met (0.3262 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.3262 us, at most 1) x_ss_cold_rclo; wake_mc met (0.3632 us, at most 2) x_ss_cold_rclo sample 14; 30 values from 0.31853 to 0.36322; hold_plate met (0 mV, at most 300) x_ss_cold_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (37.34 mV, at most 100) x_ss_cold_rclo pdcase=3; 4 values from 32.625 to 37.343; hold_wake met (0.3393 us, at most 2) x_ss_cold_rclo pdcase=3; 3 values from 0.32618 to 0.33934; hold_iout met (3.868e-05 uA, at most 1) x_ss_cold_rclo pdcase=1; 2 values from 3.2108e-05 to 3.8685e-05 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.0001489 | ipd met (0.0001489 uA, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.562, high_mv 33.78 | swing_low met (9.562 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (33.78 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.4277, icore_ua 13.59 | startup met (0.4277 us, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 84.27..85.95 (sigma 0.406, mismatch samples), ugf_mhz 18.07..19.78 (sigma 0.481, mismatch samples) | dc_gain met (84.27 dB, at least 70) x_ss_hot_rclo sample 1; 30 values from 84.272 to 85.946; ugf met (18.08 MHz, at least 8) x_ss_hot_rclo sample 21; 30 values from 18.075 to 19.784; dc_gain_cm0 met (84.93 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (20.09 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 61.38..63.84 (sigma 0.62, mismatch samples) | phase_margin met (61.38 deg, at least 55) x_ss_hot_rclo sample 7; 30 values from 61.381 to 63.843 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.5976, hold_err_mv 29.42 | wake met (0.5976 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.5976 us, at most 1) x_ss_hot_rclo; wake_mc met (0.6026 us, at most 2) x_ss_hot_rclo sample 19; 30 values from 0.57813 to 0.60261; hold_plate met (0 mV, at most 300) x_ss_hot_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (32.81 mV, at most 100) x_ss_hot_rclo pdcase=3; 4 values from 29.418 to 32.81; hold_wake met (0.5976 us, at most 2) x_ss_hot_rclo pdcase=1; 3 values from 0.58998 to 0.59761; hold_iout met (0.002873 uA, at most 1) x_ss_hot_rclo pdcase=2; 2 values from 0.0010177 to 0.0028734 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.007013 | ipd met (0.007013 uA, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 19.16, high_mv 50.22 | swing_low met (19.16 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (50.22 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.3344, icore_ua 13.26 | startup met (0.3344 us, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 73.9..76.12 (sigma 0.588, mismatch samples), ugf_mhz 18.06..19.78 (sigma 0.497, mismatch samples) | dc_gain met (73.9 dB, at least 70) x_ff_hot_lv_rclo sample 13; 30 values from 73.902 to 76.124; ugf met (18.06 MHz, at least 8) x_ff_hot_lv_rclo sample 21; 30 values from 18.064 to 19.782; dc_gain_cm0 met (74.86 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (19.93 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 62.25..64.73 (sigma 0.649, mismatch samples) | phase_margin met (62.25 deg, at least 55) x_ff_hot_lv_rclo sample 7; 30 values from 62.249 to 64.728 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.5003, hold_err_mv 17.96 | wake met (0.5003 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.5003 us, at most 1) x_ff_hot_lv_rclo; wake_mc met (0.5318 us, at most 2) x_ff_hot_lv_rclo sample 25; 30 values from 0.4959 to 0.53176; hold_plate met (0 mV, at most 300) x_ff_hot_lv_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (18.19 mV, at most 100) x_ff_hot_lv_rclo pdcase=3; 4 values from 17.958 to 18.194; hold_wake met (0.5006 us, at most 2) x_ff_hot_lv_rclo pdcase=2; 3 values from 0.49919 to 0.50061; hold_iout met (0.09689 uA, at most 1) x_ff_hot_lv_rclo pdcase=2; 2 values from 0.028361 to 0.096888 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2682 | ipd met (0.2682 uA, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 22.91, high_mv 39.53 | swing_low met (22.91 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (39.53 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.1038, icore_ua 11.37 | startup met (0.1038 us, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 72.98..75.09 (sigma 0.571, mismatch samples), ugf_mhz 11.17..12.72 (sigma 0.438, mismatch samples) | dc_gain met (72.98 dB, at least 70) x_ff_hot_lv_rchi sample 13; 30 values from 72.982 to 75.091; ugf met (11.17 MHz, at least 8) x_ff_hot_lv_rchi sample 21; 30 values from 11.168 to 12.721; dc_gain_cm0 met (74.39 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.86 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 79.34..82.17 (sigma 0.735, mismatch samples) | phase_margin met (79.35 deg, at least 55) x_ff_hot_lv_rchi sample 7; 30 values from 79.345 to 82.174 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.3683, hold_err_mv 15.69 | wake met (0.3683 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.3683 us, at most 1) x_ff_hot_lv_rchi; wake_mc met (0.3718 us, at most 2) x_ff_hot_lv_rchi sample 3; 30 values from 0.31651 to 0.37176; hold_plate met (0 mV, at most 300) x_ff_hot_lv_rchi pdcase=0; 4 values from 0 to 0; hold_drift met (15.69 mV, at most 100) x_ff_hot_lv_rchi pdcase=1; 4 values from 15.597 to 15.686; hold_wake met (0.3684 us, at most 2) x_ff_hot_lv_rchi pdcase=2; 3 values from 0.32536 to 0.36842; hold_iout met (0.09689 uA, at most 1) x_ff_hot_lv_rchi pdcase=2; 2 values from 0.028361 to 0.096888 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2783 | ipd met (0.2783 uA, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.85, high_mv 36.66 | swing_low met (19.85 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (36.66 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.3772, icore_ua 8.111 | startup met (0.3772 us, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 78.64..83.21 (sigma 1.26, mismatch samples), ugf_mhz 10.45..12.32 (sigma 0.533, mismatch samples) | dc_gain met (78.64 dB, at least 70) x_ff_cold_lv_rchi sample 24; 30 values from 78.637 to 83.211; ugf met (10.45 MHz, at least 8) x_ff_cold_lv_rchi sample 21; 30 values from 10.446 to 12.325; dc_gain_cm0 met (81.89 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.71 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 80.05..84.4 (sigma 0.991, mismatch samples) | phase_margin met (80.05 deg, at least 55) x_ff_cold_lv_rchi sample 7; 30 values from 80.052 to 84.398 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.5155, hold_err_mv 10.89 | wake met (0.5155 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.5155 us, at most 1) x_ff_cold_lv_rchi; wake_mc met (0.5448 us, at most 2) x_ff_cold_lv_rchi sample 14; 30 values from 0.50509 to 0.54478; hold_plate met (0 mV, at most 300) x_ff_cold_lv_rchi pdcase=0; 4 values from 0 to 0; hold_drift met (12.09 mV, at most 100) x_ff_cold_lv_rchi pdcase=3; 4 values from 10.895 to 12.095; hold_wake met (0.5157 us, at most 2) x_ff_cold_lv_rchi pdcase=2; 3 values from 0.48749 to 0.51572; hold_iout met (6.093e-05 uA, at most 1) x_ff_cold_lv_rchi pdcase=2; 2 values from 4.0338e-05 to 6.0931e-05 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua 0.03284 | ipd met (0.03284 uA, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.208, high_mv 24.95 | swing_low met (9.208 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (24.95 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
 
