@@ -13,7 +13,7 @@ instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
 - Inputs at 0.5 V, fed through 1 kOhm. In a buffer OUT feeds INN through 1 kOhm.
 - PD is fed through 1 kOhm, with 1 ns edges between 0 and `{vdd}`.
 - Every control block starts with `set num_threads=1`. signoff adds `reltol=1e-4` to every run.
-- Transients cap the step with tmax (20 ns in wake and burst, 50 ns elsewhere). The corners of
+- Transients cap the step with tmax (20 ns in burst; in wake 100 ns where the circuit sits still and 20 ns from trains of breakpoints where it moves; 50 ns elsewhere). The corners of
   the PWL sources are breakpoints, and these resolve the edges (design review R11).
 - Each deck saves only the vectors that it reads.
 - Stale values: a failed `meas` keeps its old value. No figure here rests on a `meas` that can
@@ -178,7 +178,11 @@ Prints:
    wakes (OUT left at the load's VDD/2) or settles at a wrong level fails. The project row wake_mc
    reads it over 30 samples at every corner; the specification's row wake reads wake_us.
 No meas here can fail: the settling search is vector arithmetic, and the meas read at fixed times
-inside the run. tmax 20 ns; the PWL corners are breakpoints that resolve the edges (R11).
+inside the run. Step: tmax 100 ns, and at most 20 ns from trains of breakpoints (bench PULSE sources
+with nothing on them) over PD's rise, the drive's two switchings and the whole wake-up window; the
+PWL corners are breakpoints that resolve the edges (R11). Against 20 ns throughout: held voltages and
+plates within 0.1 mV, wake_self_us within 4 ns, wake_us 6 ns at tt and 31 ns at ff_hot (OUT settles
+0.09 mV from the band's edge there), in 42% of the time (design notes, entry 41).
 ```
 
 ### iqout

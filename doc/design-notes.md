@@ -298,3 +298,11 @@ benches average with `integ`.
     Removing or resizing SWO2 moved which samples broke (it changes the matrix), which first looked like
     a model-bin fault of the 5 um lvt PMOS fingers. Fix: the loop bench runs KLU (.options klu); all 30
     samples give 60.1-63.9 deg there. SWO2 stays at four 10 um fingers (as tall as the switch row).
+41. **CI over its 20 minutes: 1476 s** (clean clone of 6700ee2, empty HOME; the configuration
+    sciburst's spec checks alone 1184 s). Cause: the bench wake's 175 runs (150 of them wake_mc's
+    samples, 20 the held-plate cases) at a 20 ns step over 116 us, about 16 s each alone and 30-40 s
+    each with eight at once on this machine (eight runs together took 40 s, four 23 s, one 16 s).
+    Fix: the wake deck steps at most 100 ns where the circuit sits still and at most 20 ns, from
+    trains of breakpoints, over PD's rise, the drive's switchings and the whole wake-up window: 8.3 s
+    alone against 19.8 s, with the same figures within the simulator's tolerance (doc/benches.md,
+    wake).

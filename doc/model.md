@@ -24,7 +24,7 @@ one after the other, in `$SIGNOFF_DIR`.
 | `bias_step` | all five leaves as a buffer, rated load; a bench switch puts 500 kOhm across the bias resistor at 3 us and takes it off at 6 us | K: OUT's error over the excess of the vbp diodes' current in each step's tail, at the two bias currents (up and down agree within 2% at every corner, model bench, extracted, third round) |
 | `res_noise` | RZN alone, fed by a noiseless current | that res_high_po makes thermal noise in `.noise`: its density over (4kTR)^0.5 (1.000 at every corner) |
 | `noise` | the extraction, open loop as in the bench ac, the bench's resistors noiseless | the input-referred density from `.noise` |
-| `amp_wake` | the extraction, the bench wake's set-up (5 ns step in place of 20 ns) | the transistors' OUT from PD's fall, and the plates' voltage over OUT at the release (the held charge) |
+| `amp_wake` | the extraction, the bench wake's set-up (5 ns step in place of 20 ns) | the transistors' OUT from PD's fall, and the plates' voltage over their bottom plates co (on VSS in power-down, on OUT once the OUT-side gate closes) at the release (the held charge) |
 
 ## The equations
 
