@@ -8,8 +8,9 @@ chip that is powered in bursts; its main figure is the wake-up from power-down t
 - Pins: `VDD VSS INP INN OUT PD`. PD is an active-high 1.8 V logic pin; the bias is internal.
 - Supply 1.62-1.98 V, -40 to 85 C; input common mode from ground to 0.5 V; rated load 10 kOhm to
   mid-supply in parallel with 5 pF.
-- While PD is high the output is high-impedance and every internal node is tied to a rail, except the
-  isolated plates of the two Miller capacitors, which keep their charge.
+- While PD is high the output is high-impedance (another circuit may drive it anywhere from VSS to
+  VDD) and every internal node is tied to a rail, except the isolated plates of the two Miller
+  capacitors, which keep their charge; the caps' bottom plates are tied to VSS, not left on OUT.
 
 ```
             PD --[pdsw: PD buffer, early phase pde/pdeb, late phase pdl/pdlb, ties of the inter-block nets]
@@ -17,7 +18,7 @@ chip that is powered in bursts; its main figure is the wake-up from power-down t
    [bias: beta multiplier on inner nets, res_high_po, latched start-up; vbp, vbn from unit diodes] -+
  INP --+   [inpair: PMOS lvt pair,   dp  [summing: folded cascode, gp    [output: MP, MN;          OUT
  INN --+    PMOS tail]  -----------> dn   NMOS cascode mirror, ------->   per gate: Rz, switch, --->
-                                          floating class-AB pair    gn    Cc to OUT]
+                                          floating class-AB pair    gn    Cc; OUT-side gate]
                                           MB1/MB2 + translinear    ---->
                                           stacks]
 ```
@@ -28,55 +29,49 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit f25e95e with an empty
-HOME (CI=true, 8 cores, 540 s), which runs `signoff run` on both configurations: every bench
-simulates the extracted netlist of the drawn cell (Magic extraction with its wiring capacitance; the
-schematic is used for LVS, and the command benches model and iqout run the leaves' schematics with
-the extraction's capacitance added). Its verdicts: SIGNOFF PASS for `signoff/sciburst.toml` (16 of
-16 rows met, both planted circuit faults caught) and for `signoff/sciburst_core.toml` (DRC, LVS,
-the drawn cell's phase margin over 30 samples at four corners, the layout fault caught).
-"tt" is the typical corner (1.8 V, 27 C); "nominal worst" is the worst of the five corners (tt,
-ss_hot, ss_cold, ff_hot, ff_cold) without mismatch; "worst sample" is the worst of the 30 fixed-seed
-mismatch samples that the row holds at each of its corners. The nominal figures of the three sampled
-locked rows are the same run's decks with the mismatch switch off (ngspice, outside signoff).
+Every figure in this table comes from one run: `.ci/run` on a clean clone of commit 3779dd6 with an
+empty HOME (CI=true, 8 cores, 1134 s), which runs `make test`: pytest, then `signoff run` on both
+configurations. Every bench there simulates Magic's extraction of the drawn cell (wiring
+capacitance; the schematic serves LVS; the command benches model and iqout run the leaves'
+schematics with the extraction's capacitance added, which signoff labels "on the schematic").
+Verdicts: SIGNOFF PASS for `signoff/sciburst.toml` (20 of 20 rows met, both planted circuit faults
+caught) and for `signoff/sciburst_core.toml` (DRC, LVS, the drawn cell's phase margin, the layout
+fault caught). Corners: tt (1.8 V, 27 C), ss_hot and ss_cold (1.62 V, 85 and -40 C, res and cap
+high), ff_hot and ff_cold (1.98 V, 85 and -40 C, res and cap low). "Worst" is signoff's worst value
+over all the row's runs; a row with samples holds 30 fixed-seed mismatch samples at each corner.
 
-| row | limit | tt | nominal worst (corner) | worst sample (corner; sigma there) | status |
-|---|---|---|---|---|---|
-| dc_gain: open-loop gain, rated load, OUT at VDD/2 | at least 70 dB | 87.1 dB | 78.0 dB (ff_hot) | 76.5 dB (ff_hot; 0.73 dB) | met |
-| ugf: unity-gain frequency | at least 8 MHz | 15.8 MHz | 10.3 MHz (ss_cold) | 9.43 MHz (ss_cold; 0.44 MHz) | met |
-| phase_margin: unity-gain buffer | at least 55 deg | 73.8 deg | 61.0 deg (ff_hot) | 59.1 deg (ff_cold; 1.22 deg) | met |
-| swing_low at 1.62 V (gain -1, 100 kOhm) | at most 150 mV | 12.7 mV | 23.1 mV (ff_hot) | - | met |
-| swing_high at 1.62 V | at most 150 mV | 35.6 mV | 45.9 mV (ss_hot) | - | met |
-| wake: PD fall to 0.1% of 0.5 V | at most 2 us | 0.454 us | 0.483 us (ss_hot) | - | met |
-| wake_stretch | at most 1 us | 0.454 us | 0.483 us (ss_hot) | - | met (stretch) |
-| iq at tt, 30 mismatch samples | at most 260 uA | 218.8-238.0 uA | - | 238.0 uA (tt) | met |
-| ipd at ff_hot | at most 1 uA | - | 0.301 uA (ff_hot) | - | met |
-| offset_stretch: sigma of 30 samples at tt | at most 3 mV | 2.95 mV | - | - | met (stretch) |
-| function_tt, function: burst cycle, failed checks | 0 | 0 | 0 (every corner) | - | met |
-| startup: bias within 5% of final | at most 1 us | 0.283 us | 0.334 us (ss_cold) | - | met |
-| model_wake: model against transistors | at most 15% | 5.56% | 6.87% (ss_hot) | - | met (signoff labels it "on the schematic": the model's leaves have no layout) |
-| dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 87.3 dB | 77.9 dB (ff_hot) | - | met |
-| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 17.2 MHz | 11.5 MHz (ss_cold) | - | met |
-| iq_out (project row): output pair's quiescent current, 1.62 and 1.98 V | 40 to 160 uA | 74.0 / 89.7 uA | 41.7 uA (ss_cold, 1.62 V); 132.1 uA (ff_hot, 1.98 V) | - | met |
-| wake_mc (project row): wake against each sample's own output, 30 samples a corner | at most 2 us | 0.443-0.472 us | - | 0.513 us (ss_hot) | met |
+| row | limit | tt | worst (where) |
+|---|---|---|---|
+| dc_gain: open-loop gain, rated load, OUT at VDD/2, 30 samples a corner | at least 70 dB | 85.8-88.0 dB | 76.8 dB (ff_hot sample 13; sigma 0.54 dB there) |
+| ugf: unity-gain frequency, 30 samples a corner | at least 8 MHz | 14.4-16.4 MHz | 9.58 MHz (ss_cold sample 14; sigma 0.47 MHz) |
+| phase_margin: unity-gain buffer, rated load, 30 samples a corner | at least 55 deg | 71.7-75.2 deg | 60.8 deg (ff_cold sample 7; sigma 1.14 deg) |
+| swing_low at 1.62 V (gain -1, 100 kOhm) | at most 150 mV | 12.5 mV | 22.9 mV (ff_hot) |
+| swing_high at 1.62 V | at most 150 mV | 35.6 mV | 45.9 mV (ss_hot) |
+| wake: PD's fall to OUT within 0.1% of 0.5 V | at most 2 us | 0.443 us | 0.479 us (ss_cold) |
+| wake_stretch | at most 1 us | 0.443 us | 0.479 us (ss_cold), met |
+| iq: 30 samples at tt | at most 260 uA | 221.3-238.2 uA | 238.2 uA (tt sample 10) |
+| ipd at ff_hot | at most 1 uA | - | 0.277 uA (ff_hot) |
+| offset_stretch: sigma of 30 samples at tt | at most 3 mV | 2.90 mV | 2.90 mV, met |
+| function_tt, function: burst cycle, failed checks | 0 | 0 | 0 (every corner) |
+| startup: bias within 5% of its final current | at most 1 us | 0.298 us | 0.323 us (ff_cold) |
+| model_wake: model against transistors | at most 15% | 4.71% | 8.17% (ff_hot) |
+| dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 87.3 dB | 77.9 dB (ff_hot) |
+| ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 16.7 MHz | 11.6 MHz (ss_cold) |
+| iq_out (project row): output pair's quiescent current, 1.62 and 1.98 V | 40 to 160 uA | 74.0 / 89.7 uA | 41.7 uA (ss_cold, 1.62 V); 132.1 uA (ff_hot, 1.98 V) |
+| wake_mc (project row): wake against each sample's own output, 30 samples a corner | at most 2 us | 0.427-0.465 us | 0.504 us (ss_cold sample 14) |
+| hold_plate (project row): a held plate beyond a rail in power-down; OUT on the rated load, driven to VDD or VSS through 100 ohm, or on 5 pF alone | at most 300 mV | 0 | 0 (every corner and case) |
+| hold_drift (project row): change of each Miller cap's held voltage, same four cases | at most 100 mV | 17.7-18.3 mV | 42.2 mV (ff_hot, rated load) |
+| hold_wake (project row): wake after OUT was driven or left on 5 pF alone | at most 2 us | 0.419-0.443 us | 0.479 us (ss_cold, OUT driven to VDD) |
+| hold_iout (project row): abs(I(OUT)) with OUT driven, ff_hot | at most 1 uA | - | 0.105 uA (OUT driven to VSS) |
+| phase_margin_drawn (`sciburst_core`): 30 samples at tt, ss_cold, ff_hot and the crossing ss, 1.62 V, -40 C, res and cap low | at least 55 deg | 71.7-75.2 deg | 59.99 deg (the crossing, sample 7; mean 61.6, sigma 0.73) |
 
-The drawn cell (`signoff/sciburst_core.toml`, same run): 495.4 um wide and 131.3 um tall, 65066 um2
-(signoff's figure sciburst.area_um2), wiring capacitance 3022 fF; zero DRC errors in Magic and in
-KLayout, LVS matched; phase margin over 30 samples: 59.3 deg worst at ff_hot (mean 61.1, sigma 0.86),
-61.2 deg worst at the crossing ss, 1.62 V, -40 C, res and cap low (mean 62.5, sigma 0.65).
-
-The planted faults of that run: startup_left_on (the start-up kick's gate wired to VDD, in the bias
-schematic and in `layout/bias.tcl`) fails spec:startup at every corner; tail_half_width (the input
-pair's tail source drawn at half its width, schematic and layout) fails spec:ugf;
-pair_drain_via_missing (a missing via on a pair finger's drain in `layout/inpair.tcl`) fails LVS.
-
-The crossings beyond the five corners (`make crossings VIEW=extracted`, outside CI, at f069f92, the
-circuit of the run above but for the summing block's unused vbn pin, taken out since; `doc/crossings.md`): every run completed and every row met, the sampled
-rows over 30 samples at each crossing. The thinnest there: wake 0.604 us at ss, 1.62 V, 85 C, res
-and cap low.
-
-`signoff/pending` holds no row of the specification. It lists two open items of the plan: the held
-plates with OUT driven in power-down (design review M5), and the cascodes' headroom at ff_hot.
+The drawn cell: 495.4 x 131.3 um, 65066 um2 (signoff's sciburst.area_um2), 3067 fF of wiring
+capacitance, zero DRC errors in Magic and KLayout, LVS matched (same run). Beyond the five corners:
+`doc/crossings.md` (five crossings, extracted). Open items: `signoff/pending`, printed by CI; it
+holds no row of the specification that is built and missed, and lists the parts of the plan not yet
+built (the second cell sciburst_rri, the compact floorplan, the fourth review's D1, D3 and D4, and
+the cascodes' headroom at ff_hot). Design history: `doc/design-notes.md`; the review findings and
+what covers each: `doc/design_review.rst`.
 
 ## Running it
 
@@ -92,7 +87,7 @@ pytest, then `signoff run` on every configuration in `signoff/`):
     make test
 
 Outside CI, each block's shortest bench at the crossings, written to `doc/crossings.md`, and the
-datasheet's plots (`doc/plots/`, from simulations of the extraction; installs matplotlib):
+datasheet's plots (`doc/plots/`, from simulations of the extraction; needs matplotlib, which it does not install):
 
     make crossings                  # schematic
     make crossings VIEW=extracted   # the drawn cell's extraction

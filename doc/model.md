@@ -63,13 +63,14 @@ forms that missed are in design notes entry 20.
 ## What it matches and what it does not
 
 The figures of the model bench at every corner, and the row model_wake, are in the datasheet
-(`doc/datasheet.md`), from the CI run of f25e95e: wake_err_pct 5.56% (tt), 6.87% (ss_hot), 4.05%
-(ss_cold), 6.25% (ff_hot), 3.15% (ff_cold); the model settles 3-7% early at every corner. Where the
+(`doc/datasheet.md`), from the CI run of 3779dd6: wake_err_pct 4.71% (tt), 6.16% (ss_hot), 3.80%
+(ss_cold), 8.17% (ff_hot), 2.42% (ff_cold); the model settles 2-8% early at every corner. Where the
 model is not the amplifier (same run; the small-signal comparison against the ac and loop benches'
-nominal figures from that run's decks with the mismatch switch off):
+30 mismatch samples at each corner):
 
-- Its small-signal part: its DC gain reads 1.7 to 4.3 dB high, its unity-gain frequency 9.5% low to
-  4.9% high, and its phase margin 88-91 deg where the loop bench reads 61-82 deg. The two-pole form
+- Its small-signal part: its DC gain reads 0.8 to 5.3 dB above the samples, its unity-gain
+  frequency lies inside their range at four corners and 0.5% under it at ss_hot, and its phase
+  margin reads 89-92 deg where the loop bench reads 61-83 deg. The two-pole form
   with a left-half-plane zero (Rz above 1/Gm2) leaves out the folded cascode's and the class-AB
   control's own poles, and gives each gate's Rz one mean value.
 - In the wake-up, at ff_hot the transistors overshoot by about 40 mV as they recover from their
