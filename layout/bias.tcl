@@ -1,4 +1,5 @@
-# sciburst_bias: layout of the bias leaf (schematic xschem/bias.sch, netlist build/netlist/bias.spice).
+# sciburst_bias: the bias leaf's layout.
+# Schematic xschem/bias.sch, netlist build/netlist/bias.spice.
 # Run in the layout folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl
 # Writes sciburst_bias.mag and its generated device subcells into the current directory.

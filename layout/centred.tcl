@@ -1,4 +1,5 @@
-# Drawing procs shared by layout/inpair.tcl and layout/summing.tcl (sourced after the cell is loaded;
+# Drawing procs for the centred blocks.
+# Shared by layout/inpair.tcl and layout/summing.tcl (sourced after the cell is loaded;
 # draws nothing itself). Coordinates are in um; the caller's origin offset (ox, oy), zero unless the
 # caller sets it, is added to every shape and placement. Devices are placed by the centre of their
 # diffusion; `cell` is the caller's cell.

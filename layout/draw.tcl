@@ -1,4 +1,5 @@
-# Drawing procs and terminal readers shared by layout/bias.tcl and layout/pdsw.tcl (sourced by
+# Drawing procs and terminal readers.
+# Shared by layout/bias.tcl and layout/pdsw.tcl (sourced by
 # both after the cell is loaded; draws nothing itself): rectangles and vias snapped to the grid,
 # placement of the kit's generated devices, and the devices' metal1 terminals, read from each
 # generated subcell, grouped into connected shapes and moved into the calling cell (um).

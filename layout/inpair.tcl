@@ -1,4 +1,5 @@
-# sciburst_inpair: input pair M1/M2 (pfet_01v8_lvt 40/1, nf 4) and tail MT (64/2, nf 8).
+# sciburst_inpair: the input pair's layout.
+# M1/M2 (pfet_01v8_lvt 40/1, nf 4) and tail MT (64/2, nf 8).
 # Schematic: xschem/inpair.sch.  Run in the output folder with the kit's magicrc:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/inpair.tcl
 # Matching: M1/M2 as a 2 x 4 common centroid of 10/1 fingers,

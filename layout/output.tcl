@@ -1,4 +1,5 @@
-# sciburst_output: the class-AB output stage's layout (schematic xschem/output.sch).
+# sciburst_output: the output stage's layout.
+# Schematic xschem/output.sch.
 # MP, MN, nulling resistors RZP/RZN, Miller switches SWP1/SWP2/SWN, Miller caps CCP/CCN, the
 # OUT-side gate SWO1/SWO2 with its tie MTCO, and the summing leaf's translinear diodes MD1/MD3,
 # each drawn at the end of its partner's array (MP's n-well ring, MN's p-tap ring).

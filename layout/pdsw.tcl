@@ -1,4 +1,5 @@
-# sciburst_pdsw: layout of the power-down leaf (schematic xschem/pdsw.sch, netlist build/netlist/pdsw.spice).
+# sciburst_pdsw: the power-down leaf's layout.
+# Schematic xschem/pdsw.sch, netlist build/netlist/pdsw.spice.
 # Run in the layout folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdsw.tcl
 # Writes sciburst_pdsw.mag and its generated device subcells into the current directory.

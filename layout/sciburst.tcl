@@ -1,6 +1,7 @@
-# Sciburst top cell: places the five layout blocks in one row and wires them through a channel
-# above the row. Hand-written Magic Tcl; run by `make layout` in build/layout after the blocks'
-# scripts, which leave sciburst_BLOCK.mag there.
+# sciburst: the top cell's layout.
+# Places the five layout blocks in one row and wires them through a channel above the row.
+# Hand-written Magic Tcl; run by `make layout` in build/layout after the blocks' scripts, which
+# leave sciburst_BLOCK.mag there.
 #
 # Block interface (each block script keeps to it): lower-left corner at (0,0); every port a metal2
 # pin whose upper edge is the block's top edge, labelled with the port's name; the internal nets

@@ -1,4 +1,5 @@
-# sciburst_summing: the folded-cascode summing stage with the class-AB bias of the output
+# sciburst_summing: the summing stage's layout.
+# The folded-cascode summing stage with the class-AB bias of the output
 # (schematic xschem/summing.sch) but for the translinear diodes MD1 and MD3, which the output block
 # draws at the ends of MP's and MN's arrays, in their rings; their nets sp1 and sn1 are ports here.
 # Run in the output folder with the kit's magicrc:
