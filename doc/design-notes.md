@@ -277,7 +277,10 @@ benches average with `integ`.
     pfet_01v8_lvt, W=40 L=1, late phase, opened with the gate-side switches) and tied to VSS by MTCO
     (nfet_01v8 W=1 L=0.35, early phase) in power-down. The gate adds about 130 ohm in series with both
     caps at OUT = 0.5 V (1.8 kOhm at most, near 1 V at ss_cold); loop phase margin moved by less than
-    1 deg (schematic, ff_hot 64.4 -> 63.9).
+    1 deg (schematic, ff_hot 64.4 -> 63.9). Rz with the gate: at the quiescent point the gate is
+    73-222 ohm over the five corners (schematic .op), 2-5% of RZP's 4.2 kOhm, so RZP (L=9) and RZN
+    (L=27) stay; with SWP2 at W=40 (entry 39) the CI run of 3779dd6 reads phase margin 60.8 deg worst
+    of 150 samples, ugf 9.58 MHz, and 59.99 deg at the crossing ss, 1.62 V, -40 C, res and cap low.
 39. **Held voltage moved 115 mV at ff_hot on entering power-down** (row hold_drift, wake bench,
     extracted, 7103ee2 with SWP2 W=80). Not leakage: the plate stayed within 1 mV over the 100 us. Three
     steps as PD rises (node by node, scratch run at 0.05 ns): +38 mV as the late phase opens SWP1/SWP2
