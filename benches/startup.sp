@@ -5,6 +5,15 @@
 * whole run); doc/benches.md, startup.
 .include netlist/sciburst.spice
 
+* Time step: at most 100 ns, and at most 20 ns from trains of breakpoints (bench sources with nothing
+* on them; each pulse's four corners 20 ns apart) where the figures are read: copy A's sleep at 1 us
+* (0.99-1.35 us) and the whole window after the event (99.99-104 us). Against 20 ns throughout (ss_cold,
+* extracted, scratch run): settle_us 0.3206 against 0.3226 us (the band exit is read at the next
+* sample, so within one 20 ns step), kick_release_pct, the phase gaps and the final currents the same
+* to 0.01, in 57% of the time.
+Vbs bs 0 PULSE(0 1 0.99u 20n 20n 20n 60n 6)
+Vbw bw 0 PULSE(0 1 99.99u 20n 20n 20n 60n 68)
+
 * copy A: wake from power-down
 VDDA vdda 0 {vdd}
 VPDA pda_s 0 PWL(0 0 1u 0 1.001u {vdd} 100u {vdd} 100.001u 0)
@@ -47,7 +56,7 @@ set num_threads=1
 save v(vdda) v(xa.xbias.vbq) v(xa.pde) v(xa.pdeb) v(xa.pdl) v(xa.pdlb) v(xa.xbias.kg)
 save v(xa.xbias.nr) v(xa.xbias.nrb) v(xb.xbias.nr) v(xb.xbias.nrb) v(xc.xbias.nr) v(xc.xbias.nrb)
 save v(xa.xbias.det) v(xb.xbias.kg) v(xb.xbias.det)
-tran 10n 104u 0 20n
+tran 10n 104u 0 100n
 let tev = 100e-6
 let tend = 104e-6
 * the supply, read from copy A's source (control lines take no parameters)

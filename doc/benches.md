@@ -13,7 +13,7 @@ instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
 - Inputs at 0.5 V, fed through 1 kOhm. In a buffer OUT feeds INN through 1 kOhm.
 - PD is fed through 1 kOhm, with 1 ns edges between 0 and `{vdd}`.
 - Every control block starts with `set num_threads=1`. signoff adds `reltol=1e-4` to every run.
-- Transients cap the step with tmax (20 ns in burst; in wake 100 ns where the circuit sits still and 20 ns from trains of breakpoints where it moves; 50 ns elsewhere). The corners of
+- Transients cap the step with tmax (20 ns in burst; in wake and startup 100 ns, with at most 20 ns from trains of breakpoints where the circuit moves and where the figures are read; 50 ns elsewhere). The corners of
   the PWL sources are breakpoints, and these resolve the edges (design review R11).
 - Each deck saves only the vectors that it reads.
 - Stale values: a failed `meas` keeps its old value. No figure here rests on a `meas` that can
@@ -46,8 +46,8 @@ instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
 in `$SIGNOFF_NETLIST`. It runs its block decks (`model/decks/`) and the whole amplifier's wake-up
 itself, and prints the model's figures (`model_*`), the noise estimate (`noise_*`), `thd_1khz_db`
 (gates nothing), `wake_tr_us`, `wake_model_us` and `wake_err_pct`, the row model_wake. Its wake-up
-run (`amp_wake`) is the bench wake's set-up with a 5 ns step in place of 20 ns, so `wake_tr_us`
-reads a few ns off `wake.wake_us`. Any failed run, missing or garbled record, or a netlist
+run (`amp_wake`) is the bench wake's set-up with a 5 ns step in place of the wake deck's (at most
+20 ns in its wake-up window), so `wake_tr_us` reads a few ns off `wake.wake_us`. Any failed run, missing or garbled record, or a netlist
 without the extraction's capacitance ends it with exit 1. Set-up of each deck and the equations:
 `doc/model.md`. It also writes `wake_compare.csv` (OUT of the transistors and the model from PD's
 fall), which the datasheet's plot reads.
@@ -294,7 +294,8 @@ change on the drawing of ce32892: settle_us 0.259 us clean; 4 us, core current 4
 Figures (time from the event at 100 us: PD's fall for A, the end of the ramp for B):
 
 - `settle_us`: the larger of A's and B's time until the bias core current reaches and stays within
-  5% of its final value (last sample outside the band, then the next sample; tmax 20 ns). The core
+  5% of its final value (last sample outside the band, then the next sample; samples at most 20 ns
+  apart after the event, from a train of breakpoints, with tmax 100 ns elsewhere). The core
   current is read from node voltages: across the bias resistor R1 (`xbias.nr` - `xbias.nrb`) over
   its 7.88 kOhm nominal. Printed as the run's remaining length (4 us) instead unless
   `kick_drive_mv` < 100, `final_match_pct` < 1 and C's current lies within 5..20 uA (2x of the
@@ -462,4 +463,4 @@ band re-centred on 0.49904 V in a scratch copy of the wake deck:
 | 5 ns | 0.1277 | 12.0 s |
 | 2 ns | 0.1277 | 26.6 s |
 
-So 20 ns reads about 1% long. The deck keeps 20 ns (R11).
+So 20 ns reads about 1% long. The deck keeps at most 20 ns over the wake-up window (R11).

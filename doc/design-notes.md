@@ -309,3 +309,9 @@ benches average with `integ`.
     trains of breakpoints, over PD's rise, the drive's switchings and the whole wake-up window: 8.3 s
     alone against 19.8 s, with the same figures within the simulator's tolerance (doc/benches.md,
     wake).
+    The clean-clone CI of 7043844 (the same circuit and benches as 3779dd6) took 1209 s, 9 s over;
+    the machine's load varies (eight runs at once each took 2.5x their time alone). The bench startup
+    (three copies of the cell over 104 us, about 85 s a run with two at once) got the same step
+    control: at most 100 ns, and 20 ns breakpoint trains over copy A's sleep and the whole window
+    after the event: 48 s against 85 s at ss_cold, settle_us within one 20 ns sample (0.3206 against
+    0.3226 us), kick_release_pct and the phase gaps the same.
