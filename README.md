@@ -29,8 +29,8 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every figure in this table comes from one run: `.ci/run` on a clean clone of commit 3779dd6 with an
-empty HOME (CI=true, 8 cores, 1134 s), which runs `make test`: pytest, then `signoff run` on both
+Every figure in this table comes from one run: `.ci/run` on a clean clone of commit f879859 with an
+empty HOME (CI=true, 8 cores, 961 s), which runs `make test`: pytest, then `signoff run` on both
 configurations. Every bench there simulates Magic's extraction of the drawn cell (wiring
 capacitance; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added, which signoff labels "on the schematic").
@@ -53,7 +53,7 @@ over all the row's runs; a row with samples holds 30 fixed-seed mismatch samples
 | ipd at ff_hot | at most 1 uA | - | 0.277 uA (ff_hot) |
 | offset_stretch: sigma of 30 samples at tt | at most 3 mV | 2.90 mV | 2.90 mV, met |
 | function_tt, function: burst cycle, failed checks | 0 | 0 | 0 (every corner) |
-| startup: bias within 5% of its final current | at most 1 us | 0.298 us | 0.323 us (ff_cold) |
+| startup: bias within 5% of its final current | at most 1 us | 0.289 us | 0.321 us (ss_cold) |
 | model_wake: model against transistors | at most 15% | 4.71% | 8.17% (ff_hot) |
 | dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 87.3 dB | 77.9 dB (ff_hot) |
 | ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 16.7 MHz | 11.6 MHz (ss_cold) |

@@ -8,14 +8,14 @@ it in power-down, where it draws a fraction of a microamp, and on PD's fall it m
 corners (row wake, CI run below), and at most 0.504 us over 30 mismatch samples a corner (row
 wake_mc), against a limit of 2 us (stretch goal 1 us).
 
-Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit 3779dd6
-with an empty HOME (1134 s on 8 cores), which runs `signoff run` on `signoff/sciburst.toml` and
+Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit f879859
+with an empty HOME (961 s on 8 cores), which runs `signoff run` on `signoff/sciburst.toml` and
 `signoff/sciburst_core.toml`: every bench there simulates Magic's extraction of the drawn cell
 (capacitance only; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
 met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
 corner), the three planted faults caught. The plots (below) were made at 9edab8a, whose circuit and
-drawing are those of 3779dd6 (`doc/plots/plots.md` names each plot's runs).
+drawing are those of f879859 (`doc/plots/plots.md` names each plot's runs).
 
 ## Pins
 
@@ -134,7 +134,7 @@ extraction except model_wake and iq_out (below).
 | ipd: PD high, rated load | at most 1 uA | - | 0.277 uA (ff_hot) |
 | offset_stretch (stretch): untrimmed offset sigma, 30 samples | at most 3 mV | 2.90 mV | - |
 | function_tt / function: burst cycle, failed checks | 0 | 0 | 0 (every corner) |
-| startup: bias within 5% of its final current | at most 1 us | 0.298 us | 0.323 us (ff_cold) |
+| startup: bias within 5% of its final current | at most 1 us | 0.289 us | 0.321 us (ss_cold) |
 | model_wake: model against transistors, wake-up time | at most 15% | 4.71% | 8.17% (ff_hot) |
 | dc_gain_cm0 (project row): inputs at 0 V | at least 70 dB | 87.3 dB | 77.9 dB (ff_hot) |
 | ugf_cm0 (project row): inputs at 0 V | at least 8 MHz | 16.7 MHz | 11.6 MHz (ss_cold) |

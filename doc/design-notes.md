@@ -315,3 +315,6 @@ benches average with `integ`.
     control: at most 100 ns, and 20 ns breakpoint trains over copy A's sleep and the whole window
     after the event: 48 s against 85 s at ss_cold, settle_us within one 20 ns sample (0.3206 against
     0.3226 us), kick_release_pct and the phase gaps the same.
+    Clean-clone CI of f879859 with both step changes: 961 s, SIGNOFF PASS on both configurations
+    (spec checks 754 s, faults 117 s), the same figures as the run of 3779dd6 but for startup
+    (0.321 us worst, at ss_cold, against 0.323 us at ff_cold).
