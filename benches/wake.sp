@@ -133,22 +133,9 @@ meas tran m_cp_min min v(xdut.xout.cp) from=10.1u to=109.99u
 meas tran m_cn_max max v(xdut.xout.cn) from=10.1u to=109.99u
 meas tran m_cn_min min v(xdut.xout.cn) from=10.1u to=109.99u
 meas tran m_vdd find v(vdd) at=50u
-let plate_max_v = m_cp_max
-if m_cn_max gt plate_max_v
-  let plate_max_v = m_cn_max
-end
-let plate_min_v = m_cp_min
-if m_cn_min lt plate_min_v
-  let plate_min_v = m_cn_min
-end
-let plate_over_mv = 0
-if (plate_max_v - m_vdd) gt plate_over_mv
-  let plate_over_mv = plate_max_v - m_vdd
-end
-if (0 - plate_min_v) gt plate_over_mv
-  let plate_over_mv = 0 - plate_min_v
-end
-let plate_over_mv = plate_over_mv*1000
+let plate_max_v = max(m_cp_max, m_cn_max)
+let plate_min_v = min(m_cp_min, m_cn_min)
+let plate_over_mv = 1000*max(0, max(plate_max_v - m_vdd, 0 - plate_min_v))
 print plate_max_v plate_min_v plate_over_mv
 * iout_ua: the magnitude of OUT's pin current, averaged over 95-105 us (the last 10 us of the
 * drive in cases 1 and 2; the leakage onto the load or the lone capacitor in cases 0 and 3)
