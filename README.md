@@ -29,8 +29,8 @@ current of the output is set by device ratios and the two output gates move toge
 
 ## Results
 
-Every figure in this table comes from one run: `.ci/run` on a clean clone of commit f879859 with an
-empty HOME (CI=true, 8 cores, 961 s), which runs `make test`: pytest, then `signoff run` on both
+Every figure in this table comes from one run: `.ci/run` on a clean clone of commit d8fa2d5 with an
+empty HOME (CI=true, 8 cores, 959 s), which runs `make test`: pytest, then `signoff run` on both
 configurations. Every bench there simulates Magic's extraction of the drawn cell (wiring
 capacitance; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added, which signoff labels "on the schematic").

@@ -180,7 +180,8 @@ Prints:
 No meas here can fail: the settling search is vector arithmetic, and the meas read at fixed times
 inside the run. Step: tmax 100 ns, and at most 20 ns from trains of breakpoints (bench PULSE sources
 with nothing on them) over PD's rise, the drive's two switchings and the whole wake-up window; the
-PWL corners are breakpoints that resolve the edges (R11). Against 20 ns throughout: held voltages and
+PWL corners are breakpoints that resolve the edges (R11). Against 20 ns throughout (scratch runs on the
+extraction of 6700ee2, tt with the rated load and ff_hot with OUT driven to VDD): held voltages and
 plates within 0.1 mV, wake_self_us within 4 ns, wake_us 6 ns at tt and 31 ns at ff_hot (OUT settles
 0.09 mV from the band's edge there), in 42% of the time (design notes, entry 41).
 ```

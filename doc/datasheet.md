@@ -8,14 +8,14 @@ it in power-down, where it draws a fraction of a microamp, and on PD's fall it m
 corners (row wake, CI run below), and at most 0.504 us over 30 mismatch samples a corner (row
 wake_mc), against a limit of 2 us (stretch goal 1 us).
 
-Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit f879859
-with an empty HOME (961 s on 8 cores), which runs `signoff run` on `signoff/sciburst.toml` and
+Every figure below names its run. "CI run" means `.ci/run` on a clean clone of commit d8fa2d5
+with an empty HOME (959 s on 8 cores), which runs `signoff run` on `signoff/sciburst.toml` and
 `signoff/sciburst_core.toml`: every bench there simulates Magic's extraction of the drawn cell
 (capacitance only; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
 met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
 corner), the three planted faults caught. The plots (below) were made at 9edab8a, whose circuit and
-drawing are those of f879859 (`doc/plots/plots.md` names each plot's runs).
+drawing are those of d8fa2d5 (`doc/plots/plots.md` names each plot's runs).
 
 ## Pins
 

@@ -293,14 +293,17 @@ benches average with `integ`.
     corners (NMOS half carries it except at ff_hot). Held voltage now moves 12 to 42 mV (ff_hot worst),
     phase margin improved at the fast corners (worst sample 60.8 deg over all five, was 59.1).
 40. **Loop gain read as 200 dB at 1 GHz in some samples at ss, -40 C** (phase_margin_drawn at
-    x_ss_cold_rclo, extracted, 3 of 30 samples, then 7 of 30 after a layout edit: no pm_deg). Cause: a
+    x_ss_cold_rclo, extracted, 3 of 30 samples on the circuit of 7103ee2, then 7 of 30 with SWO2 as four
+    10 um fingers: no pm_deg). Cause: a
     numerical artefact of the loop bench, not the circuit. Sparse 1.3 keeps the pivot order it chose at
     the sweep's first point (1 Hz) for every later frequency, and with the 1 MH loop break the matrix
     spans about 1e15 at 1 GHz; in those samples the reused order gave garbage (OUT rising as f^2). The
     same sample swept from 1 MHz, or with KLU from 1 Hz, gives a normal curve crossing at 17-19 MHz.
     Removing or resizing SWO2 moved which samples broke (it changes the matrix), which first looked like
     a model-bin fault of the 5 um lvt PMOS fingers. Fix: the loop bench runs KLU (.options klu); all 30
-    samples give 60.1-63.9 deg there. SWO2 stays at four 10 um fingers (as tall as the switch row).
+    samples gave 60.1-63.9 deg there (signoff sim, extracted, the tree of f84b5e2 before SWP2 went to W=40),
+    and 59.99-62.93 deg in the CI run of f879859. SWO2 stays at four 10 um fingers (as tall as the
+    switch row).
 41. **CI over its 20 minutes: 1476 s** (clean clone of 6700ee2, empty HOME; the configuration
     sciburst's spec checks alone 1184 s). Cause: the bench wake's 175 runs (150 of them wake_mc's
     samples, 20 the held-plate cases) at a 20 ns step over 116 us, about 16 s each alone and 30-40 s
@@ -313,8 +316,10 @@ benches average with `integ`.
     the machine's load varies (eight runs at once each took 2.5x their time alone). The bench startup
     (three copies of the cell over 104 us, about 85 s a run with two at once) got the same step
     control: at most 100 ns, and 20 ns breakpoint trains over copy A's sleep and the whole window
-    after the event: 48 s against 85 s at ss_cold, settle_us within one 20 ns sample (0.3206 against
+    after the event: 48 s against 85 s at ss_cold (scratch runs on the extraction of 7043844), settle_us within one 20 ns sample (0.3206 against
     0.3226 us), kick_release_pct and the phase gaps the same.
     Clean-clone CI of f879859 with both step changes: 961 s, SIGNOFF PASS on both configurations
     (spec checks 754 s, faults 117 s), the same figures as the run of 3779dd6 but for startup
     (0.321 us worst, at ss_cold, against 0.323 us at ff_cold).
+    The clean-clone CI of d8fa2d5 (after the review's comment and deck tidying): 959 s, SIGNOFF PASS
+    on both configurations, every row's values the same as f879859's.

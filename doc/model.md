@@ -63,7 +63,7 @@ forms that missed are in design notes entry 20.
 ## What it matches and what it does not
 
 The figures of the model bench at every corner, and the row model_wake, are in the datasheet
-(`doc/datasheet.md`), from the CI run of f879859: wake_err_pct 4.71% (tt), 6.16% (ss_hot), 3.80%
+(`doc/datasheet.md`), from the CI run of d8fa2d5: wake_err_pct 4.71% (tt), 6.16% (ss_hot), 3.80%
 (ss_cold), 8.17% (ff_hot), 2.42% (ff_cold); the model settles 2-8% early at every corner. Where the
 model is not the amplifier (same run; the small-signal comparison against the ac and loop benches'
 30 mismatch samples at each corner):
