@@ -5,9 +5,11 @@
 
 * supply: the amplifier's own current is this source's alone
 Vsup vdd 0 {vdd}
-* rated load: 10 kOhm to a separate VDD/2 source, 5 pF to ground
+* load: 0 the rated load, 10 kOhm to a separate VDD/2 source and 5 pF to ground; 1 the 5 pF alone
+* (a switched-capacitor or gm-C input: design review D1), no resistor
+.param capload=0
 Vmid mid 0 {vdd/2}
-RL out mid 10k
+RL out mid {capload == 1 ? 1e15 : 10k}
 CL out 0 5p
 * INP at 0.5 V through 1 kOhm
 Vinp inps 0 0.5

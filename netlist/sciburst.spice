@@ -6,7 +6,7 @@
 .subckt sciburst VDD VSS INP INN OUT PD
 xbias  VDD VSS pde pdeb vbp vbn vbpc vbnc bias
 xin    VDD VSS INP INN vbp tail dp dn inpair
-xsum   VDD VSS vbp vbpc vbnc dp dn gp gn pde pdeb summing
-xout   VDD VSS gp gn OUT pdl pdlb pde output
+xsum   VDD VSS vbp vbpc vbnc dp dn gp gn pde pdeb sp1 sn1 summing
+xout   VDD VSS gp gn OUT pdl pdlb pde sp1 sn1 output
 xpdsw  VDD VSS PD pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 .ends sciburst

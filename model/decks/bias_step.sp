@@ -17,8 +17,8 @@ Rinn out inn 1k
 Vpd pd 0 0
 xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
-xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb summing
-xout   vdd 0 gp gn out pdl pdlb pde output
+xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb sp1 sn1 summing
+xout   vdd 0 gp gn out pdl pdlb pde sp1 sn1 output
 xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 @PARASITICS@
 * the bench switch (not part of the IP): on between 3 us and 6 us, 1 ns edges

@@ -22,7 +22,7 @@ Vgp gp 0 @VGP@
 Vgn gn 0 @VGN@
 xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
-xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb summing
+xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb sp1 sn1 summing
 xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 Rsh xbias.nr xbias.nrb {rsh}
 @PARASITICS@

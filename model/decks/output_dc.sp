@@ -17,8 +17,8 @@ Vout out 0 0.5
 Vgn gn 0 dc @VGN@ ac 1
 xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
-xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb summing
-xout   vdd 0 gp gn out pdl pdlb pde output
+xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb sp1 sn1 summing
+xout   vdd 0 gp gn out pdl pdlb pde sp1 sn1 output
 xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 @PARASITICS@
 .control
