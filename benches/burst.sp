@@ -32,13 +32,14 @@ set num_threads=1
 * netlist must be in exactly one of the three lists (design review R4).
 * Inter-block nets (the early power-down phase is pde/pdeb in the top: SPICE names are case-blind,
 * so a net pd would be the pin PD):
-set probes_vdd = ( xdut.pde xdut.pdl xdut.vbp xdut.vbnc xdut.gp )
-set probes_vss = ( xdut.pdeb xdut.pdlb xdut.vbn xdut.vbpc xdut.tail xdut.dp xdut.dn xdut.gn )
+set probes_vdd = ( xdut.pde xdut.pdl xdut.vbp xdut.vbnc xdut.gp xdut.sp1 )
+set probes_vss = ( xdut.pdeb xdut.pdlb xdut.vbn xdut.vbpc xdut.tail xdut.dp xdut.dn xdut.gn xdut.sn1 )
 * Nets inside the leaves (bias, inpair, summing, output, pdsw): added here by the circuit's designer.
-* summing: pa, pb through the cascodes (vbpc at VSS) to ma and gp; ma, vsp, sp1 by ties; mb, vsn,
-* sn1 by ties. output: rp, rn follow gp, gn through the nulling resistors. inpair has no inner net.
-set probes_vdd = ( $probes_vdd xdut.xsum.pa xdut.xsum.pb xdut.xsum.ma xdut.xsum.vsp xdut.xsum.sp1 xdut.xout.rp )
-set probes_vss = ( $probes_vss xdut.xsum.mb xdut.xsum.vsn xdut.xsum.sn1 xdut.xsum.vsk xdut.xout.rn xdut.xout.co )
+* summing: pa, pb through the cascodes (vbpc at VSS) to ma and gp; ma, vsp by ties; mb, vsn by
+* ties (sp1 and sn1, the stacks' inner nodes, are inter-block nets above, tied in summing by MT4
+* and MT6). output: rp, rn follow gp, gn through the nulling resistors. inpair has no inner net.
+set probes_vdd = ( $probes_vdd xdut.xsum.pa xdut.xsum.pb xdut.xsum.ma xdut.xsum.vsp xdut.xout.rp )
+set probes_vss = ( $probes_vss xdut.xsum.mb xdut.xsum.vsn xdut.xsum.vsk xdut.xout.rn xdut.xout.co )
 * bias and pdsw: the rails their schematics' notes give (doc/blocks/bias.md, doc/blocks/pdsw.md).
 set probes_vdd = ( $probes_vdd xdut.xbias.vbq xdut.xbias.nc1 xdut.xbias.det xdut.xbias.kp xdut.xpdsw.a1 xdut.xpdsw.nx xdut.xpdsw.n1 xdut.xpdsw.m1 )
 set probes_vss = ( $probes_vss xdut.xbias.vnq xdut.xbias.nr xdut.xbias.nrb xdut.xbias.pc1 xdut.xbias.sn xdut.xbias.kg xdut.xpdsw.a xdut.xpdsw.ad xdut.xpdsw.my )

@@ -12,17 +12,20 @@
 #   resistor row 1: RZN (L=27), lying horizontally, gn end left, rn end right above SWN
 #   resistor row 2: RZP (L=9), lying horizontally, rp end left, gp end right at the middle channel
 #   MD1+MP array in one n-well ring (left) | MN+MD3 array in one p-tap ring (right)
-#   top channel: metal1 tracks gp/pdl, VSS, gn/pdlb, sp1; metal2 ports on the top edge
+#   top channel: metal1 tracks gp/pdl, VSS, gn/pdlb, sp1, sn1; metal2 ports on the top edge
 # Middle channel (x 27..33): gp | OUT trunk | gn | pdl | pdlb, so that gp and gn stay apart.
 # From resistor row 2 up, y is written as if row 2 sat where row 1 is, and lifted by dy (one
 # resistor row) through oy, which R, LBL, DEV and RING add to every y; RS lifts only a top edge.
+# Everything but the Miller caps is written 2 um above where it sits: the caps grew from 20 to 22 um
+# downward (design review D1), and base lifts the whole drawing so that the block's lower edge stays at y = 0.
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc output.tcl
 
 set top sciburst_output
 load $top
 
 set dy 2.35   ;# pitch of the resistor rows: height of a res_high_po_0p69 with its tap ring
-set oy 0.0    ;# y offset of what is drawn; dy from the second resistor row up
+set base 2.0  ;# the caps' growth below the rest (design review D1)
+set oy $base  ;# y offset of what is drawn; base + dy from the second resistor row up
 
 proc um {v} { return [format %.3fum $v] }
 proc R {layer x1 y1 x2 y2} {
@@ -31,7 +34,7 @@ proc R {layer x1 y1 x2 y2} {
 }
 # rectangle that rises from below the lift (y1 as written) to above it (y2 lifted by oy)
 proc RS {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um [expr {$y2+$::oy}]]
+    box [um $x1] [um [expr {$y1+$::base}]] [um $x2] [um [expr {$y2+$::oy}]]
     paint $layer
 }
 # via between two metals: cut area x1..x2, y1..y2; both metals grown by 0.06
@@ -95,14 +98,15 @@ proc RING {kind x1 y1 x2 y2} {
 }
 
 # ------------------------------------------------------------------ Miller caps
-# CCP, CCN: cap_mim_m3_1 20 x 20 um each; bottom plate (metal3) on OUT, top plate (capm,
+# CCP, CCN: cap_mim_m3_1 20 x 22 um each (22 um tall, grown downward from 20 for the phase margin
+# on 5 pF alone, design review D1); bottom plate (metal3) on co, top plate (capm,
 # via3 to metal4) on cp / cn.  CCN is mirrored so that both bottom-plate edges face the
 # OUT trunk between them.  Nothing crosses them but their own metal4 top-plate lead.
-DEV cap_mim_m3_1 CCP 6.34 0 {w 20 l 20}
-DEV cap_mim_m3_1 CCN 29.8 0 {w 20 l 20} 0 1
+DEV cap_mim_m3_1 CCP 6.34 -2.0 {w 20 l 22}
+DEV cap_mim_m3_1 CCN 29.8 -2.0 {w 20 l 22} 0 1
 # Trunk between the caps, metal3 1.6 um wide, in two parts: co (the bottom plates) up to the
 # OUT-side gate's co bar, OUT from its OUT bar up to the OUT port.
-R metal3 28.2 0 29.8 25.2
+R metal3 28.2 -2.0 29.8 25.2
 R metal3 28.2 27.5 29.8 [expr {46.06 + $dy}]
 
 # ------------------------------------------------------------------ Miller switches
@@ -226,7 +230,7 @@ DEV res_high_po_0p69 RZN 20.69 36.3 {l 27 viagr 100} 90
 V1 51.47 37.345 51.73 37.605           ;# RZN right pad: rn
 V1 22.47 37.345 22.73 37.605           ;# RZN left pad: gn
 R metal2 22.41 37.285 31.0 37.665      ;# gn over RZN to the middle channel
-set oy $dy                              ;# row 2 and everything above it
+set oy [expr {$base + $dy}]             ;# row 2 and everything above it
 DEV res_high_po_0p69 RZP 12.49 36.3 {l 9 viagr 100} 90
 V1 25.27 37.345 25.53 37.605           ;# RZP right pad: gp
 R metal2 25.2 37.285 27.6 37.665       ;# gp from RZP's right pad to the middle channel's gp riser
@@ -237,17 +241,19 @@ RS metal1 17.0 36.4 17.4 36.68         ;# RZP's ring (VSS) down to the VSS track
 # ------------------------------------------------------------------ output pair + diodes
 # All fingers 2.5 um wide, L = 1 um, same orientation, gates contacted at the bottom.
 # P row, one n-well and one n-tap ring on VDD:
-#   [dummy | MD1]  [MP x16 | dummy]     (MDP nf=2, MPA nf=17)
+#   [dummy | MD1]  [MP x16 | MD1]     (MDP nf=2, MPA nf=17): MD1's two fingers at both ends of
+#   MP's sixteen, so that their centroid is MP's (design review D3, N7)
 #   MDP strips t0 0.835 VDD, t1 2.125 VDD, t2 3.415 sp1; gates h0 1.48 dummy, h1 2.77 MD1
-#   MPA strips s_k = 3.985 + 1.29k: even VDD, odd OUT, s17 VDD; gates g_k = 4.63 + 1.29k,
-#   g0..g15 MP (gp), g16 dummy
+#   MPA strips s_k = 3.985 + 1.29k: even VDD, odd OUT, s17 sp1; gates g_k = 4.63 + 1.29k,
+#   g0..g15 MP (gp), g16 MD1
 DEV pfet_01v8_lvt MDP [expr {2.125-1.615}] [expr {41.9-1.57}] {w 2.5 l 1 nf 2 guard 0 topc 0 botc 1}
 DEV pfet_01v8_lvt MPA [expr {14.95-11.29}] [expr {41.9-1.57}] {w 2.5 l 1 nf 17 guard 0 topc 0 botc 1}
 RING n 0.265 39.495 26.485 43.805
 # N row, one p-tap ring on VSS (mirror of the P row):
-#   [dummy | MN x16]  [MD3 | dummy]     (MNA nf=17, MDN nf=2)
-#   MNA strips s_k = 33.77 + 1.29k: s0 and odd VSS, even >= 2 OUT; gates g_k = 34.415 + 1.29k,
-#   g0 dummy, g1..g16 MN (gn)
+#   [MD3 | MN x16]  [MD3 | dummy]     (MNA nf=17, MDN nf=2): MD3's two fingers at both ends of
+#   MN's sixteen, as MD1's
+#   MNA strips s_k = 33.77 + 1.29k: s0 sn1, odd VSS, even >= 2 OUT; gates g_k = 34.415 + 1.29k,
+#   g0 MD3, g1..g16 MN (gn)
 #   MDN strips t0 56.27 sn1, t1 57.56 VSS, t2 58.85 VSS; gates h0 56.915 MD3, h1 58.205 dummy
 DEV nfet_01v8_lvt MNA [expr {44.735-11.11}] [expr {41.9-1.535}] {w 2.5 l 1 nf 17 guard 0 topc 0 botc 1}
 DEV nfet_01v8_lvt MDN [expr {57.56-1.435}] [expr {41.9-1.535}] {w 2.5 l 1 nf 2 guard 0 topc 0 botc 1}
@@ -257,7 +263,11 @@ RING p 33.2 39.495 59.42 43.805
 foreach x {0.835 2.125} { R metal1 [expr {$x-0.115}] 43.2 [expr {$x+0.115}] 43.8 }
 for {set k 0} {$k <= 17} {incr k} {
     set x [expr {3.985 + 1.29*$k}]
-    if {$k % 2 == 0 || $k == 17} {
+    if {$k == 17} {
+        V1 [expr {$x-0.13}] 41.6 [expr {$x+0.13}] 42.6       ;# MD1's second drain -> sp1 riser
+        R metal2 [expr {$x-0.2}] 41.54 [expr {$x+0.2}] 46.76
+        V1 [expr {$x-0.13}] 46.37 [expr {$x+0.13}] 46.63     ;# onto T4 (sp1)
+    } elseif {$k % 2 == 0} {
         R metal1 [expr {$x-0.115}] 43.2 [expr {$x+0.115}] 43.8
     } else {
         V1 [expr {$x-0.13}] 41.6 [expr {$x+0.13}] 42.6       ;# MP drain -> OUT bar
@@ -265,7 +275,11 @@ for {set k 0} {$k <= 17} {incr k} {
 }
 for {set k 0} {$k <= 17} {incr k} {
     set x [expr {33.77 + 1.29*$k}]
-    if {$k % 2 == 1 || $k == 0} {
+    if {$k == 0} {
+        V1 [expr {$x-0.13}] 41.6 [expr {$x+0.13}] 42.6       ;# MD3's second drain -> sn1 riser
+        R metal2 [expr {$x-0.2}] 41.54 [expr {$x+0.2}] 47.46
+        V1 [expr {$x-0.13}] 47.07 [expr {$x+0.13}] 47.33     ;# onto T5 (sn1)
+    } elseif {$k % 2 == 1} {
         R metal1 [expr {$x-0.115}] 43.2 [expr {$x+0.115}] 43.8
     } else {
         V1 [expr {$x-0.13}] 41.6 [expr {$x+0.13}] 42.6       ;# MN drain -> OUT bar
@@ -295,8 +309,8 @@ V1 30.67 39.92 30.93 40.18
 # dummies: gate to the neighbouring rail strip; diodes: gate to drain
 R metal1 0.72 40.395 1.25 40.9         ;# MDP dummy gate -> t0 (VDD)
 R metal1 3.0 40.395 3.53 40.9          ;# MD1 gate -> t2 (sp1)
-R metal1 25.5 40.395 26.03 40.9        ;# MPA dummy gate -> s17 (VDD)
-R metal1 33.655 40.415 34.2 40.9       ;# MNA dummy gate -> s0 (VSS)
+R metal1 25.5 40.395 26.03 40.9        ;# MD1's second gate -> s17 (sp1)
+R metal1 33.655 40.415 34.2 40.9       ;# MD3's second gate -> s0 (sn1)
 R metal1 56.155 40.415 56.7 40.9       ;# MD3 gate -> t0 (sn1)
 R metal1 58.4 40.415 58.965 40.9       ;# MDN dummy gate -> t2 (VSS)
 # sp1 and sn1 up through the ring
@@ -323,6 +337,8 @@ R metal1 40.0 43.8 41.0 45.0           ;# T2 onto the N ring (VSS), where T1 is 
 R metal1 17.6 45.6 31.0 46.0           ;# T3 gn
 R metal1 32.2 45.6 40.4 46.0           ;# T3 pdlb
 R metal1 3.215 46.3 46.4 46.7          ;# T4 sp1
+R metal1 33.57 47.0 56.47 47.4         ;# T5 sn1, from MD3's second finger to the sn1 riser
+V1 56.14 47.07 56.4 47.33
 V1 27.27 44.27 27.53 44.53
 V1 31.47 44.27 31.73 44.53
 V1 30.67 45.67 30.93 45.93
@@ -366,7 +382,7 @@ LBL sn1 metal2 55.87 $py 56.67 $ytop
 LBL pde metal2 42.6 $py 43.4 $ytop
 
 # probed internal nets, all below the resistor rows
-set oy 0.0
+set oy $base
 LBL cp metal2 11.1 22.5 11.9 23.5
 LBL cn metal2 50.3 22.5 50.7 23.5
 LBL rp metal2 14.2 34.5 14.6 35.5

@@ -24,8 +24,8 @@ set blocks {
     bias    xbias  {VDD VDD VSS VSS pd pde pdb pdeb vbp vbp vbn vbn vbpc vbpc vbnc vbnc}
     pdsw    xpdsw  {VDD VDD VSS VSS PD PD pde pde pdeb pdeb pdl pdl pdlb pdlb vbp vbp vbn vbn vbpc vbpc vbnc vbnc tail tail}
     inpair  xin    {VDD VDD VSS VSS INP INP INN INN vbp vbp tail tail dp dp dn dn}
-    summing xsum   {VDD VDD VSS VSS vbp vbp vbpc vbpc vbnc vbnc dp dp dn dn gp gp gn gn pd pde pdb pdeb sp1 xsum_sp1 sn1 xsum_sn1}
-    output  xout   {VDD VDD VSS VSS gp gp gn gn OUT OUT pdl pdl pdlb pdlb pde pde sp1 xsum_sp1 sn1 xsum_sn1}
+    summing xsum   {VDD VDD VSS VSS vbp vbp vbpc vbpc vbnc vbnc dp dp dn dn gp gp gn gn pd pde pdb pdeb sp1 sp1 sn1 sn1}
+    output  xout   {VDD VDD VSS VSS gp gp gn gn OUT OUT pdl pdl pdlb pdlb pde pde sp1 sp1 sn1 sn1}
 }
 # Internal nets the benches probe, labelled in the top cell as INSTANCE_NET (signoff rewrites a
 # probe xdut.xsum.pa to xdut.xsum_pa on the extraction).
@@ -40,8 +40,8 @@ set probed {
 # ---- Channel tracks, bottom to top: net, width (um). gp and gn sit either side of VDD, dp and dn
 # side by side (routed alike), the power-down phases at the top, away from the gates.
 set tracks {
-    VSS 2.0  tail 0.5  dp 0.5  dn 0.5  INP 0.5  INN 0.5  vbn 0.5  vbnc 0.5  xsum_sn1 0.5  gn 0.5
-    VDD 2.0  gp 0.5  xsum_sp1 0.5  OUT 1.5  vbp 0.5  vbpc 0.5  PD 0.5  pde 0.5  pdeb 0.5  pdl 0.5  pdlb 0.5
+    VSS 2.0  tail 0.5  dp 0.5  dn 0.5  INP 0.5  INN 0.5  vbn 0.5  vbnc 0.5  sn1 0.5  gn 0.5
+    VDD 2.0  gp 0.5  sp1 0.5  OUT 1.5  vbp 0.5  vbpc 0.5  PD 0.5  pde 0.5  pdeb 0.5  pdl 0.5  pdlb 0.5
 }
 set track_space 0.7 ;# metal3 spacing 0.3 um; 0.7 keeps coupling between neighbours low
 set gap 6.0         ;# between blocks

@@ -92,7 +92,8 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     # first stage and bias block: wake-up with the gates held, then the DC transfer
     runs.run(folder, "first_stage", runs.fill(deck("first_stage"), {
         **base, "PARASITICS": runs.parasitics_lines(caps, ("xbias", "xin", "xsum", "xpdsw"), ("out",)),
-        "RSH": "1e12", "VGP": f"{p['vgp_q']:.6f}", "VGN": f"{p['vgn_q']:.6f}"}),
+        "RSH": "1e12", "VGP": f"{p['vgp_q']:.6f}", "VGN": f"{p['vgn_q']:.6f}",
+        "DIODES": netlist.leaf_device_lines(text, "output", ("XMD1", "XMD3"), {"VDD": "vdd", "VSS": "0"})}),
         records=("first_stage_tran.txt", "first_stage_pos.txt", "first_stage_neg.txt", "first_stage_dc.txt"))
     tr = runs.read_record(folder / "first_stage" / "first_stage_tran.txt",
                           ("time", "ib", "v(pdl)", "v(xsum.vsp)", "v(xsum.vsn)", "ia"), 100)

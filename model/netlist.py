@@ -1,4 +1,5 @@
-"""What the model reads from the netlist that signoff gives: device sizes of the output leaf.
+"""What the model reads from the netlist that signoff gives: device sizes of the output leaf, and
+the translinear diodes' lines for the first-stage deck.
 
 Hand-written. The Miller caps and nulling resistors are taken as netlisted (architecture, Model
 and sizing): W and L of XCCP/XCCN and L of XRZP/XRZN in `.subckt output`. A missing device or
@@ -42,3 +43,21 @@ def compensation_sizes(text: str) -> dict[str, float]:
     ccn = device_params(text, "output", "XCCN", ("W", "L"))
     return {"RZP_L": rzp["L"], "RZN_L": rzn["L"], "CCP_W": ccp["W"], "CCP_L": ccp["L"],
             "CCN_W": ccn["W"], "CCN_L": ccn["L"]}
+
+
+def leaf_device_lines(text: str, cell: str, devices: tuple[str, ...], rename: dict[str, str]) -> str:
+    """The netlist lines of some devices of a leaf, for a deck that runs without the leaf: each
+    device's four pins renamed through `rename` (a leaf's port to the deck's node; other names
+    kept), its model and parameters as netlisted. A missing device raises ValueError."""
+    body = subckt(text, cell)
+    out = []
+    for dev in devices:
+        for line in body.splitlines():
+            tok = line.split()
+            if tok and tok[0].upper() == dev.upper():
+                pins = [rename.get(p, p) for p in tok[1:5]]
+                out.append(" ".join([tok[0]] + pins + tok[5:]))
+                break
+        else:
+            raise ValueError(f"no device {dev} in .subckt {cell}")
+    return "\n".join(out)

@@ -1,8 +1,9 @@
 """The command bench iqout (benches/iqout.py with its deck benches/iqout.sp) on behavioural stand-ins.
 
 Hand-written. Runs the script as signoff would (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set)
-with plain ngspice on tests/cases/iqout_leaves.spice, whose output block draws v(VDD)/ro_q from its
-own supply: the printed iq_out_ua must be that. A run without the environment, on a netlist that is
+with plain ngspice on tests/cases/iqout_leaves.spice, whose output block's device XMP is a level-1
+PMOS stand-in with gate gp at 0.5 V: the printed iq_out_ua must be its drain current,
+kp_q/2 (VDD - 0.5 - 0.5)^2. A run without the environment, on a netlist that is
 not the extraction, or with a guard that fails, must exit non-zero.
 """
 import os
@@ -39,13 +40,13 @@ def run_bench(tmp_path, vdd, params=None, drop_caps=False):
     return p.returncode, figures, p.stdout + p.stderr
 
 
-@pytest.mark.parametrize("vdd,ro_q,expected", [
-    (1.8, "20k", 90.0),      # 1.8 V / 20 kOhm
-    (1.62, "40k", 40.5),     # half the current at the other supply end
-    (1.98, "10k", 198.0),
+@pytest.mark.parametrize("vdd,kp_q,expected", [
+    (1.8, "100u", 32.0),     # 100u/2 x 0.8^2
+    (1.62, "200u", 38.44),   # 200u/2 x 0.62^2
+    (1.98, "50u", 24.01),    # 50u/2 x 0.98^2
 ])
-def test_output_supply_current(tmp_path, vdd, ro_q, expected):
-    rc, fig, log = run_bench(tmp_path, vdd, {"ro_q": ro_q})
+def test_output_device_current(tmp_path, vdd, kp_q, expected):
+    rc, fig, log = run_bench(tmp_path, vdd, {"kp_q": kp_q})
     assert rc == 0, log
     assert fig["iq_out_ua"] == pytest.approx(expected, rel=1e-3)
     assert fig["iqo_out_v"] == pytest.approx(0.5, abs=1e-3)

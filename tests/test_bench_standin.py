@@ -397,10 +397,10 @@ def test_burst_counts_a_net_left_untied(tmp_path):
 
 def test_burst_counts_late_wakes(tmp_path):
     # acting 3 us after each PD edge: A and E fail (OUT still at VDD/2), and at D the cell is still
-    # awake: OUT driven (one failure) and all 13 probes off their rails; B and C pass: 16 in all
+    # awake: OUT driven (one failure) and all 15 probes off their rails; B and C pass: 18 in all
     fig, log = run_deck(tmp_path, "burst", 1.8, {"tdel": "3u"})
-    assert one(fig, "fails", log) == 16
-    assert one(fig, "d_nets_failed", log) == 13
+    assert one(fig, "fails", log) == 18
+    assert one(fig, "d_nets_failed", log) == 15
     assert one(fig, "a_err_mv", log) == pytest.approx(400, abs=1)
     assert one(fig, "e_err_mv", log) == pytest.approx(400, abs=1)
     assert one(fig, "b_err_mv", log) < 0.5

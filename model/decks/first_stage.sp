@@ -23,6 +23,9 @@ Vgn gn 0 @VGN@
 xbias  vdd 0 pde pdeb vbp vbn vbpc vbnc bias
 xin    vdd 0 inp inn vbp tail dp dn inpair
 xsum   vdd 0 vbp vbpc vbnc dp dn gp gn pde pdeb sp1 sn1 summing
+* the output leaf's translinear diodes MD1 and MD3, copied from its netlist by the model bench: the
+* stacks in summing end on them (sp1, sn1); the rest of the output leaf is not here, its gates held
+@DIODES@
 xpdsw  vdd 0 pd pde pdeb pdl pdlb vbp vbn vbpc vbnc tail pdsw
 Rsh xbias.nr xbias.nrb {rsh}
 @PARASITICS@

@@ -91,6 +91,8 @@ Bdp dp VSS V = 0.3*v(en)
 Bdn dn VSS V = 0.3*v(en)
 Bgp gp VSS V = v(VDD) - 0.7*v(en)
 Bgn gn VSS V = 0.6*v(en)
+Bsp1 sp1 VSS V = v(VDD) - 0.9*v(en)
+Bsn1 sn1 VSS V = 0.6*v(en)
 
 xout VSS OUT en sb_miller cc={cc} ilk_p={ilk_p} ilk_n={ilk_n} vdp={vdp} vdn={vdn}
 * the bias cell's reference: iref across its 7.88 kOhm resistor (nets nr, nrb), read by the ac and

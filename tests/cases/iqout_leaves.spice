@@ -2,10 +2,16 @@
 * FOR TESTS ONLY, never part of the IP. tests/test_bench_iqout.py runs the command bench iqout on them
 * with plain ngspice and compares its figure with the answer that these parameters give.
 * The leaves keep the top's ports. bias: vbp = VDD - vbp_drop. inpair + summing: gp = 1e4 (INP - INN),
-* so the buffer holds OUT at INP. output: OUT = gp (an ideal source from VSS), and the block's own
-* supply current is that of Ro_q alone: v(VDD)/ro_q.
+* so the buffer holds OUT at INP. output: OUT = gp (an ideal source from VSS), and its device XMP is a
+* stand-in of the kit's subcircuit holding a level-1 PMOS (gate gp, source VDD, no channel-length
+* modulation) whose drain current is kp_q/2 (VDD - v(gp) - 0.5)^2, the figure the bench reads on it.
 .param vbp_drop = 0.6
-.param ro_q = 20k
+.param kp_q = 100u
+
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b
+Msky130_fd_pr__pfet_01v8_lvt d g s b pstand W=1u L=1u
+.model pstand pmos level=1 vto=-0.5 kp={kp_q} lambda=0
+.ends
 
 .subckt bias VDD VSS pd pdb vbp vbn vbpc vbnc
 
@@ -22,14 +28,15 @@ Rdn dn VSS 1meg
 Rt tail VSS 1meg
 .ends
 
-.subckt summing VDD VSS vbp vbpc vbnc dp dn gp gn pd pdb
+.subckt summing VDD VSS vbp vbpc vbnc dp dn gp gn pd pdb sp1 sn1
 Egp gp VSS dp VSS 1
 Egn gn VSS dp VSS 1
 .ends
 
-.subckt output VDD VSS gp gn OUT pdl pdlb pde
+.subckt output VDD VSS gp gn OUT pdl pdlb pde sp1 sn1
 Eo OUT VSS gp VSS 1
-Rq VDD VSS {ro_q}
+XMP mpd gp VDD VDD sky130_fd_pr__pfet_01v8_lvt
+Vmp mpd VSS 0
 Rcp cp VSS 1meg
 Rcn cn VSS 1meg
 Rco co VSS 1meg
