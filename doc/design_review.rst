@@ -2,7 +2,8 @@ Sciburst design review: failing cases, fixes and what covers them
 ==================================================================
 
 The findings of the plan's review (R1-R12), the two cases of its second review, the layout and
-model findings (L1-L5) and the third round's (M1-M6), as the Sciburst design review of the plan states them. Severity: high where
+model findings (L1-L5), the third round's (M1-M6) and the fourth round's on the landed cell (D1-D4, and N7
+of its plan for the compact floorplan), as the Sciburst design review of the plan states them. Severity: high where
 the failing case takes a row of the specification under its limit or hides a failure from the
 sign-off; medium where it narrows a margin or misleads a bench; low where it costs time only. Each
 covering test or run exists in the project; where the part that covers it is not built, the row says
@@ -142,3 +143,29 @@ so and the part stands in ``signoff/pending``.
      - medium
      - the startup bench's copies run with their loop open (INN on the input source); its reference band tightened from 3x to 2x of the design current, so the fault fails at every corner
      - ``[[fault]]`` startup_left_on; .ci/run prints its own time
+   * - D1
+     - phase margin short with a capacitive load alone: the unity-gain buffer on 5 pF with no resistor had 54.2 deg at ff_hot and 54.9 at ff_cold (extracted), 28 of 30 samples under 55 at ff_hot
+     - high
+     - the Miller caps grew from 20 x 20 to 20 x 22 um each (about 10% more Cc): the non-dominant poles move out against the crossing, which falls a little; ugf at ss_cold stays over 8 MHz in every sample
+     - project row phase_margin_cap (loop bench with capload 1: 5 pF alone, 30 samples at every corner), beside the locked phase_margin (rated load) and ugf rows; signoff/sciburst.toml
+   * - D2
+     - OUT floats up on a capacitor in power-down: with 5 pF alone MP's leakage lifted OUT to 1.87 V in 100 us at ff_hot, the P-side plate 0.32 V over VDD, held voltage 0.849 to 0.425 V
+     - high
+     - M5's fix: the bottom plates (co) are cut from OUT and tied to VSS in power-down, so what OUT does no longer reaches the plates
+     - the held-plate rows' pdcase 3 (OUT on 5 pF alone): hold_plate, hold_drift and hold_wake at every corner, bench wake
+   * - D3
+     - class-AB bias spread over mismatch: iq_out at ss_cold, 1.62 V was 35.9-48.7 uA over 30 samples (sigma 7.1%), 6 under 40 uA; the row had no samples
+     - high
+     - MD1 and MD3 at two of MP's and MN's fingers each, with the stacks' current doubled to 10 uA so the loop's density ratio holds (MD2, MD4, MSK, MSP scaled with it); the stacks' feeds MSF and MSN at L=4, whose copy of vbp offsets the loop's drift over corners
+     - project row iq_out with 30 samples at every corner and both supply ends (bench iqout)
+   * - D4
+     - wake inrush grew with the bias cell's second kick: peak supply current in the first 2 us after PD falls 1.89x the settled current at tt, 2.73x at ss_cold, 3.14x at ff_cold
+     - medium
+     - see the bias cell's kick (doc/design-notes.md)
+     - project row inrush (bench wake, every corner)
+   * - N7
+     - the translinear loop's matching broke at a block boundary: MD1 and MD3 were in the summing leaf's schematic but drawn in the output block
+     - medium
+     - MD1 and MD3 moved into the output leaf (sp1 and sn1 its ports), drawn as one finger at each end of MP's and MN's arrays
+     - LVS of the drawn cell (sciburst_core); iq_out over mismatch
+
