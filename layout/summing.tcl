@@ -5,19 +5,25 @@
 # Run in the output folder with the kit's magicrc:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/summing.tcl
 #
-# Floor, bottom to top (all devices with their gate contacts on top, rows top-aligned):
+# Floor, bottom to top (all devices with their gate contacts on top, rows top-aligned); the block is
+# 82.7 x 108.5 um, its width set by P4, the longest row:
 #   p-tap ring on VSS around the N rows (and a p-tap strip across, under N2):
 #     N6..N3  MN1/MN2  (4/4 units of nf 2), ABAB / BABA / ABAB / BABA, a dummy at each row end
 #     N2      MNC1/MNC2 (7/2 units of nf 2), ABABABAB, dummies
 #     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MT2 MT5 MT6 MT7 MTGN [dummy MSK/MSP dummy] (MD4 at
-#             MB2's 4 um finger, L 1; MSK and MSP one array, M3)
-#   n-well on VDD with its n-tap ring around P2..P0 (and an n-tap strip across, under P1):
+#             MB2's 4 um finger, L 1, two fingers; MSK and MSP one array of 16 fingers of 4/2, drains
+#             ABBA ABBA, M3)
+#   n-well on VDD with its n-tap ring around P4..P0 (and an n-tap strip across, under P1):
+#     P4      [dummy MSN/MSF dummy]: one array of 16 fingers of 8/4 on vbp, drains ABBA ABBA (vsn vsk
+#             vsk vsn ...), sources VDD
 #     P2      MC1/MC2 (8/2 units of nf 2), ABABABABAB, dummies
 #     P1, P0  MS1/MS2 (12/3 units of nf 2), ABABA / BABAB (common centroid of the two rows), dummies
 #   above the ring, n-wells of their own, each with an n-tap strip on its net along its bottom (M3):
-#     P3      {sp1: dummy MD2} {gp: MB1 dummy} {ma: dummy MB3 dummy} MSN/MSF MT1 MT3 MT4 MTGP (MD2 at MB1's
-#             8 um finger, L 1, at the end of MB1's array; MSN and the ties in the VDD well, carried up)
-#   CSP (MIM, vsp to VDD) over the right end of P2/P1; ports (metal2) on the top edge.
+#     P3      {sp1: dummy MD2} {gp: MB1 dummy} {ma: dummy MB3 dummy} MT1 MT3 MT4 MTGP (MD2 at MB1's
+#             8 um finger, L 1, eight fingers, at the end of MB1's array; the ties in the VDD well,
+#             carried up)
+#   CSP and CMA (MIM, vsp and ma to VDD) over the right ends of P2/P1 and P1/P0; ports (metal2) on the
+#   top edge.
 # Wiring: metal1 on each source/drain strip; one metal2 bus a net a row, horizontal, over the strips
 # (or below a short device, its strips carried down in metal1); gate contacts joined by a metal1 bar,
 # onto the row's gate bus (metal2) for that net; one metal3 riser a net, vertical, joining the net's
@@ -43,14 +49,15 @@ set rowdefs {
     N3 n {dn VSS dp} {mb} 4
     N2 n {mb dn VSS dp gn} {vbnc} 7
     N1 n {VSS gp sn1 vsn vsp vsk ma mb gn} {vsn vsk pd} 4
+    P4 p {VDD vsn vsk} {vbp} 8
     P2 p {VDD pa pb ma gp} {vbpc} 8
     P1 p {VDD pa pb} {vbp} 12
     P0 p {VDD pa pb} {vbp} 12
-    P3 p {VDD gp vsn vsk sp1 vsp ma mb gn} {vsp vbp pdb} 8
+    P3 p {VDD gp sp1 vsp ma mb gn} {vsp pdb} 8
 }
 set ringw 0.41       ;# tap ring width
 set rx1 0.395        ;# rings' left centre line: n-well edge at x = 0
-set rx2 64.4         ;# rings' right centre line
+set rx2 82.3         ;# rings' right centre line (row P4, the longest, ends at x = 81.2)
 set space 0.8        ;# between the metal of one row and the next
 proc padtop {kind} { return [expr {$kind eq "n" ? 0.39 : 0.435}] }
 
@@ -70,7 +77,7 @@ foreach {r kind buses gates w} $rowdefs {
         set isl_tap [expr {$isl_y1 + 0.19 + $ringw/2.0}]
         set yfree [expr {$isl_tap + $ringw/2.0 + 0.6}]
     }
-    if {$r eq "P2"} {
+    if {$r eq "P4"} {
         # close the p-tap ring above N1, then the n-well and its n-tap ring
         set pring_y2 [expr {$yfree + $ringw/2.0}]
         set nwell_y1 [expr {$pring_y2 + $ringw/2.0 + 0.6}]
@@ -195,12 +202,12 @@ unitrow N4 $nf 4 4 ABAB {VSS dn VSS} {VSS dp VSS} mb VSS XMN4
 unitrow N3 $nf 4 4 BABA {VSS dn VSS} {VSS dp VSS} mb VSS XMN3
 # MNC1 (A: dn -> mb) / MNC2 (B: dp -> gn): 56/2 each, 4 units of 7/2 nf 2 each, interdigitated
 unitrow N2 $nf 7 2 ABABABAB {dn mb dn} {dp gn dp} vbnc VSS XMNC
-# N1: translinear diode MD4 (4/1) at MB2's finger width beside it, dummies at the array's ends;
+# N1: translinear diode MD4 (8/1, two fingers) at MB2's finger width beside it, dummies at the array's ends;
 # MB4 the copy of MB2 for the mb branch; MT2/5/6/7 and MTGN the power-down ties; MSP (MSK's copy) sets
 # vsp's current.
 at 1.7
 dev XN1_DL N1 $nl 4 1 1 [next 1 1] {VSS VSS} dummyL
-dev XMD4   N1 $nl 4 1 1 [next 1 1] {sn1 vsn} vsn
+dev XMD4   N1 $nl 4 1 2 [next 1 2] {sn1 vsn sn1} vsn
 dev XMB2   N1 $nl 4 1 2 [next 1 2] {gn gp gn} vsn
 dev XN1_DR N1 $nl 4 1 1 [next 1 1 1.5] {VSS VSS} dummyR
 dev XN1_EL N1 $nl 4 1 1 [next 1 1] {VSS VSS} dummyL
@@ -211,16 +218,17 @@ dev XMT5   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsn} pd
 dev XMT6   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS sn1} pd
 dev XMT7   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsk} pd
 dev XMTGN  N1 $nf 1 0.35 1 [next 0.35 1 1.5] {VSS gn} pd
-# MSK (diode, drain vsk) / MSP (sink, drain vsp): W=16 L=2 each (4 fingers of 4 um), one array on the
-# common gate vsk with drains vsk vsp vsp vsk (common centroid), a dummy at each end (M3)
+# MSK (diode, drain vsk) / MSP (sink, drain vsp): W=32 L=2 each (8 fingers of 4 um), one array on the
+# common gate vsk with drains vsk vsp vsp vsk vsk vsp vsp vsk (ABBA ABBA, common centroid; each drain
+# strip serves two fingers), sources VSS, a dummy at each end (M3)
 dev XN1_FL N1 $nf 4 2 1 [next 2 1] {VSS VSS} dummyL
-dev XMSKP  N1 $nf 4 2 8 [next 2 8] {VSS vsk VSS vsp VSS vsp VSS vsk VSS} vsk
+dev XMSKP  N1 $nf 4 2 16 [next 2 16] {VSS vsk VSS vsp VSS vsp VSS vsk VSS vsk VSS vsp VSS vsp VSS vsk VSS} vsk
 dev XN1_FR N1 $nf 4 2 1 [next 2 1] {VSS VSS} dummyR
-# P3: translinear diode MD2 (32/1, 8 um fingers) at the end of MB1's array (64/1, nf 8); MB3 the copy
-# of MB1 for the ma/mb branch; MSN sets vsn's current; MT1/3/4 and MTGP the power-down ties.
+# P3: translinear diode MD2 (64/1, eight 8 um fingers) at the end of MB1's array (64/1, nf 8); MB3 the
+# copy of MB1 for the ma/mb branch; MT1/3/4 and MTGP the power-down ties.
 # MD2, MB1 and MB3 each sit in an n-well of its own tied to its source (sp1, gp, ma; M3), so the
 # translinear partners MD2 and MB1 keep the same VSG with no body effect; each well's dummy is tied to
-# the well's net. MSN and the ties sit in the VDD well, carried up from P0's.
+# the well's net. The ties sit in the VDD well, carried up from P0's.
 set igap 2.2         ;# diffusion to diffusion across a well boundary: 0.3 + wellgap + 0.3 (and more)
 set islands {}       ;# net x1 x2 xlink: diffusion extent and the source strip that the tap joins
 proc strip0 {cx l nf} { return [expr {$cx - $nf/2.0*($l + 0.29)}] }
@@ -229,9 +237,9 @@ set c [next 1 1]
 dev XP3_DL P3 $pl 8 1 1 $c {sp1 sp1} dummyL
 set x1 [expr {$c - [half 1 1]}]
 set xl [strip0 $c 1 1]
-set c [next 1 4 $igap]
-dev XMD2   P3 $pl 8 1 4 $c {sp1 vsp sp1 vsp sp1} vsp
-lappend islands sp1 $x1 [expr {$c + [half 1 4]}] $xl
+set c [next 1 8 $igap]
+dev XMD2   P3 $pl 8 1 8 $c {sp1 vsp sp1 vsp sp1 vsp sp1 vsp sp1} vsp
+lappend islands sp1 $x1 [expr {$c + [half 1 8]}] $xl
 set c [next 1 8]
 dev XMB1   P3 $pl 8 1 8 $c {gp gn gp gn gp gn gp gn gp} vsp
 set x1 [expr {$c - [half 1 8]}]
@@ -247,11 +255,9 @@ dev XMB3   P3 $pl 8 1 8 [next 1 8] {ma mb ma mb ma mb ma mb ma} vsp
 set c [next 1 1 $igap]
 dev XP3_ER P3 $pl 8 1 1 $c {ma ma} dummyR
 lappend islands ma $x1 [expr {$c + [half 1 1]}] $xl
-# MSN (drain vsn) and MSF (drain vsk, M3): two vbp units of W=16 L=2, one array of 8 um fingers
-set c [next 2 4 1.5]
-dev XMSNF  P3 $pl 8 2 4 $c {VDD vsn VDD vsk VDD} vbp
-set vddx1 [expr {$c - [half 2 4]}]
-dev XMT1   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD ma} pdb
+set c [next 0.5 1 1.2]
+dev XMT1   P3 $pl 1 0.5 1 $c {VDD ma} pdb
+set vddx1 [expr {$c - [half 0.5 1]}]
 dev XMT3   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD vsp} pdb
 dev XMT4   P3 $pl 1 0.5 1 [next 0.5 1 1.2] {VDD sp1} pdb
 dev XMTGP  P3 pfet_01v8 1 0.35 1 [next 0.35 1 1.2] {VDD gp} pdb
@@ -261,6 +267,14 @@ unitrow P2 $pl 8 2 ABABABABAB {pa ma pa} {pb gp pb} vbpc VDD XMC
 # ABABA / BABAB: the sources set much of the offset sigma (their gm is 1.6 gm1)
 unitrow P1 $pl 12 3 ABABA {VDD pa VDD} {VDD pb VDD} vbp VDD XMS1
 unitrow P0 $pl 12 3 BABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS0
+# P4: MSN (drain vsn) and MSF (drain vsk, M3), the stacks' feeds: W=64 L=4 each (8 fingers of 8 um),
+# one array on vbp with drains vsn vsk vsk vsn vsn vsk vsk vsn (ABBA ABBA, common centroid; each drain
+# strip serves two fingers), sources VDD, a dummy at each end; the row sits on the VDD ring's bottom
+# side, so that the vsn and vsk risers stay short (their other buses are in N1)
+at 1.7
+dev XP4_DL P4 $pl 8 4 1 [next 4 1] {VDD VDD} dummyL
+dev XMSNF  P4 $pl 8 4 16 [next 4 16] {VDD vsn VDD vsk VDD vsk VDD vsn VDD vsn VDD vsk VDD vsk VDD vsn VDD} vbp
+dev XP4_DR P4 $pl 8 4 1 [next 4 1] {VDD VDD} dummyR
 
 # one metal3 riser a net (x, and whether it rises to a port): drawn below, after the buses' taps
 set risers {
