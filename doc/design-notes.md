@@ -323,3 +323,35 @@ benches average with `integ`.
     (0.321 us worst, at ss_cold, against 0.323 us at ff_cold).
     The clean-clone CI of d8fa2d5 (after the review's comment and deck tidying): 959 s, SIGNOFF PASS
     on both configurations, every row's values the same as f879859's.
+42. **Phase margin short on a capacitive load alone** (design review D1; loop bench with capload 1,
+    5 pF and no resistor, extracted, nominal, tree of 2da8525): 55.2 deg at ff_hot and 55.6 at ff_cold,
+    against 62.5 and 63.4 with the rated load. Cause: with no 10 kOhm to mid-supply MN carries no extra
+    40 uA, so the output stage's gm and with it the non-dominant pole fall, while the crossing stays
+    near 23 MHz. Scratch sweeps on that extraction (cap sizes and resistor lengths edited in the run
+    folder's netlist): each Miller cap's side 20, 20.5, 21, 21.5, 22 um gave 55.6, 58.0, 60.3, 62.6,
+    64.8 deg at ff_cold (5 pF alone) and ugf at ss_cold (one mismatch sample) 10.63, 10.31, 9.99,
+    9.69, 9.38 MHz; RZP L=7 gave +1.0 deg and L=12 -3.0 deg, RZN L=20 +1.5 deg and L=34 -3.5 deg
+    (ff_hot), each with a lower crossing. Fix: both caps 20 x 22 um (the area of 21 x 21 um, grown in
+    one direction so that the output block's drawing only moves up by 2 um): 59.7 deg at ff_hot and
+    60.2 at ff_cold on that extraction. With the class-AB bias change of note 43 drawn (4fdacd3) the
+    same bench gives 57.8 deg at ff_hot (30 samples 56.6-58.9) and 59.4 at ff_cold, and ugf at
+    ss_cold 9.23-11.09 MHz over 30 samples; why the bias change costs about 2 deg at ff_hot was not
+    analysed.
+43. **iq_out spread over mismatch: 35.9-49.6 uA at ss_cold, 1.62 V** (design review D3; iqout, leaves'
+    schematics with the extraction's capacitance, 30 samples, sigma 2.91 uA or 7.0%, nominal 41.7 uA;
+    at ff_hot, 1.98 V 122-146 uA). Cause: the translinear loops' small devices. Scratch variants, each
+    30 samples at ss_cold, 1.62 V (sigma as % of the nominal): MD1 and MD3 at four times the area
+    (W=5 L=2) 5.5%; the stacks' feeds MSF and MSN at four times the area (W=32 L=4) 5.7%, and their
+    long channel lifted ss_cold, 1.62 V to 49.3 uA and cut ff_hot, 1.98 V to 115.9 uA (against 41.7 and
+    132.1): the L=4 copy of vbp drifts against the loop over corners; MSK/MSP at four times 6.7%; MD2/MD4
+    at L=2 6.5%; MB2, MB4 and MD4 at four times no change. MD1 and MD3 at two of MP's fingers with the
+    stacks' current kept at 5 uA halve their density and MP's current (25.7 uA at ss_cold); keeping
+    the loop's ratio by the other diode instead (MD2 W=16, MD4 W=2) gave 6.0% with a sample at 40.18 uA.
+    Fix: MD1 and MD3 at two of MP's and MN's fingers (W=5 L=1, one at each end of the output arrays),
+    the stacks at 10 uA so that the loop's densities hold (MD2 W=64, MD4 W=8, MSP W=32), the feeds MSF
+    and MSN at L=4. The P stack's reference branch then runs at a quarter (MSF W=16 L=4 at 2.5 uA into
+    MSK W=8, which MSP copies 4:1), which saves 7.5 uA of supply current at no cost in spread: iq_out
+    43.4-126.4 uA over 300 samples (every corner and supply end), 43.4-54.8 uA at ss_cold, 1.62 V
+    (sigma 2.43 uA, 5.0%), schematic leaves at 8dd203c. The stacks cost 7.5 uA more than before at
+    tt; with the 10 uA reference branch the row iq held at 233.4-255.9 uA over 30 samples (extracted,
+    4fdacd3).
