@@ -6,16 +6,17 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/summing.tcl
 #
 # Floor, bottom to top (all devices with their gate contacts on top, rows top-aligned); the block is
-# 82.7 x 108.5 um, its width set by P4, the longest row:
+# 66.0 x 108.5 um, its width set by N1, the longest row:
 #   p-tap ring on VSS around the N rows (and a p-tap strip across, under N2):
 #     N6..N3  MN1/MN2  (4/4 units of nf 2), ABAB / BABA / ABAB / BABA, a dummy at each row end
 #     N2      MNC1/MNC2 (7/2 units of nf 2), ABABABAB, dummies
 #     N1      [dummy MD4 MB2 dummy] [dummy MB4 dummy] MT2 MT5 MT6 MT7 MTGN [dummy MSK/MSP dummy] (MD4 at
-#             MB2's 4 um finger, L 1, two fingers; MSK and MSP one array of 16 fingers of 4/2, drains
-#             ABBA ABBA, M3)
+#             MB2's 4 um finger, L 1, two fingers; MSK and MSP one array of 10 fingers of 4/2, four
+#             of MSP's either side of MSK's two (PPPP KK PPPP), drains in pairs, M3)
 #   n-well on VDD with its n-tap ring around P4..P0 (and an n-tap strip across, under P1):
-#     P4      [dummy MSN/MSF dummy]: one array of 16 fingers of 8/4 on vbp, drains ABBA ABBA (vsn vsk
-#             vsk vsn ...), sources VDD
+#     P4      [dummy MSN/MSF dummy]: one array of 10 fingers of 8/4 on vbp, four of MSN's either side
+#             of MSF's two (NNNN FF NNNN; drains vsn vsn vsk vsn vsn, each strip serving two fingers),
+#             sources VDD
 #     P2      MC1/MC2 (8/2 units of nf 2), ABABABABAB, dummies
 #     P1, P0  MS1/MS2 (12/3 units of nf 2), ABABA / BABAB (common centroid of the two rows), dummies
 #   above the ring, n-wells of their own, each with an n-tap strip on its net along its bottom (M3):
@@ -57,7 +58,7 @@ set rowdefs {
 }
 set ringw 0.41       ;# tap ring width
 set rx1 0.395        ;# rings' left centre line: n-well edge at x = 0
-set rx2 82.3         ;# rings' right centre line (row P4, the longest, ends at x = 81.2)
+set rx2 65.6         ;# rings' right centre line (row N1, the longest, ends at x = 64.5)
 set space 0.8        ;# between the metal of one row and the next
 proc padtop {kind} { return [expr {$kind eq "n" ? 0.39 : 0.435}] }
 
@@ -218,11 +219,12 @@ dev XMT5   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsn} pd
 dev XMT6   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS sn1} pd
 dev XMT7   N1 $nf 1 0.5 1 [next 0.5 1 1.2] {VSS vsk} pd
 dev XMTGN  N1 $nf 1 0.35 1 [next 0.35 1 1.5] {VSS gn} pd
-# MSK (diode, drain vsk) / MSP (sink, drain vsp): W=32 L=2 each (8 fingers of 4 um), one array on the
-# common gate vsk with drains vsk vsp vsp vsk vsk vsp vsp vsk (ABBA ABBA, common centroid; each drain
-# strip serves two fingers), sources VSS, a dummy at each end (M3)
+# MSK (diode, drain vsk; W=8 L=2, 2 fingers of 4 um) / MSP (sink, drain vsp; W=32 L=2, 8 fingers), a
+# 4:1 mirror: one array on the common gate vsk, MSK's two fingers at its centre and MSP's four either
+# side (PPPP KK PPPP, common centroid), drains vsp vsp vsk vsp vsp (each drain strip serves two
+# fingers, so MSK's drain is one strip), sources VSS, a dummy at each end (M3)
 dev XN1_FL N1 $nf 4 2 1 [next 2 1] {VSS VSS} dummyL
-dev XMSKP  N1 $nf 4 2 16 [next 2 16] {VSS vsk VSS vsp VSS vsp VSS vsk VSS vsk VSS vsp VSS vsp VSS vsk VSS} vsk
+dev XMSKP  N1 $nf 4 2 10 [next 2 10] {VSS vsp VSS vsp VSS vsk VSS vsp VSS vsp VSS} vsk
 dev XN1_FR N1 $nf 4 2 1 [next 2 1] {VSS VSS} dummyR
 # P3: translinear diode MD2 (64/1, eight 8 um fingers) at the end of MB1's array (64/1, nf 8); MB3 the
 # copy of MB1 for the ma/mb branch; MT1/3/4 and MTGP the power-down ties.
@@ -267,13 +269,14 @@ unitrow P2 $pl 8 2 ABABABABAB {pa ma pa} {pb gp pb} vbpc VDD XMC
 # ABABA / BABAB: the sources set much of the offset sigma (their gm is 1.6 gm1)
 unitrow P1 $pl 12 3 ABABA {VDD pa VDD} {VDD pb VDD} vbp VDD XMS1
 unitrow P0 $pl 12 3 BABAB {VDD pa VDD} {VDD pb VDD} vbp VDD XMS0
-# P4: MSN (drain vsn) and MSF (drain vsk, M3), the stacks' feeds: W=64 L=4 each (8 fingers of 8 um),
-# one array on vbp with drains vsn vsk vsk vsn vsn vsk vsk vsn (ABBA ABBA, common centroid; each drain
-# strip serves two fingers), sources VDD, a dummy at each end; the row sits on the VDD ring's bottom
-# side, so that the vsn and vsk risers stay short (their other buses are in N1)
+# P4: MSN (drain vsn; W=64 L=4, 8 fingers of 8 um) and MSF (drain vsk; W=16 L=4, 2 fingers, M3), the
+# stacks' feeds, a 4:1 mirror: one array on vbp, MSF's two fingers at its centre and MSN's four either
+# side (NNNN FF NNNN, common centroid), drains vsn vsn vsk vsn vsn (each drain strip serves two
+# fingers, so MSF's drain is one strip), sources VDD, a dummy at each end; the row sits on the VDD
+# ring's bottom side, so that the vsn and vsk risers stay short (their other buses are in N1)
 at 1.7
 dev XP4_DL P4 $pl 8 4 1 [next 4 1] {VDD VDD} dummyL
-dev XMSNF  P4 $pl 8 4 16 [next 4 16] {VDD vsn VDD vsk VDD vsk VDD vsn VDD vsn VDD vsk VDD vsk VDD vsn VDD} vbp
+dev XMSNF  P4 $pl 8 4 10 [next 4 10] {VDD vsn VDD vsn VDD vsk VDD vsn VDD vsn VDD} vbp
 dev XP4_DR P4 $pl 8 4 1 [next 4 1] {VDD VDD} dummyR
 
 # one metal3 riser a net (x, and whether it rises to a port): drawn below, after the buses' taps
@@ -318,7 +321,7 @@ foreach {net x1 x2 xl} $islands {
     }
     rect locali [expr {$xl-0.085}] $isl_tap [expr {$xl+0.085}] [expr {$p3bot+0.3}]
 }
-# the VDD well carried up under MSN and the ties
+# the VDD well carried up under the ties
 rect nwell [expr {$vddx1-0.3}] $nwell_y2 [expr {$rx2 + $h + 0.19}] $isl_y2
 tapring p $rx1 $pring_y1 $rx2 $pring_y2 $ringw
 foreach {kind ys} $strips {
