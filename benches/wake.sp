@@ -48,7 +48,7 @@ Vbw bw 0 PULSE(0 1 110u 20n 20n 20n 60n 100)
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.xout.cp) v(xdut.xout.cn) v(xdut.xout.co) vam#branch
+save v(out) v(vdd) v(xdut.xout.cp) v(xdut.xout.cn) v(xdut.xout.co) vam#branch vsup#branch
 tran 1n 116u 0 100n
 
 * ---- wake-up: last exit from the 0.5 mV band after PD's fall, against two references in turn:
@@ -108,6 +108,25 @@ if fin[1] = 0
   echo "wake: OUT is outside its own reference +- 0.5 mV at the end of the run: wake_self_us is the run's remaining length"
 end
 print settled wake_us self_ref_mv wake_self_us
+
+* ---- inrush at wake (design review D4): the peak of the amplifier's own supply current (Vsup's)
+* in the 2 us after PD's fall, over the same run's settled supply current, averaged over the run's
+* last 1 us (115-116 us, OUT settled). inrush_peak_ua is the peak itself, inrush_settled_ua the
+* settled current. Printed only for a run that woke: OUT ends within its own 0.5 mV band, its
+* settled output lies within 15 mV of 0.5 V, and the settled current is positive; otherwise nothing
+* is printed (the row then fails), never a zero.
+let isup_ua = -vsup#branch*1e6
+let inwin = (tt ge tfall) * (tt le (tfall + 2e-6))
+let inrush_peak_ua = vecmax(isup_ua*inwin)
+meas tran m_isup_end integ isup_ua from=115u to=116u
+let inrush_settled_ua = m_isup_end/1e-6
+let woke = fin[1] * (abs(self_ref_mv) le 15) * (inrush_settled_ua gt 0)
+if woke
+  let inrush_ratio = inrush_peak_ua/inrush_settled_ua
+  print inrush_peak_ua inrush_settled_ua inrush_ratio
+else
+  echo "wake: no settled running state at the end of the run: no inrush figure"
+end
 
 * ---- the Miller caps over the power-down (design review M5, D2). Each cap's voltage is its top plate
 * (cp, cn: the isolated plates) over its bottom plate co, which is OUT while the amplifier runs and
