@@ -112,7 +112,7 @@ devB $gs XMIP2 pfet_01v8 "w 0.84 l 0.5 nf 1 $PB"     ;# MIP2 W=0.84 L=0.5: NOR p
 devB $gx XMK   nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MK W=0.42 L=1: kick; first NMOS, next to the PMOS rings (VDD) and under the VDD track
 devB $gs XMIN1 nfet_01v8 "w 0.42 l 0.5 nf 1 $PB"     ;# MIN1 W=0.42 L=0.5: NOR pull-down (sn), short kg to MK
 devB $gs XMIN2 nfet_01v8 "w 0.42 l 0.5 nf 1 $PB"     ;# MIN2 W=0.42 L=0.5: NOR pull-down (pd)
-devB $gs XMK2  nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MK2 W=0.42 L=1: the kick on vbp, beside the NOR (kg)
+devB $gs XMK2  nfet_01v8 "w 0.42 l 3 nf 1 $PB"       ;# MK2 W=0.42 L=3: the kick on vbp, beside the NOR (kg); L=3 limits the wake inrush
 devB $gs XMXN  nfet_01v8 "w 0.42 l 1 nf 1 $PB"       ;# MXN W=0.42 L=1: detector pull-down
 devB $gs XMTP  nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTP W=0.42 L=0.35: pc1 tie
 devB $gs XMTQN nfet_01v8 "w 0.42 l 0.35 nf 1 $PB"    ;# MTQN W=0.42 L=0.35: vnq tie

@@ -44,7 +44,7 @@ devB $gs XMA1pa  pfet_01v8 "w 0.84 l 0.35 $P" ;# MA1pa W=0.84 L=0.35: NAND pull-
 devB $gs XMA1pb  pfet_01v8 "w 0.84 l 0.35 $P" ;# MA1pb W=0.84 L=0.35: NAND pull-up (ad)
 devB $gs XMB1p   pfet_01v8 "w 4 l 0.35 $P"    ;# MB1p W=4 L=0.35: early-phase driver (n1 -> pdeb)
 devB $gs XMB2p   pfet_01v8 "w 4 l 0.35 $P"    ;# MB2p W=4 L=0.35: early-phase driver (pdeb -> pde)
-devB $gs XMC1p   pfet_01v8 "w 2 l 0.35 $P"    ;# MC1p W=2 L=0.35: late-phase driver (m1 -> pdlb)
+devB $gs XMC1p   pfet_01v8 "w 0.84 l 0.35 $P" ;# MC1p W=0.84 L=0.35: late-phase driver (m1 -> pdlb), slow wake edge (inrush)
 devB $gs XMC2p   pfet_01v8 "w 2 l 0.35 $P"    ;# MC2p W=2 L=0.35: late-phase driver (pdlb -> pdl)
 devB $gs XMTVBP  pfet_01v8 "w 1 l 0.35 $P"    ;# MTVBP W=1 L=0.35: tie vbp -> VDD
 devB $gs XMTVBNC pfet_01v8 "w 1 l 0.35 $P"    ;# MTVBNC W=1 L=0.35: tie vbnc -> VDD
@@ -60,7 +60,7 @@ devB $gs XMA1t   nfet_01v8 "w 0.42 l 0.35 $P" ;# MA1t W=0.42 L=0.35: my tie in P
 devB $gs XMB1n   nfet_01v8 "w 2 l 0.35 $P"    ;# MB1n W=2 L=0.35: early-phase driver
 devB $gs XMB2n   nfet_01v8 "w 2 l 0.35 $P"    ;# MB2n W=2 L=0.35: early-phase driver
 devB $gs XMC1n   nfet_01v8 "w 1 l 0.35 $P"    ;# MC1n W=1 L=0.35: late-phase driver
-devB $gs XMC2n   nfet_01v8 "w 1 l 0.35 $P"    ;# MC2n W=1 L=0.35: late-phase driver
+devB $gs XMC2n   nfet_01v8 "w 0.42 l 0.35 $P" ;# MC2n W=0.42 L=0.35: late-phase driver, slow wake edge (inrush)
 devB $gs XMTVBN  nfet_01v8 "w 1 l 0.35 $P"    ;# MTVBN W=1 L=0.35: tie vbn -> VSS
 devB $gs XMTVBPC nfet_01v8 "w 1 l 0.35 $P"    ;# MTVBPC W=1 L=0.35: tie vbpc -> VSS
 devB $gs XMTTAIL nfet_01v8 "w 1 l 0.35 $P"    ;# MTTAIL W=1 L=0.35: tie tail -> VSS

@@ -252,8 +252,8 @@ C {lab_pin.sym} 1020 3970 0 0 {name=l160 lab=vnq}
 C {lab_pin.sym} 980 4000 0 0 {name=l161 lab=pd}
 C {lab_pin.sym} 1020 4030 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 1020 4000 0 0 {name=l163 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 4400 0 0 {name=MK2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MK2: the kick's second device, on vbp, gate kg like MK: pulls the amplifier's vbp down with the core, so vbp no longer waits for the core copies MNVa/b to slew its gate load (wake 0.57 to 0.45 us at ss_hot, extracted); off after start-up, its drain on vbp held at VDD in PD with kg low} 1040 4340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 4400 0 0 {name=MK2 L=3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MK2: the kick's second device, on vbp, gate kg like MK: pulls the amplifier's vbp down with the core, so vbp does not wait for the core copies MNVa/b alone to slew its gate load; L=3 (was 1): at L=1 it sank far more than the vbp diodes' 10.4 uA and held vbp up to 180 mV past its final VSG until the release, every vbp source ran at up to twice its current and the wake's supply current peaked at 1.9x (tt) and 3.1x (ff_cold) of the settled (design notes 42); off after start-up, its drain on vbp held at VDD in PD with kg low} 1040 4340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 4370 0 0 {name=l164 lab=vbp}
 C {lab_pin.sym} 980 4400 0 0 {name=l165 lab=kg}
 C {lab_pin.sym} 1020 4430 0 0 {name=l166 lab=VSS}

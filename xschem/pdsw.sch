@@ -149,14 +149,14 @@ C {lab_pin.sym} 3020 1570 0 0 {name=l77 lab=pdlb}
 C {lab_pin.sym} 2980 1600 0 0 {name=l78 lab=m1}
 C {lab_pin.sym} 3020 1630 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 3020 1600 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MC1p L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {MC1p: pdlb driver pull-up} 40 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MC1p L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {MC1p: pdlb driver pull-up, W=0.84 (was 2): at wake it charges the Miller switches' NMOS gates on pdlb and MC2's gate; at W=2 that edge, with MC2n's, drew a 270-430 uA spike in about 3 ns from VDD, the wake's peak supply current at tt, ss_cold and ff_cold (design notes 42); the sleep edge (MC1n) is unchanged, so the Miller switches still open first} 40 1940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1970 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} -20 2000 0 0 {name=l82 lab=m1}
 C {lab_pin.sym} 20 2030 0 0 {name=l83 lab=pdlb}
 C {lab_pin.sym} 20 2000 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=MC2n L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MC2n: pdl driver (~0.1 pF), fed from pdlb} 1040 1940 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2000 0 0 {name=MC2n L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MC2n: pdl driver (~0.1 pF), fed from pdlb; W=0.42 (was 1), the wake edge of pdl slowed with MC1p's (design notes 42): the Miller switches close a few ns later, well inside the wake-up} 1040 1940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 1970 0 0 {name=l85 lab=pdl}
 C {lab_pin.sym} 980 2000 0 0 {name=l86 lab=pdlb}
 C {lab_pin.sym} 1020 2030 0 0 {name=l87 lab=VSS}
