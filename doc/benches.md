@@ -34,7 +34,7 @@ instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
 | `ac` | Open loop. INP at 0.5 V carries AC 1. An integrator servo holds OUT at VDD/2: it integrates v(OUT) - VDD/2 and drives INN through 1 kOhm. Its unity gain is at 10 nHz, and a leak gives it a DC gain of 1e6. Sweep 1 Hz to 1 GHz, 40 points a decade. | `gain_db` = 20 log of v(OUT)/(v(INP) - v(INN)) at the pins, read at 1 Hz. The servo's residue cancels in this ratio. `ugf_mhz` is the first 0 dB crossing of that gain, read only if the gain starts above 0 dB and ends below it. `out_dc_v` is OUT's operating point. | .op: `op_vbp_margin_v` = VDD - v(xdut.vbp) >= 0.3 V, and the ratio `op_ratio` = `op_idd_ua` / `op_ibias_ua` (the supply current over the bias reference current, read across the bias resistor) within 2x of its design value at tt, 16.3 (8.15-32.6) (R5). A ratio because the reference itself spans 0.45x to 1.5x of tt over the corners (design notes, entry 8). `servo_loop_1hz` = the servo's loop gain at 1 Hz, at most 0.1, which puts its crossover a decade below the lowest frequency read (R8). |
 | `loop` | Unity-gain buffer. The loop is broken at INN: a 1 MH inductor carries OUT's DC level to the break node, and AC 1 enters that node through 1 F. | `pm_deg` = 180 + phase of T = -v(OUT)/v(brk) at the first \|T\| = 1, with the phase continuous from 1 Hz (`cph`). `fc_mhz` is that crossing. `out_dc_v`. | The .op guard of `ac`, with loop's own design ratio 14.6 (7.3-29.2). |
 | `swing` | Inverting gain of -1: Rin = Rf = 100 kOhm. The input source (1 kOhm) drives x, the outer node of Rin. The ramp runs outward from the centre to each side in turn: hold at 0.5 V; down to ideal -0.15 V in 135 us; back; 30 us of recovery; up to ideal VDD + 0.15 V in 270 us. Record written with `wrdata` to `swing.txt`. Runs at 1.62 V (the rows' `at`). | `benches/swing_post.py`: ideal = v(INP) - (Rf/Rin)(v(x) - v(INP)). On the excursion to each extreme, from 0.4 V (0.6 V) outward, it finds the first point where \|OUT - ideal\| >= 1% of \|ideal - 0.5\|, interpolated between samples. `low_mv` = OUT there, in mV above VSS. `high_mv` = VDD - OUT there. Also `low_ideal_v` and `high_ideal_v`. | None in the deck. The post script prints no figure and exits 1 when the record is missing or garbled, when the ramp doesn't pass 0.4 V or 0.6 V, or when the error never reaches 1%. A dead amplifier fails at the search's first point. |
-| `wake` | Buffer. PD is low for 0-10 us, high for 10-110 us, and falls at 110 us. The run ends at 116 us. Parameter `pdcase`: 0 the rated load; 1 and 2 the rated load with OUT driven to VDD or VSS through 100 ohm from 15 to 105 us; 3 OUT on 5 pF alone. | `wake_us`: from PD's fall (the edge's midpoint, 110.0005 us) until OUT stays within 0.5 mV of 0.5 V. This is the last exit from the band, searched to the end and interpolated. If OUT ends outside the band, `wake_us` is the run's remaining length (6 us) and `settled` = 0. `hold_err_mv` is the larger magnitude of the changes of v(cp) - v(co) and v(cn) - v(co) (co: the caps' bottom plates, on OUT while running, on VSS in power-down), from 9.99 us to 109.99 us; `hold_cp_mv` and `hold_cn_mv` are the signed changes. `plate_over_mv`: how far cp or cn goes beyond a rail in power-down (0 while inside); `plate_max_v`, `plate_min_v`. `iout_ua`: the magnitude of OUT's pin current averaged over 95-105 us. | None. |
+| `wake` | Buffer. PD is low for 0-10 us, high for 10-110 us, and falls at 110 us. The run ends at 116 us. Parameter `pdcase`: 0 the rated load; 1 and 2 the rated load with OUT driven to VDD or VSS through 100 ohm from 15 to 105 us; 3 OUT on 5 pF alone. | `wake_us`: from PD's fall (the edge's midpoint, 110.0005 us) until OUT stays within 0.5 mV of 0.5 V. This is the last exit from the band, searched to the end and interpolated. If OUT ends outside the band, `wake_us` is the run's remaining length (6 us) and `settled` = 0. `hold_err_mv` is the larger magnitude of the changes of v(cp) - v(co) and v(cn) - v(co) (co: the caps' bottom plates, on OUT while running, on VSS in power-down), from 9.99 us to 109.99 us; `hold_cp_mv` and `hold_cn_mv` are the signed changes. `plate_over_mv`: how far cp or cn goes beyond a rail in power-down (0 while inside); `plate_max_v`, `plate_min_v`. `iout_ua`: the magnitude of OUT's pin current averaged over 95-105 us. `inrush_ratio`: the peak of Vsup's current in the 2 us after PD's fall over the same run's settled supply current (its last 1 us); `inrush_peak_ua`, `inrush_settled_ua`. | The inrush figures only for a run that woke (OUT ends within its own band, that output within 15 mV of 0.5 V, settled current positive); otherwise none. |
 | `iq` | Buffer at 0.5 V, unloaded, PD low. Transient to 15 us. | `idd_ua` = average of Vsup's current over 10-15 us. `iq_drift_pct` = the change between the window's halves. `iq_out_v`. | `iq_vbp_margin_v` = the least VDD - vbp over the window, at least 0.3 V. |
 | `ipd` | Buffer, rated load. PD is low for 0-5 us (so power-down is entered from the running state), then high until 105 us. | `idd_ua` = average of Vsup's current over 95-105 us, the last 10 us of 100 us in power-down. `ipd_out_v` = OUT at the end. | None. |
 | `offset` | Buffer at 0.5 V, rated load, PD low. Transient to 10 us. | `vos_mv` = the average of v(OUT) - v(INP pin) over 8-10 us, in mV. It includes the systematic offset and the finite gain's error. | `os_vbp_margin_v` >= 0.3 V over the window. |
@@ -171,6 +171,21 @@ Prints:
    105 us (a bench switch outside the IP, 100 ns edges); 3, 5 pF alone with nothing else on OUT,
    running and asleep. The project rows hold_plate, hold_drift, hold_wake and hold_iout read it.
  settled: 1 if OUT ends inside the band, 0 if not.
+ inrush_ratio (design review D4): the peak of the amplifier's own supply current, Vsup's (the
+   load's mid-supply source is separate), from PD's fall to 2 us after it, over the same run's
+   settled supply current, the average of Vsup's current over the run's last 1 us (115-116 us, OUT
+   settled); inrush_peak_ua and inrush_settled_ua are the two currents in uA. The peak is the
+   largest sample of the record in the window (vector arithmetic, no meas). Printed only for a run
+   that woke: OUT ends within 0.5 mV of its own reference, that reference lies within 15 mV of
+   0.5 V, and the settled current is positive; otherwise the deck prints none of the three and the
+   rows inrush (at most 2x, every corner, pdcase 0) and inrush_goal (stretch, 1.5x) fail, never a
+   zero. The step is the deck's own (below). Against scratch runs of the same deck with at most
+   2 ns steps over 110-112.5 us (extracted, 63d9956, five corners) the peak is within 0.4% (ff_cold
+   405.4 against 406.9 uA, tt 240.8 against 240.7). With the Miller switches' driver edge slowed
+   (design notes, entry 42) no peak is a few-ns edge: at tt, ss_cold and ff_hot the largest sample
+   lies on the broad return to the settled current, and at ff_cold on OUT's return from its
+   undershoot (about 10 ns above 90% of the peak), so no denser breakpoint train was needed and
+   the run time is the deck's (inrush adds only the saved vector and vector arithmetic).
  wake_self_us: the same settling, against the sample's own output before power-down, v(OUT) at
    9.99 us, in place of 0.5 V (design review M4: over mismatch a sample's offset alone can exceed
    the 0.5 mV band about 0.5 V). That reference, self_ref_mv = v(OUT at 9.99 us) - 0.5 V, must lie

@@ -323,3 +323,46 @@ benches average with `integ`.
     (0.321 us worst, at ss_cold, against 0.323 us at ff_cold).
     The clean-clone CI of d8fa2d5 (after the review's comment and deck tidying): 959 s, SIGNOFF PASS
     on both configurations, every row's values the same as f879859's.
+42. **Wake inrush 1.93x at tt and 3.15x at ff_cold** (design review D4; wake bench with the rated
+    load, pdcase 0, extracted, 2da8525, scratch runs of the deck with at most 2 ns steps over
+    110-112.5 us): the peak of Vsup's current in the 2 us after PD's fall over the run's settled
+    supply current was 424.7/219.7 uA at tt, 247.9/197.7 (1.25x) at ss_hot, 364.2/134.2 (2.71x) at
+    ss_cold, 465.1/334.9 (1.39x) at ff_hot and 760.2/241.3 (3.15x) at ff_cold. Three causes, read
+    node by node: (1) the vbp kick MK2 (W=0.42 L=1, gate kg at VDD) sank far more than the vbp
+    diodes' 10.4 uA and held vbp 110 mV (tt) to 180 mV (ff_cold) past its final VSG until the latch
+    released, so every vbp source of the amplifier ran at up to twice its current while the kick's
+    own current came from VDD through the diodes: the peak at tt (110.064 us, kick still on) and the
+    first of two at ff_cold; (2) the late phase's wake edge: MC1p (W=2) charging the Miller
+    switches' NMOS gates on pdlb, then MC2n (W=1) pulling pdl, drew 270-430 uA for about 3 ns from
+    VDD (the peak at ss_cold, and at tt and ff_cold once MK2 was weakened; 2% higher at 0.25 ns
+    steps than at 2 ns); (3) at ff_cold the start-up latch releases the core kick MK late (vbq at 125%
+    of its final VSG: the hold MSD, an NMOS at VGS = VDD, is 3-4x stronger there than at ss_hot),
+    the core overshoots to 1.7x and OUT undershoots to 0.29 V, and MP's return of OUT to 0.5 V into
+    the 5 pF is the second peak. Fix: MK2 at L=3 and the wake edge of the late phase slowed (MC1p
+    W=0.84, MC2n W=0.42; the sleep edge, MC1n and MC2p, unchanged, so the Miller switches still
+    open first and the held voltages see the same edges). Wake bench on the extraction of 63d9956
+    (inrush_peak_ua / inrush_settled_ua = inrush_ratio; wake_us): tt 240.8/219.7 = 1.10x, 0.412 us;
+    ss_hot 197.7/197.7 = 1.00x (the peak is the settled current), 0.480 us; ss_cold 141.8/134.2 =
+    1.06x, 0.530 us; ff_hot 346.1/334.9 = 1.03x, 0.323 us; ff_cold 405.4/241.3 = 1.68x, 0.428 us
+    (was 0.443, 0.465, 0.479, 0.277, 0.429 us). The crossings (scratch configuration, extracted,
+    63d9956; before: the same extraction with the three devices set back by hand): ss, 1.62 V,
+    -40 C, passives low 224.5/195.0 = 1.15x, wake 0.385 us (1.89x, 0.328 us before); ff, 1.98 V,
+    85 C, passives high 283.1/219.5 = 1.29x, 0.622 us (2.14x, 0.622 us before). Startup (63d9956):
+    settle_us 0.321 us at ss_cold and 0.230 us at ss_hot (0.321 and 0.212 before), kick_release_pct
+    113.5 and 107.0, gap_wake_ns 29.5 and 32.6 (24.4 and 28.8 before), gap_sleep_ns unchanged.
+    The goal of 1.5x is not met at ff_cold: its peak is cause (3), OUT's return after the core's
+    overshoot (about 10 ns wide at 90%). Tried on the extraction (scratch, five corners): MK2 removed
+    (1.66x at ff_cold, wake 0.673 us at ss_cold); MK2 at L=2 (1.96x at ff_cold); MK2 with 10-40 kOhm
+    in its source (1.72-1.81x); MK longer or with 10-50 kOhm in its source (vbp then leads the core:
+    2.1-2.7x at ff_cold); MSP at W=20 or 24 (earlier release: 1.36-1.44x at ff_cold, but the core
+    then creeps up from below, wake 0.60-0.73 us at ss_hot and ss_cold); vbp switched onto vbq during
+    the kick in place of MK2 (1.83-2.22x); the cascode-bias branches at twice their current (wake
+    0.29 us at ff_hot, 0.53 us at ss_hot). What is left for the goal: a release threshold that does
+    not follow MSD's NMOS spread (3-4x between ss_hot and ff_cold).
+    Not yet met with this fix: model_wake at ff_hot, 29.3% against 15% (model bench, 63d9956: the
+    transistors 0.323 us, the model 0.229 us; the other corners 0.8-5.8%; 8.2% at ff_hot before,
+    same bench at 2da8525). With MK2 at L=3, vbp comes up after the core at ff_hot (vbp's gate load
+    on MNVa/b alone once the kick ends), so vbpc, which the fold's slewing pulls about and the weak
+    diode MDP (5 uA) brings back, is still 150 mV low at 0.26 us and OUT follows it in a 7 mV tail
+    that the model, which has no cascode-bias term, does not have: with vbpc held at its final value
+    from the wake on (a scratch source), the same extraction wakes in 0.250 us.
