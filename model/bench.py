@@ -95,7 +95,7 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
         "RSH": "1e12", "VGP": f"{p['vgp_q']:.6f}", "VGN": f"{p['vgn_q']:.6f}"}),
         records=("first_stage_tran.txt", "first_stage_pos.txt", "first_stage_neg.txt", "first_stage_dc.txt"))
     tr = runs.read_record(folder / "first_stage" / "first_stage_tran.txt",
-                          ("time", "ib", "v(pdl)", "v(xsum.vsp)", "v(xsum.vsn)", "ia"), 100)
+                          ("time", "ib", "i1", "v(pdl)", "v(xsum.vsp)", "v(xsum.vsn)", "ia"), 100)
     t_fall = 5.0005e-6
     if abs(tr["ib"][-1]) < 1e-6:
         raise runs.RunError("first_stage: the bias did not start (no voltage across its resistor)")
@@ -110,6 +110,14 @@ def block_runs(folder: Path, header: Path, cells: Path, vdd: float) -> dict:
     e_p = (vdd - tr["v(xsum.vsp)"]) / (vdd - tr["v(xsum.vsp)"][-1])
     e_n = tr["v(xsum.vsn)"] / tr["v(xsum.vsn)"][-1]
     p["ab_on"] = np.clip(np.minimum(e_p, e_n), 0.0, 1.0)
+    # the stage's own current at zero input (INN = INP) as its bias comes up, over its final value:
+    # the slow part of the cascode biases' settling (vbpc, vbnc) reaches OUT through it
+    # (taken once that bias has first reached its final value, as the bias excess is: before it the
+    # stage is still slewing within c_pos and c_neg)
+    reached = np.nonzero(p["x_bias"] >= 1.0)[0]
+    p["i_rest"] = np.zeros_like(tr["i1"])
+    if len(reached):
+        p["i_rest"][reached[0]:] = tr["i1"][reached[0]:] - tr["i1"][-1]
     p["t_rel"] = eq.crossing(p["t_bias"], tr["v(pdl)"], vdd / 2, after=0.0)
     if p["t_rel"] is None:
         raise runs.RunError("first_stage: pdl never falls after PD's fall")
@@ -227,6 +235,7 @@ def main() -> int:
     k_rel = int(np.searchsorted(p["tr_t"], -10e-9))
     v_held = 0.5 * ((p["tr_cp"][k_rel] - p["tr_co"][k_rel]) + (p["tr_cn"][k_rel] - p["tr_co"][k_rel]))
     wp = dict(t_bias=p["t_bias"], x_bias=p["x_bias"], c_pos=p["c_pos"], c_neg=p["c_neg"], ab_on=p["ab_on"],
+              i_rest=p["i_rest"],
               t_rel=p["t_rel"], vin_table=p["vin_table"],
               i1_table=p["i1_table"], vg_table=p["vg_table"], iout_table=p["iout_table"],
               C1=q["C1"], R1=q["R1"], vg_q=p["vg_q"], Cc=q["Cc"], Rz=q["Rz"], CL=q["CL"], RL=RL,

@@ -201,7 +201,7 @@ def wake_transient(p, t_end, dt=0.05e-9):
     v_inp, K (output error per unit of bias excess), vo0 and v_held (OUT, and the caps' mean
     held voltage, each isolated plate over its bottom plate, at the release) and vg0 (the drive before the release).
 
-        i1  = first_stage_current(vo - v_inp - K eps(t))
+        i1  = first_stage_current(vo - v_inp - K eps(t)) + i_rest(t)
         C1 dvg/dt = i1 - (vg - vx)/Rz - (vg - vg_q)/R1
         Cc d(vx - vo)/dt = (vg - vx)/Rz
         CL dvo/dt = s(t) [F(vg) - g_out (vo - v_curve)] + (vg - vx)/Rz - (vo - vmid)/RL
@@ -211,8 +211,12 @@ def wake_transient(p, t_end, dt=0.05e-9):
 
     s(t) is ab_on: how far the class-AB control's own bias (the gates of its floating pair) has
     come towards its final value, since that control puts the gates on the drive's curve.
+    i_rest(t), when p gives it, is the stage's own current at zero input through the same wake-up
+    (INN = INP, gates held) less its final value: what the stage puts out while its biases (the
+    cascode gates vbpc, vbnc among them) are still settling, whatever its input.
     Returns (t, vo)."""
     tb, xb = np.asarray(p["t_bias"], float), np.asarray(p["x_bias"], float)
+    irest_b = np.asarray(p["i_rest"], float) if "i_rest" in p else np.zeros_like(tb)
     eps_b = bias_excess(tb, xb)
     cpos_b, cneg_b = np.asarray(p["c_pos"], float), np.asarray(p["c_neg"], float)
     ab_b = np.asarray(p["ab_on"], float)
@@ -232,7 +236,7 @@ def wake_transient(p, t_end, dt=0.05e-9):
         vg, vx, vo = y
         eps = np.interp(t, tb, eps_b)
         i1 = first_stage_current(vo - v_inp - K * eps, np.interp(t, tb, cpos_b),
-                                 np.interp(t, tb, cneg_b), vin_t, i1_t)
+                                 np.interp(t, tb, cneg_b), vin_t, i1_t) + np.interp(t, tb, irest_b)
         iz = (vg - vx) / Rz
         s = np.interp(t, tb, ab_b)
         i_stage = np.interp(vg, vg_t, io_t) - g_out * (vo - v_curve)

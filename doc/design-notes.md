@@ -359,10 +359,16 @@ benches average with `integ`.
     the kick in place of MK2 (1.83-2.22x); the cascode-bias branches at twice their current (wake
     0.29 us at ff_hot, 0.53 us at ss_hot). What is left for the goal: a release threshold that does
     not follow MSD's NMOS spread (3-4x between ss_hot and ff_cold).
-    Not yet met with this fix: model_wake at ff_hot, 29.3% against 15% (model bench, 63d9956: the
-    transistors 0.323 us, the model 0.229 us; the other corners 0.8-5.8%; 8.2% at ff_hot before,
-    same bench at 2da8525). With MK2 at L=3, vbp comes up after the core at ff_hot (vbp's gate load
-    on MNVa/b alone once the kick ends), so vbpc, which the fold's slewing pulls about and the weak
-    diode MDP (5 uA) brings back, is still 150 mV low at 0.26 us and OUT follows it in a 7 mV tail
-    that the model, which has no cascode-bias term, does not have: with vbpc held at its final value
-    from the wake on (a scratch source), the same extraction wakes in 0.250 us.
+    model_wake at ff_hot then read 29.3% against 15% (model bench, 63d9956: the transistors 0.323
+    us, the model 0.229 us; the other corners 0.8-5.8%; 8.2% at ff_hot at 2da8525). With MK2 at L=3,
+    vbp comes up after the core at ff_hot (vbp's gate load on MNVa/b alone once the kick ends), so
+    vbpc, which the fold's slewing pulls about and the weak diode MDP (5 uA) brings back, is still
+    150 mV low at 0.26 us and OUT follows it in a 7 mV tail (with vbpc held at its final value from
+    the wake on by a scratch source, the same extraction wakes in 0.250 us at ff_hot). The model had
+    no term for it: its bias excess is the vbp diodes' current alone. The first stage's own output
+    current at zero input in the model's block run (gates held) shows it: -0.71 uA at 0.264 us at
+    ff_hot, 3.7 mV at its gm1 of 192 uS, the transistors' tail. Fix in the model (doc/model.md):
+    that current less its final value, i_rest(t), is added to the stage's current from the moment
+    the bias first reaches its final value (from PD's fall it read 18.6% late at ss_hot and ss_cold).
+    Model bench on 63d9956 with it: 9.17% (tt), 5.60% (ss_hot), 9.24% (ss_cold), 4.42% (ff_hot),
+    4.05% (ff_cold).

@@ -47,14 +47,22 @@ printed and gates nothing.
 Wake-up (design review L3): a serial delay, slew and small-signal step cannot come within 15%. The
 model integrates, from the release of the Miller caps, three states (drive vg, plate vx, OUT vo):
 
-    i1  = T(vin)/max|T| * (c_pos(t) if T > 0 else c_neg(t)),   vin = vo - v_INP - K eps(t)
+    i1  = T(vin)/max|T| * (c_pos(t) if T > 0 else c_neg(t)) + i_rest(t),   vin = vo - v_INP - K eps(t)
     C1 dvg/dt = i1 - (vg - vx)/Rz - (vg - vg_q)/R1
     Cc d(vx - vo)/dt = (vg - vx)/Rz
     CL dvo/dt = s(t) F(vg) + (vg - vx)/Rz - (vo - VDD/2)/RL
 
 with vo and vx - vo at the release taken from the held charge, vg before it at the rails' mean, eps(t)
-the bias current's excess over its final value once it has first reached it, and s(t) how far the
-class-AB control's own bias has come. The wake-up time is the last exit from 0.5 V +- 0.5 mV, as in
+the bias current's excess over its final value once it has first reached it, i_rest(t) the first
+stage's own output current at zero input (INN = INP, the output gates held, the same block run)
+less its final value, from the same moment on, and s(t) how far the class-AB control's own bias has
+come. i_rest carries the cascode gates' settling (vbpc, vbnc) to OUT; it was added when the bias
+cell's vbp kick was weakened against the wake inrush (design notes entry 42): vbpc then still
+settled at ff_hot while OUT was in its band's reach, and the model without it read 29% early there
+(model bench, extracted, 63d9956: 0.229 against 0.323 us). With it, taken from the moment the bias
+first reaches its final value (taken from PD's fall it read 18.6% late at ss_hot and ss_cold, where
+the stage is still slewing then), the same bench on the same circuit reads wake_err_pct 9.17% (tt),
+5.60% (ss_hot), 9.24% (ss_cold), 4.42% (ff_hot), 4.05% (ff_cold): the model now settles 4-9% late. The wake-up time is the last exit from 0.5 V +- 0.5 mV, as in
 the bench wake; wake_err_pct is |model - transistors| over the transistors'.
 
 The form was checked at tt and ss_cold, and at the other three corners, before it was frozen; the
