@@ -372,3 +372,9 @@ benches average with `integ`.
     the bias first reaches its final value (from PD's fall it read 18.6% late at ss_hot and ss_cold).
     Model bench on 63d9956 with it: 9.17% (tt), 5.60% (ss_hot), 9.24% (ss_cold), 4.42% (ff_hot),
     4.05% (ff_cold).
+    Other rows on 63d9956 (signoff sim, extracted): wake_mc 0.300-0.555 us over 150 samples (worst
+    ss_cold, sample 13); hold_drift 43.8 mV worst (ff_hot), hold_plate 0, hold_wake 0.530 us,
+    hold_iout 0.105 uA in the four pdcases; startup 0.075-0.321 us at the five corners; function 0
+    fails at the five corners; the planted fault startup_left_on (applied to a copy) fails startup
+    at all five (settle_us 4 us, core 28.5-50.9 uA). Not a row: with OUT on 5 pF alone (pdcase 3)
+    the same figure reads 1.21-2.41x (ff_cold worst), since OUT then starts from where it floated.
