@@ -20,7 +20,7 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=vbn}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=vbpc}
 C {opin.sym} -600 -260 0 0 {name=p8 lab=vbnc}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4a L=5 W=40 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {M4a: core mirror diode (gate vbq), lvt W=40 L=5 nf=2 (6.25 units of area): the M3/M4 Vth mismatch was 3.8 of the 4.4% sigma of the core current (doc/blocks/bias.md); an inner net, so its size moves no amplifier unit; lvt so the branch stacks at 1.62 V} 40 -60 0 0 0.15 0.15 {}
+T {M4a: core mirror diode (gate vbq), lvt W=40 L=5 nf=2 (6.25 units of area): the M3/M4 Vth mismatch is the largest term of the core current's sigma, so this pair carries the area (doc/blocks/bias.md); an inner net, so its size moves no amplifier unit; lvt so the branch stacks at 1.62 V} 40 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbq}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vbq}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1980 1200 0 0 {name=l57 lab=vbn}
 C {lab_pin.sym} 2020 1230 0 0 {name=l58 lab=VSS}
 C {lab_pin.sym} 2020 1200 0 0 {name=l59 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1200 0 0 {name=MDP L=0.7 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {MDP: vbpc diode, W/L 0.6 (was 0.55/0.6): vbpc about 100 mV lower, so the top sources MS1/MS2 keep 114 mV above VDsat at ss_cold (42 before); the cascodes MC1/MC2 then sit at -15/+40 mV at ff_hot (88/137 before), where VDD-ma (the P stack) leaves the two only about 130 mV together} 3040 1140 0 0 0.15 0.15 {}
+T {MDP: vbpc diode, W/L 0.6: sets vbpc so that the top sources MS1/MS2 keep about 110 mV above VDsat at ss_cold, while the cascodes MC1/MC2, which share VDD - ma (the P stack) with them, keep what is left at ff_hot (signoff/pending, cascode headroom)} 3040 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3020 1170 0 0 {name=l60 lab=pc1}
 C {lab_pin.sym} 2980 1200 0 0 {name=l61 lab=vbpc}
 C {lab_pin.sym} 3020 1230 0 0 {name=l62 lab=vbpc}
@@ -252,8 +252,8 @@ C {lab_pin.sym} 1020 3970 0 0 {name=l160 lab=vnq}
 C {lab_pin.sym} 980 4000 0 0 {name=l161 lab=pd}
 C {lab_pin.sym} 1020 4030 0 0 {name=l162 lab=VSS}
 C {lab_pin.sym} 1020 4000 0 0 {name=l163 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 4400 0 0 {name=MK2 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MK2: the kick's second device, on vbp, gate kg like MK: pulls the amplifier's vbp down with the core, so vbp no longer waits for the core copies MNVa/b to slew its gate load (wake 0.57 to 0.45 us at ss_hot, extracted); off after start-up, its drain on vbp held at VDD in PD with kg low} 1040 4340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 4400 0 0 {name=MK2 L=3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MK2: the kick's second device, on vbp, gate kg like MK: pulls the amplifier's vbp down with the core, so vbp does not wait for the core copies MNVa/b alone to slew its gate load; L=3 so that it sinks about the vbp diodes' own current and vbp does not overshoot its final VSG before the release, which would run every vbp source over its current and peak the wake's supply current (design notes 44); off after start-up, its drain on vbp held at VDD in PD with kg low} 1040 4340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 4370 0 0 {name=l164 lab=vbp}
 C {lab_pin.sym} 980 4400 0 0 {name=l165 lab=kg}
 C {lab_pin.sym} 1020 4430 0 0 {name=l166 lab=VSS}
