@@ -161,8 +161,8 @@ so and the part stands in ``signoff/pending``.
    * - D4
      - wake inrush grew with the bias cell's second kick: peak supply current in the first 2 us after PD falls 1.89x the settled current at tt, 2.73x at ss_cold, 3.14x at ff_cold
      - medium
-     - see the bias cell's kick (doc/design-notes.md)
-     - project row inrush (bench wake, every corner)
+     - the vbp kick MK2 at L=3, so that it sinks about the vbp diodes' own current and vbp no longer overshoots its final VSG before the latch lets go (at L=1 every vbp source ran at up to twice its current); the late phase's wake edge slowed (pdsw MC1p W=0.84, MC2n W=0.42), which had drawn a 3 ns spike of 270-430 uA; the goal 1.5x is missed at ff_cold, where the latch lets the core kick go late (signoff/pending)
+     - project row inrush (at most 2x the same run's settled supply current, bench wake with the rated load, every corner) and the stretch row inrush_goal (1.5x)
    * - N7
      - the translinear loop's matching broke at a block boundary: MD1 and MD3 were in the summing leaf's schematic but drawn in the output block
      - medium

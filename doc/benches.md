@@ -118,6 +118,9 @@ op_vbp_margin_v, op_idd_ua, out_dc_v. pm_deg and fc_mhz are printed only if the 
    resistor (xbias.nr - xbias.nrb over its 7.88 kOhm nominal (res_high_po_1p41, L=33, at tt and 27 C: a plain ngspice DC sweep of the kit's device); the res corners' +-15% sit inside the
    2x band). A ratio, not an absolute current: the beta multiplier's current itself spans 0.45x
    (ss_cold) to 1.5x (ff_hot) of tt by design, which an absolute 2x band would not admit;
+Load: the parameter capload sets it: 0 (default) the rated load, 10 kOhm to a separate VDD/2 source
+and 5 pF to ground; 1 the 5 pF alone, no resistor (a switched-capacitor or gm-C input; the project
+row phase_margin_cap, design review D1).
 Loop break: Lbrk (1 MH) carries OUT's DC level to INN, so the .op is the buffer's own; the AC
 source drives the break node through Cbrk (1 F). Their resonance is at 0.16 mHz, far below
 the 1 Hz start; at 1 Hz Lbrk is 6 MOhm against the 10 kOhm load, so OUT's loading is unchanged.
@@ -210,16 +213,17 @@ context quantities iqo_vbp_margin_v, iqo_out_v, iqo_drift_pct.
 MP has no sense element in the drawn cell, so this bench does not run the extraction as one cell:
 it runs the five leaves as in the top, as their schematics (signoff's $SIGNOFF_NETLIST holds them),
 with every capacitor of the drawn cell's flat extraction added on the leaves' nets (as the model's
-block decks do), and the output block alone on its own supply source Vsupo. That source's current
-is MP's drain current: the output block's other devices are the Miller switches and passives, which
-carry no DC current. Unity-gain buffer, INP at 0.5 V through 1 kOhm, OUT to INN through 1 kOhm,
+block decks do), and MP's drain current read on the device itself (@m.xout.xmp...[id]): the output
+leaf also holds the P stack's diode MD1, so its supply current is not MP's alone. Unity-gain buffer, INP at 0.5 V through 1 kOhm, OUT to INN through 1 kOhm,
 5 pF on OUT and no resistive load, so OUT carries no DC current and MP's current equals MN's: the
 output pair's quiescent current. PD low through 1 kOhm. Average over 8-10 us after the .op (bias
 start-up included), as the integral over the window divided by its length. Printed only if the bias
 has started (VDD - vbp >= 0.3 V over the window) and OUT sits within 20 mV of 0.5 V; a missing
 figure, a failed run, or a netlist without the extraction's capacitance makes the command exit
 non-zero. Its tests (tests/test_bench_iqout.py) run it on behavioural stand-ins of the leaves
-(tests/cases/iqout_leaves.spice) with a known supply current.
+(tests/cases/iqout_leaves.spice), whose output leaf holds a level-1 PMOS stand-in XMP with a known
+drain current. The row iq_out carries 30 mismatch samples at every corner and supply end (design
+review D3).
 ```
 
 ### iq

@@ -106,9 +106,10 @@ current ones; the figures at the end are the first cut's unless they say otherwi
 - **vbpc.** One vbn unit (MNP) out of the diode MDP (pfet_01v8_lvt W=0.42 L=0.7), about 1/13 of the PMOS
   cascode unit's W/L (8).
 - **Start-up.** A latch holds a kick on until the core is up:
-  - kick MK (W=0.42 L=1) sinks current from the core's `vbq`, and MK2 (the same size) from the
+  - kick MK (W=0.42 L=1) sinks current from the core's `vbq`, and MK2 (W=0.42 L=3) from the
     amplifier's `vbp`, while their gate `kg` is high (MK2: `vbp` need not wait for the core copies
-    MNVa/b to slew its gate load; design notes entry 35);
+    MNVa/b to slew its gate load, design notes entry 35; L=3 so that it sinks about the vbp diodes'
+    own current and `vbp` does not overshoot, which peaked the wake's supply current, entry 44);
   - `kg` = NOR(`sn`, `pd`) (MIP1, MIP2, MIN1, MIN2), so the kick is off in power-down;
   - `sn` is pulled up by the sense MSP (W=16 L=2, gate on the core's `vbq`) and pulled down by MSD (gate `kg`, the latch's
     hold, about 3 uA at every corner) and MSS (gate `det`, the set);
@@ -138,7 +139,7 @@ current ones; the figures at the end are the first cut's unless they say otherwi
 | MTR, MTN, MTP, MTD | W=0.42 L=0.35 | power-down ties of inner nets; minimum size, L for leakage |
 | MK | nfet_01v8 W=0.42 L=1 | kick on the core's `vbq`: 45-65 uA peak (4-6x a branch) |
 | MSP | pfet_01v8_lvt W=16 L=2 nf=2 | senses the core's `vbq`: the latch flips as the core reaches its current (on `vbp` it held the kick on into a 2.4x overshoot; at W=32 on `vbq` it let go too early) |
-| MK2 | nfet_01v8 W=0.42 L=1 | second kick, on `vbp`, gate `kg`: wake 0.57 to 0.48 us at the worst corner (extracted) |
+| MK2 | nfet_01v8 W=0.42 L=3 | second kick, on `vbp`, gate `kg`: `vbp` comes up with the core; L=3 keeps it from overshooting its final VSG, which ran every vbp source over its current at wake (inrush, design review D4) |
 | MSD, MSS | nfet_01v8 W=0.55 L=20 | weak hold and set (about 3 uA); W=0.55 because W=0.42 with L of 8 or more is a broken model bin at ss |
 | MXP | pfet_01v8 W=0.55 L=20 | weak detector pull-up; one device (a stack of long devices misbehaved, below); W=0.55 because the W=0.42 L=20 bin fails BSIM4's check at ss, -40 C |
 | MXN | nfet_01v8 W=0.42 L=1 | pulls `det` down within ~100 ns once `vbn` is up |

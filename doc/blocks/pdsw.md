@@ -42,7 +42,7 @@ plan gives them (Sciburst architecture, section Blocks and ports).
 | NAND (MA1*) | n 1.68 series, p 0.84 | series NMOS doubled |
 | MA1t | nfet W=0.42 | ties the NAND's inner node `my` to VSS in PD (both stack devices are off there); gate `n1` |
 | MB1, MB2 | n 2 / p 4 | `pdeb`, `pde` drive about 0.3 pF each; `pde` fell in under 1 ns at tt (scratch waveform) |
-| MC1, MC2 | n 1 / p 2 | `pdlb`, `pdl` drive one Miller switch each (about 0.1 pF) |
+| MC1, MC2 | MC1n 1, MC1p 0.84; MC2n 0.42, MC2p 2 | `pdlb`, `pdl` drive the Miller switches (about 0.1 pF each); the wake edges (MC1p, MC2n) are the weak ones, so they add no spike to the wake's supply current (inrush, design notes entry 44) |
 | ties | W=1 L=0.35 | about 2 kOhm (NMOS) to 8 kOhm (PMOS) at tt, from a scratch device scan: nets at their rails within tens of ns; little leakage when off |
 
 ## Power-down states
