@@ -410,3 +410,12 @@ benches average with `integ`.
     fails at the five corners; the planted fault startup_left_on (applied to a copy) fails startup
     at all five (settle_us 4 us, core 28.5-50.9 uA). Not a row: with OUT on 5 pF alone (pdcase 3)
     the same figure reads 1.21-2.41x (ff_cold worst), since OUT then starts from where it floated.
+45. **CI over its 20 minutes again: 1268 s** (clean clone of ab52723, empty HOME, nothing else running;
+    sciburst's spec checks 1024 s against 754 s at d8fa2d5). Cause: the fourth round's rows add 150
+    loop runs (phase_margin_cap) and 290 iqout runs (iq_out's samples), about 860 core-seconds, and
+    the wake bench's 175 runs took 20 s each with eight at once (3550 core-seconds, 44% of the spec
+    checks' work). Fix: the wake deck's step cap goes from 100 ns to 1 us where the circuit sits still,
+    and its 20 ns breakpoint train covers the wake-up's first 3 us instead of 6 (the latest wake seen
+    is 0.6 us; the simulator's own step control holds the rest). On the extraction of ab52723 (tt,
+    ss_cold, ff_hot; OUT idle and driven to VDD; six runs at once) every figure of the deck stays the
+    same to 1e-8, and a run takes 9.8-11.2 s against 15.2-20.3 s.
