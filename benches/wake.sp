@@ -34,17 +34,19 @@ Rpd pds pd 1k
 
 xdut vdd 0 inp inn out pd sciburst
 
-* Time step: at most 1 us where the circuit sits still (running before 10 us, asleep), and at most
+* Time step: at most 250 ns where the circuit sits still (running before 10 us, asleep), and at most
 * 20 ns where it moves, from trains of breakpoints (bench sources with nothing on them; each pulse's
-* four corners 20 ns apart): PD's rise (9.99-10.29 us), the drive switching on and off (15.04 and
-* 105.04 us, 0.3 us each) and the wake-up's first 3 us (110-113 us), beyond any wake seen (at most
-* 0.6 us); the simulator's own step control holds the rest. Against 20 ns throughout (tt with the
-* rated load, ff_hot with OUT driven to VDD; extracted, scratch runs): held voltages and plates
-* within 0.1 mV, wake_self_us within 4 ns, wake_us 6 ns (tt) and 31 ns (ff_hot, where OUT settles
-* 0.09 mV from the band's edge, so its last exit moves with the simulator's tolerance). Against 100 ns
-* and a 6 us train (tt, ss_cold, ff_hot, OUT idle and driven to VDD): every figure within 1e-8 of
-* its value, in 63% of the time (doc/design-notes.md, entry 45).
-Vbe be 0 PULSE(0 1 9.99u 20n 20n 20n 60n 5)
+* four corners 20 ns apart): PD's rise and what follows it (9.99-11.19 us), the drive switching on and
+* off (15.04 and 105.04 us, 0.3 us each) and the wake-up's first 3 us (110-113 us), beyond any wake
+* seen (at most 0.6 us); the simulator's own step control holds the rest. Against 20 ns throughout (tt
+* with the rated load, ff_hot with OUT driven to VDD; extracted, scratch runs at 6700ee2): held
+* voltages and plates within 0.1 mV, wake_self_us within 4 ns, wake_us 6 ns (tt) and 31 ns (ff_hot,
+* where OUT settles 0.09 mV from the band's edge, so its last exit moves with the simulator's
+* tolerance). Against 100 ns with a 6 us train (tt, ss_cold, ff_hot, OUT idle and driven to VDD,
+* extracted, ab52723): held voltages the same, wake_us and wake_self_us within 1 ns, in 66% of the
+* time (doc/design-notes.md, entry 45). A step cap of 500 ns or more made the tests' stand-in (its
+* ideal delay line and switches) stop with too small a time step.
+Vbe be 0 PULSE(0 1 9.99u 20n 20n 20n 60n 20)
 Vb1 b1 0 PULSE(0 1 15.04u 20n 20n 20n 60n 5)
 Vb2 b2 0 PULSE(0 1 105.04u 20n 20n 20n 60n 5)
 Vbw bw 0 PULSE(0 1 110u 20n 20n 20n 60n 50)
@@ -52,7 +54,15 @@ Vbw bw 0 PULSE(0 1 110u 20n 20n 20n 60n 50)
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.xout.cp) v(xdut.xout.cn) v(xdut.xout.co) vam#branch vsup#branch
-tran 1n 116u 0 1u
+tran 1n 116u 0 250n
+
+* a transient that stopped before its end (the solver gave up) gives no figure at all, so every row
+* that reads this bench fails: its vectors would otherwise read as an amplifier that never slept
+let t_end = time[length(time) - 1]
+if t_end lt 115.999e-6
+  echo "wake: the transient stopped at $&t_end s, before the run's end at 116 us: no figures"
+  quit 1
+end
 
 * ---- wake-up: last exit from the 0.5 mV band after PD's fall, against two references in turn:
 * 0.5 V itself (wake_us, the specification's row at the nominal corners), and the sample's own settled

@@ -275,6 +275,16 @@ def test_wake_self_reference(tmp_path, params, ref, vos):
     assert one(fig, "wake_us", log) == pytest.approx(116 - 110.0005, abs=1e-3)
 
 
+def test_wake_cut_short_prints_no_figure(tmp_path):
+    # a transient that ends before 116 us (as when the solver gives up) must give no figure at all,
+    # not an amplifier read as settled from a truncated record
+    fig, log = run_deck(tmp_path, "wake", 1.8, {"gbw": "1.6meg", "f2": "10g"},
+                        deck_edit=lambda d: d.replace("tran 1n 116u 0 250n", "tran 1n 60u 0 250n"))
+    assert "before the run's end" in log
+    for name in ("wake_us", "wake_self_us", "settled", "hold_err_mv", "inrush_ratio", "iout_ua"):
+        assert name not in fig
+
+
 def test_wake_self_reference_off_level_prints_remaining_length(tmp_path):
     # an output that settles 20 mV from 0.5 V (beyond the 15 mV the bench allows) wakes into its
     # own level quickly, but the figure is the run's remaining length

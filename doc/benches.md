@@ -13,7 +13,7 @@ instantiates `xdut VDD VSS INP INN OUT PD sciburst`.
 - Inputs at 0.5 V, fed through 1 kOhm. In a buffer OUT feeds INN through 1 kOhm.
 - PD is fed through 1 kOhm, with 1 ns edges between 0 and `{vdd}`.
 - Every control block starts with `set num_threads=1`. signoff adds `reltol=1e-4` to every run.
-- Transients cap the step with tmax (20 ns in burst; in wake 1 us and in startup 100 ns, with at most 20 ns from trains of breakpoints where the circuit moves and where the figures are read; 50 ns elsewhere). The corners of
+- Transients cap the step with tmax (20 ns in burst; in wake 250 ns and in startup 100 ns, with at most 20 ns from trains of breakpoints where the circuit moves and where the figures are read; 50 ns elsewhere). The corners of
   the PWL sources are breakpoints, and these resolve the edges (design review R11).
 - Each deck saves only the vectors that it reads.
 - Stale values: a failed `meas` keeps its old value. No figure here rests on a `meas` that can
@@ -196,14 +196,16 @@ Prints:
    wakes (OUT left at the load's VDD/2) or settles at a wrong level fails. The project row wake_mc
    reads it over 30 samples at every corner; the specification's row wake reads wake_us.
 No meas here can fail: the settling search is vector arithmetic, and the meas read at fixed times
-inside the run. Step: tmax 1 us, and at most 20 ns from trains of breakpoints (bench PULSE sources
-with nothing on them) over PD's rise, the drive's two switchings and the wake-up's first 3 us; the
+inside the run. Step: tmax 250 ns, and at most 20 ns from trains of breakpoints (bench PULSE sources
+with nothing on them) over PD's rise (1.2 us), the drive's two switchings and the wake-up's first 3 us; the
 PWL corners are breakpoints that resolve the edges (R11). Against 20 ns throughout (scratch runs on the
 extraction of 6700ee2, tt with the rated load and ff_hot with OUT driven to VDD): held voltages and
 plates within 0.1 mV, wake_self_us within 4 ns, wake_us 6 ns at tt and 31 ns at ff_hot (OUT settles
 0.09 mV from the band's edge there), in 42% of the time (design notes, entry 41). Against tmax 100 ns
 with a 6 us train (scratch runs on the extraction of ab52723 at tt, ss_cold and ff_hot, OUT idle and
-driven to VDD): every figure the same to 1e-8, in 63% of the time (entry 45).
+driven to VDD): held voltages the same, wake_us and wake_self_us within 1 ns, in 66% of the time
+(entry 45). A transient that stops before its end prints no figure (the deck quits), so every row
+reading the bench fails.
 ```
 
 ### iqout

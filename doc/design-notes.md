@@ -414,8 +414,12 @@ benches average with `integ`.
     sciburst's spec checks 1024 s against 754 s at d8fa2d5). Cause: the fourth round's rows add 150
     loop runs (phase_margin_cap) and 290 iqout runs (iq_out's samples), about 860 core-seconds, and
     the wake bench's 175 runs took 20 s each with eight at once (3550 core-seconds, 44% of the spec
-    checks' work). Fix: the wake deck's step cap goes from 100 ns to 1 us where the circuit sits still,
-    and its 20 ns breakpoint train covers the wake-up's first 3 us instead of 6 (the latest wake seen
-    is 0.6 us; the simulator's own step control holds the rest). On the extraction of ab52723 (tt,
-    ss_cold, ff_hot; OUT idle and driven to VDD; six runs at once) every figure of the deck stays the
-    same to 1e-8, and a run takes 9.8-11.2 s against 15.2-20.3 s.
+    checks' work). Fix: the wake deck's step cap goes from 100 ns to 250 ns where the circuit sits
+    still, its 20 ns breakpoint train covers the wake-up's first 3 us instead of 6 (the latest wake
+    seen is 0.6 us; the simulator's own step control holds the rest), and the train after PD's rise
+    runs 1.2 us instead of 0.3. On the extraction of ab52723 (tt, ss_cold, ff_hot; OUT idle and driven
+    to VDD; six runs at once) the held voltages stay the same, wake_us and wake_self_us move by at most
+    1 ns, and a run takes 10.5-11.1 s against 15.2-20.3 s. A 1 us cap gave the same figures to 1e-8 in
+    a little less time, but the tests' stand-in (an ideal delay line and ideal switches) then stopped
+    with too small a time step at 10.3 us, and the deck printed wake_us = 0 from the truncated run:
+    the deck now quits without figures when its transient ends before 116 us (a test holds it).
