@@ -71,19 +71,20 @@ forms that missed are in design notes entry 20.
 ## What it matches and what it does not
 
 The figures of the model bench at every corner, and the row model_wake, are in the datasheet
-(`doc/datasheet.md`), from the CI run of d8fa2d5: wake_err_pct 4.71% (tt), 6.16% (ss_hot), 3.80%
-(ss_cold), 8.17% (ff_hot), 2.42% (ff_cold); the model settles 2-8% early at every corner. Where the
-model is not the amplifier (same run; the small-signal comparison against the ac and loop benches'
-30 mismatch samples at each corner):
+(`doc/datasheet.md`), from the CI run of 5c4ef63: wake_err_pct 11.68% (tt), 2.31% (ss_hot), 8.28%
+(ss_cold), 0.67% (ff_hot), 3.72% (ff_cold); the model settles 2% early at ss_hot and 1-12% late at
+the other corners. Where the model is not the amplifier (same run; the small-signal comparison
+against the ac and loop benches' 30 mismatch samples at each corner):
 
-- Its small-signal part: its DC gain reads 0.8 to 5.3 dB above the samples, its unity-gain
-  frequency lies inside their range at four corners and 0.5% under it at ss_hot, and its phase
-  margin reads 89-92 deg where the loop bench reads 61-83 deg. The two-pole form
+- Its small-signal part: its DC gain reads 1.1 to 5.2 dB above the samples, its unity-gain
+  frequency lies inside their range at four corners and 0.1% under it at ss_hot, and its phase
+  margin reads 91-94 deg where the loop bench reads 66-86 deg. The two-pole form
   with a left-half-plane zero (Rz above 1/Gm2) leaves out the folded cascode's and the class-AB
   control's own poles, and gives each gate's Rz one mean value.
-- In the wake-up, at ff_hot the transistors overshoot by about 40 mV as they recover from their
-  undershoot and ring before they settle; the model's recovery does not overshoot (design notes
-  entry 36).
+- In the wake-up at ff_hot the transistors undershoot to 0.32 V, where the model goes down to
+  0.01 V; both then overshoot 0.5 V (by 36 and 29 mV), and the transistors' last millivolts follow
+  the cascode biases' settling, which i_rest(t) carries (model bench, CI run of 5c4ef63; design
+  notes entries 36 and 44).
 - Since the bias cell feeds vbp through copies of its inner core, the model's bias drive is the
   current of the vbp diodes, not the core's current across the bias cell's resistor, which leads it by up to 0.15 us;
   driven by the core's current the model missed by 15-17% at three corners (design notes entry 36).
