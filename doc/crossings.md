@@ -8,38 +8,38 @@ is printed against the 1 uA limit by reading, not judged. Where a row carries mi
 (dc_gain, ugf, phase_margin, wake_mc), its bench runs those 30 samples at each crossing and the
 table gives the range over them. Every figure names its run.
 
-## Extracted (run at commit 4a7a52b with uncommitted changes)
+## Extracted (run at commit c4f3082)
 
 | crossing | bench | figures | rows |
 |---|---|---|---|
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.224, icore_ua 9.414 | startup met (0.224 us, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 87.21..89.61 (sigma 0.672, mismatch samples), ugf_mhz 15.44..17.36 (sigma 0.481, mismatch samples) | dc_gain met (87.21 dB, at least 70) x_ss_cold_rclo sample 24; 30 values from 87.213 to 89.61; ugf met (15.44 MHz, at least 8) x_ss_cold_rclo sample 14; 30 values from 15.438 to 17.359; dc_gain_cm0 met (89.15 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (17.77 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 59.99..62.93 (sigma 0.744, mismatch samples) | phase_margin met (59.99 deg, at least 55) x_ss_cold_rclo sample 7; 30 values from 59.99 to 62.933 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.3262, hold_err_mv 32.62 | wake met (0.3262 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.3262 us, at most 1) x_ss_cold_rclo; wake_mc met (0.3632 us, at most 2) x_ss_cold_rclo sample 14; 30 values from 0.31853 to 0.36322; hold_plate met (0 mV, at most 300) x_ss_cold_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (37.34 mV, at most 100) x_ss_cold_rclo pdcase=3; 4 values from 32.625 to 37.343; hold_wake met (0.3393 us, at most 2) x_ss_cold_rclo pdcase=3; 3 values from 0.32618 to 0.33934; hold_iout met (3.868e-05 uA, at most 1) x_ss_cold_rclo pdcase=1; 2 values from 3.2108e-05 to 3.8685e-05 |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.0001489 | ipd met (0.0001489 uA, at most 1) x_ss_cold_rclo |
-| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.562, high_mv 33.78 | swing_low met (9.562 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (33.78 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.4277, icore_ua 13.59 | startup met (0.4277 us, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 84.27..85.95 (sigma 0.406, mismatch samples), ugf_mhz 18.07..19.78 (sigma 0.481, mismatch samples) | dc_gain met (84.27 dB, at least 70) x_ss_hot_rclo sample 1; 30 values from 84.272 to 85.946; ugf met (18.08 MHz, at least 8) x_ss_hot_rclo sample 21; 30 values from 18.075 to 19.784; dc_gain_cm0 met (84.93 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (20.09 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 61.38..63.84 (sigma 0.62, mismatch samples) | phase_margin met (61.38 deg, at least 55) x_ss_hot_rclo sample 7; 30 values from 61.381 to 63.843 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.5976, hold_err_mv 29.42 | wake met (0.5976 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.5976 us, at most 1) x_ss_hot_rclo; wake_mc met (0.6026 us, at most 2) x_ss_hot_rclo sample 19; 30 values from 0.57813 to 0.60261; hold_plate met (0 mV, at most 300) x_ss_hot_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (32.81 mV, at most 100) x_ss_hot_rclo pdcase=3; 4 values from 29.418 to 32.81; hold_wake met (0.5976 us, at most 2) x_ss_hot_rclo pdcase=1; 3 values from 0.58998 to 0.59761; hold_iout met (0.002873 uA, at most 1) x_ss_hot_rclo pdcase=2; 2 values from 0.0010177 to 0.0028734 |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.007013 | ipd met (0.007013 uA, at most 1) x_ss_hot_rclo |
-| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 19.16, high_mv 50.22 | swing_low met (19.16 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (50.22 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.3344, icore_ua 13.26 | startup met (0.3344 us, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 73.9..76.12 (sigma 0.588, mismatch samples), ugf_mhz 18.06..19.78 (sigma 0.497, mismatch samples) | dc_gain met (73.9 dB, at least 70) x_ff_hot_lv_rclo sample 13; 30 values from 73.902 to 76.124; ugf met (18.06 MHz, at least 8) x_ff_hot_lv_rclo sample 21; 30 values from 18.064 to 19.782; dc_gain_cm0 met (74.86 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (19.93 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 62.25..64.73 (sigma 0.649, mismatch samples) | phase_margin met (62.25 deg, at least 55) x_ff_hot_lv_rclo sample 7; 30 values from 62.249 to 64.728 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.5003, hold_err_mv 17.96 | wake met (0.5003 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.5003 us, at most 1) x_ff_hot_lv_rclo; wake_mc met (0.5318 us, at most 2) x_ff_hot_lv_rclo sample 25; 30 values from 0.4959 to 0.53176; hold_plate met (0 mV, at most 300) x_ff_hot_lv_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (18.19 mV, at most 100) x_ff_hot_lv_rclo pdcase=3; 4 values from 17.958 to 18.194; hold_wake met (0.5006 us, at most 2) x_ff_hot_lv_rclo pdcase=2; 3 values from 0.49919 to 0.50061; hold_iout met (0.09689 uA, at most 1) x_ff_hot_lv_rclo pdcase=2; 2 values from 0.028361 to 0.096888 |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2682 | ipd met (0.2682 uA, at most 1) x_ff_hot_lv_rclo |
-| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 22.91, high_mv 39.53 | swing_low met (22.91 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (39.53 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.1038, icore_ua 11.37 | startup met (0.1038 us, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 72.98..75.09 (sigma 0.571, mismatch samples), ugf_mhz 11.17..12.72 (sigma 0.438, mismatch samples) | dc_gain met (72.98 dB, at least 70) x_ff_hot_lv_rchi sample 13; 30 values from 72.982 to 75.091; ugf met (11.17 MHz, at least 8) x_ff_hot_lv_rchi sample 21; 30 values from 11.168 to 12.721; dc_gain_cm0 met (74.39 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (12.86 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 79.34..82.17 (sigma 0.735, mismatch samples) | phase_margin met (79.35 deg, at least 55) x_ff_hot_lv_rchi sample 7; 30 values from 79.345 to 82.174 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.3683, hold_err_mv 15.69 | wake met (0.3683 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.3683 us, at most 1) x_ff_hot_lv_rchi; wake_mc met (0.3718 us, at most 2) x_ff_hot_lv_rchi sample 3; 30 values from 0.31651 to 0.37176; hold_plate met (0 mV, at most 300) x_ff_hot_lv_rchi pdcase=0; 4 values from 0 to 0; hold_drift met (15.69 mV, at most 100) x_ff_hot_lv_rchi pdcase=1; 4 values from 15.597 to 15.686; hold_wake met (0.3684 us, at most 2) x_ff_hot_lv_rchi pdcase=2; 3 values from 0.32536 to 0.36842; hold_iout met (0.09689 uA, at most 1) x_ff_hot_lv_rchi pdcase=2; 2 values from 0.028361 to 0.096888 |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2783 | ipd met (0.2783 uA, at most 1) x_ff_hot_lv_rchi |
-| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.85, high_mv 36.66 | swing_low met (19.85 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (36.66 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.3772, icore_ua 8.111 | startup met (0.3772 us, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 78.64..83.21 (sigma 1.26, mismatch samples), ugf_mhz 10.45..12.32 (sigma 0.533, mismatch samples) | dc_gain met (78.64 dB, at least 70) x_ff_cold_lv_rchi sample 24; 30 values from 78.637 to 83.211; ugf met (10.45 MHz, at least 8) x_ff_cold_lv_rchi sample 21; 30 values from 10.446 to 12.325; dc_gain_cm0 met (81.89 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (12.71 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 80.05..84.4 (sigma 0.991, mismatch samples) | phase_margin met (80.05 deg, at least 55) x_ff_cold_lv_rchi sample 7; 30 values from 80.052 to 84.398 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.5155, hold_err_mv 10.89 | wake met (0.5155 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.5155 us, at most 1) x_ff_cold_lv_rchi; wake_mc met (0.5448 us, at most 2) x_ff_cold_lv_rchi sample 14; 30 values from 0.50509 to 0.54478; hold_plate met (0 mV, at most 300) x_ff_cold_lv_rchi pdcase=0; 4 values from 0 to 0; hold_drift met (12.09 mV, at most 100) x_ff_cold_lv_rchi pdcase=3; 4 values from 10.895 to 12.095; hold_wake met (0.5157 us, at most 2) x_ff_cold_lv_rchi pdcase=2; 3 values from 0.48749 to 0.51572; hold_iout met (6.093e-05 uA, at most 1) x_ff_cold_lv_rchi pdcase=2; 2 values from 4.0338e-05 to 6.0931e-05 |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua 0.03284 | ipd met (0.03284 uA, at most 1) x_ff_cold_lv_rchi |
-| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.208, high_mv 24.95 | swing_low met (9.208 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (24.95 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | startup | settle_us 0.2109, icore_ua 9.414 | startup met (0.2109 us, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ac | gain_db 87.41..90.02 (sigma 0.529, mismatch samples), ugf_mhz 14.88..16.54 (sigma 0.431, mismatch samples) | dc_gain met (87.41 dB, at least 70) x_ss_cold_rclo sample 9; 30 values from 87.413 to 90.019; ugf met (14.88 MHz, at least 8) x_ss_cold_rclo sample 17; 30 values from 14.883 to 16.543; dc_gain_cm0 met (89.65 dB, at least 70) x_ss_cold_rclo vcm=0.0; ugf_cm0 met (17.08 MHz, at least 8) x_ss_cold_rclo vcm=0.0 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | loop | pm_deg 65.94..68.01 (sigma 0.529, mismatch samples) | phase_margin met (65.94 deg, at least 55) x_ss_cold_rclo sample 28; 30 values from 65.935 to 68.008; phase_margin_cap met (56.41 deg, at least 55) x_ss_cold_rclo capload=1 sample 30; 30 values from 56.41 to 58.486 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | wake | wake_us 0.4111, hold_err_mv 32.24 | wake met (0.4111 us, at most 2) x_ss_cold_rclo; wake_stretch met (0.4111 us, at most 1) x_ss_cold_rclo; wake_mc met (0.4187 us, at most 2) x_ss_cold_rclo sample 29; 30 values from 0.39483 to 0.41868; hold_plate met (0 mV, at most 300) x_ss_cold_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (36.8 mV, at most 100) x_ss_cold_rclo pdcase=3; 4 values from 32.238 to 36.799; hold_wake met (0.431 us, at most 2) x_ss_cold_rclo pdcase=3; 3 values from 0.41108 to 0.43099; hold_iout met (3.861e-05 uA, at most 1) x_ss_cold_rclo pdcase=1; 2 values from 3.2125e-05 to 3.8608e-05; inrush met (1.221 x, at most 2) x_ss_cold_rclo pdcase=0; inrush_goal met (1.221 x, at most 1.5) x_ss_cold_rclo pdcase=0 |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | ipd | idd_ua 0.03338 | ipd met (0.03338 uA, at most 1) x_ss_cold_rclo |
+| x_ss_cold_rclo (ss, 1.62 V, -40 C, res and cap low) | swing | low_mv 9.706, high_mv 33.78 | swing_low met (9.706 mV, at most 150) x_ss_cold_rclo vdd=1.62; swing_high met (33.78 mV, at most 150) x_ss_cold_rclo vdd=1.62 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.43, icore_ua 13.59 | startup met (0.43 us, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ac | gain_db 83.49..85.72 (sigma 0.494, mismatch samples), ugf_mhz 16.7..18.42 (sigma 0.456, mismatch samples) | dc_gain met (83.49 dB, at least 70) x_ss_hot_rclo sample 8; 30 values from 83.487 to 85.715; ugf met (16.7 MHz, at least 8) x_ss_hot_rclo sample 4; 30 values from 16.705 to 18.424; dc_gain_cm0 met (84.34 dB, at least 70) x_ss_hot_rclo vcm=0.0; ugf_cm0 met (18.63 MHz, at least 8) x_ss_hot_rclo vcm=0.0 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | loop | pm_deg 67.61..69.14 (sigma 0.37, mismatch samples) | phase_margin met (67.62 deg, at least 55) x_ss_hot_rclo sample 24; 30 values from 67.615 to 69.143; phase_margin_cap met (59.85 deg, at least 55) x_ss_hot_rclo capload=1 sample 30; 30 values from 59.849 to 61.573 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.6279, hold_err_mv 25.62 | wake met (0.6279 us, at most 2) x_ss_hot_rclo; wake_stretch met (0.6279 us, at most 1) x_ss_hot_rclo; wake_mc met (0.6346 us, at most 2) x_ss_hot_rclo sample 26; 30 values from 0.60265 to 0.6346; hold_plate met (0 mV, at most 300) x_ss_hot_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (29 mV, at most 100) x_ss_hot_rclo pdcase=3; 4 values from 25.618 to 28.998; hold_wake met (0.6279 us, at most 2) x_ss_hot_rclo pdcase=1; 3 values from 0.61992 to 0.62794; hold_iout met (0.002873 uA, at most 1) x_ss_hot_rclo pdcase=2; 2 values from 0.0010176 to 0.0028734; inrush met (1 x, at most 2) x_ss_hot_rclo pdcase=0; inrush_goal met (1 x, at most 1.5) x_ss_hot_rclo pdcase=0 |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | ipd | idd_ua -0.0004308 | ipd met (-0.0004308 uA, at most 1) x_ss_hot_rclo |
+| x_ss_hot_rclo (ss, 1.62 V, 85 C, res and cap low) | swing | low_mv 19.26, high_mv 50.29 | swing_low met (19.26 mV, at most 150) x_ss_hot_rclo vdd=1.62; swing_high met (50.29 mV, at most 150) x_ss_hot_rclo vdd=1.62 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | startup | settle_us 0.3457, icore_ua 13.26 | startup met (0.3457 us, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ac | gain_db 70.34..73.86 (sigma 0.848, mismatch samples), ugf_mhz 16.52..18.25 (sigma 0.449, mismatch samples) | dc_gain met (70.34 dB, at least 70) x_ff_hot_lv_rclo sample 30; 30 values from 70.342 to 73.864; ugf met (16.52 MHz, at least 8) x_ff_hot_lv_rclo sample 4; 30 values from 16.522 to 18.255; dc_gain_cm0 met (72.09 dB, at least 70) x_ff_hot_lv_rclo vcm=0.0; ugf_cm0 met (18.28 MHz, at least 8) x_ff_hot_lv_rclo vcm=0.0 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | loop | pm_deg 67.56..69.27 (sigma 0.438, mismatch samples) | phase_margin met (67.57 deg, at least 55) x_ff_hot_lv_rclo sample 24; 30 values from 67.565 to 69.274; phase_margin_cap met (59.86 deg, at least 55) x_ff_hot_lv_rclo capload=1 sample 30; 30 values from 59.864 to 61.657 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | wake | wake_us 0.5448, hold_err_mv 16.48 | wake met (0.5448 us, at most 2) x_ff_hot_lv_rclo; wake_stretch met (0.5448 us, at most 1) x_ff_hot_lv_rclo; wake_mc met (0.5635 us, at most 2) x_ff_hot_lv_rclo sample 26; 30 values from 0.50563 to 0.56349; hold_plate met (0 mV, at most 300) x_ff_hot_lv_rclo pdcase=0; 4 values from 0 to 0; hold_drift met (16.66 mV, at most 100) x_ff_hot_lv_rclo pdcase=3; 4 values from 16.478 to 16.656; hold_wake met (0.5483 us, at most 2) x_ff_hot_lv_rclo pdcase=3; 3 values from 0.5448 to 0.54833; hold_iout met (0.09689 uA, at most 1) x_ff_hot_lv_rclo pdcase=2; 2 values from 0.028361 to 0.096888; inrush met (1 x, at most 2) x_ff_hot_lv_rclo pdcase=0; inrush_goal met (1 x, at most 1.5) x_ff_hot_lv_rclo pdcase=0 |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | ipd | idd_ua 0.2591 | ipd met (0.2591 uA, at most 1) x_ff_hot_lv_rclo |
+| x_ff_hot_lv_rclo (ff, 1.62 V, 85 C, res and cap low) | swing | low_mv 22.75, high_mv 39.74 | swing_low met (22.75 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62; swing_high met (39.74 mV, at most 150) x_ff_hot_lv_rclo vdd=1.62 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | startup | settle_us 0.1084, icore_ua 11.37 | startup met (0.1084 us, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ac | gain_db 70.17..73.53 (sigma 0.816, mismatch samples), ugf_mhz 10.21..11.59 (sigma 0.371, mismatch samples) | dc_gain met (70.17 dB, at least 70) x_ff_hot_lv_rchi sample 30; 30 values from 70.173 to 73.531; ugf met (10.21 MHz, at least 8) x_ff_hot_lv_rchi sample 4; 30 values from 10.205 to 11.591; dc_gain_cm0 met (72.33 dB, at least 70) x_ff_hot_lv_rchi vcm=0.0; ugf_cm0 met (11.67 MHz, at least 8) x_ff_hot_lv_rchi vcm=0.0 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | loop | pm_deg 83.96..85.94 (sigma 0.524, mismatch samples) | phase_margin met (83.96 deg, at least 55) x_ff_hot_lv_rchi sample 24; 30 values from 83.962 to 85.939; phase_margin_cap met (74.22 deg, at least 55) x_ff_hot_lv_rchi capload=1 sample 30; 30 values from 74.216 to 76.468 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | wake | wake_us 0.4751, hold_err_mv 18.34 | wake met (0.4751 us, at most 2) x_ff_hot_lv_rchi; wake_stretch met (0.4751 us, at most 1) x_ff_hot_lv_rchi; wake_mc met (0.4895 us, at most 2) x_ff_hot_lv_rchi sample 29; 30 values from 0.43906 to 0.48948; hold_plate met (0 mV, at most 300) x_ff_hot_lv_rchi pdcase=0; 4 values from 0 to 0; hold_drift met (18.34 mV, at most 100) x_ff_hot_lv_rchi pdcase=0; 4 values from 14.12 to 18.337; hold_wake met (0.4842 us, at most 2) x_ff_hot_lv_rchi pdcase=3; 3 values from 0.47508 to 0.48422; hold_iout met (0.09689 uA, at most 1) x_ff_hot_lv_rchi pdcase=2; 2 values from 0.028361 to 0.096888; inrush met (1.02 x, at most 2) x_ff_hot_lv_rchi pdcase=0; inrush_goal met (1.02 x, at most 1.5) x_ff_hot_lv_rchi pdcase=0 |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | ipd | idd_ua 0.2576 | ipd met (0.2576 uA, at most 1) x_ff_hot_lv_rchi |
+| x_ff_hot_lv_rchi (ff, 1.62 V, 85 C, res and cap high) | swing | low_mv 19.93, high_mv 36.78 | swing_low met (19.93 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62; swing_high met (36.78 mV, at most 150) x_ff_hot_lv_rchi vdd=1.62 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | startup | settle_us 0.3599, icore_ua 8.111 | startup met (0.3599 us, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ac | gain_db 78.92..83.27 (sigma 0.951, mismatch samples), ugf_mhz 9.797..11.43 (sigma 0.454, mismatch samples) | dc_gain met (78.92 dB, at least 70) x_ff_cold_lv_rchi sample 9; 30 values from 78.918 to 83.272; ugf met (9.798 MHz, at least 8) x_ff_cold_lv_rchi sample 12; 30 values from 9.7975 to 11.428; dc_gain_cm0 met (81.97 dB, at least 70) x_ff_cold_lv_rchi vcm=0.0; ugf_cm0 met (11.85 MHz, at least 8) x_ff_cold_lv_rchi vcm=0.0 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | loop | pm_deg 85.02..87.66 (sigma 0.721, mismatch samples) | phase_margin met (85.02 deg, at least 55) x_ff_cold_lv_rchi sample 29; 30 values from 85.024 to 87.658; phase_margin_cap met (74.09 deg, at least 55) x_ff_cold_lv_rchi capload=1 sample 30; 30 values from 74.089 to 77.455 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | wake | wake_us 0.5265, hold_err_mv 9.84 | wake met (0.5265 us, at most 2) x_ff_cold_lv_rchi; wake_stretch met (0.5265 us, at most 1) x_ff_cold_lv_rchi; wake_mc met (0.5538 us, at most 2) x_ff_cold_lv_rchi sample 17; 30 values from 0.5211 to 0.55384; hold_plate met (0 mV, at most 300) x_ff_cold_lv_rchi pdcase=0; 4 values from 0 to 0; hold_drift met (11.73 mV, at most 100) x_ff_cold_lv_rchi pdcase=3; 4 values from 9.8396 to 11.734; hold_wake met (0.5265 us, at most 2) x_ff_cold_lv_rchi pdcase=2; 3 values from 0.48984 to 0.52648; hold_iout met (6.094e-05 uA, at most 1) x_ff_cold_lv_rchi pdcase=2; 2 values from 4.0262e-05 to 6.0936e-05; inrush met (1.529 x, at most 2) x_ff_cold_lv_rchi pdcase=0; inrush_goal missed (1.529 x, at most 1.5) x_ff_cold_lv_rchi pdcase=0 |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | ipd | idd_ua -0.0003954 | ipd met (-0.0003954 uA, at most 1) x_ff_cold_lv_rchi |
+| x_ff_cold_lv_rchi (ff, 1.62 V, -40 C, res and cap high) | swing | low_mv 9.38, high_mv 24.97 | swing_low met (9.38 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62; swing_high met (24.97 mV, at most 150) x_ff_cold_lv_rchi vdd=1.62 |
 
