@@ -108,8 +108,9 @@ def table(results):
              "the crossings that the specification's ranges allow beyond the five locked corners. A row line",
              "is signoff's own verdict at that corner; ipd's row holds at ff_hot only, so its figure here",
              "is printed against the 1 uA limit by reading, not judged. Where a row carries mismatch samples",
-             "(dc_gain, ugf, phase_margin, wake_mc), its bench runs those 30 samples at each crossing and the",
-             "table gives the range over them. Every figure names its run.", ""]
+             "(dc_gain, ugf, phase_margin, phase_margin_cap, wake_mc), its bench runs those 30 samples at each",
+             "crossing and the table gives the range over them (loop's figure column: the rated load's; the",
+             "5 pF alone is in its rows column). Every figure names its run.", ""]
     for view, data in results.items():
         lines += [f"## {view.capitalize()} (run at commit {data['commit']})", "",
                   "| crossing | bench | figures | rows |", "|---|---|---|---|"]

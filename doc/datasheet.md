@@ -14,8 +14,8 @@ with an empty HOME (1066 s on 8 cores), which runs `signoff run` on `signoff/sci
 (capacitance only; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
 met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
-corner), the three planted faults caught. The plots (below) were made at 9edab8a, whose circuit and
-drawing are those of d8fa2d5 (`doc/plots/plots.md` names each plot's runs).
+corner), the three planted faults caught. The plots (below) were made at c4f3082, whose circuit and
+drawing are those of 5c4ef63 (`doc/plots/plots.md` names each plot's runs).
 
 ## Pins
 
@@ -169,11 +169,13 @@ with the extraction's capacitance added. signoff labels that row "met on the sch
 leaves it hands the bench have no layout of their own.
 
 Beyond the five corners, every row was met at five crossings on the extraction, the sampled rows
-over 30 samples at each (`make crossings VIEW=extracted`, doc/crossings.md, commit 4a7a52b, the
-circuit and drawing of the CI run, with the wake bench still at a 20 ns step throughout): the
-thinnest are a phase margin of 59.99 deg (ss, 1.62 V, -40 C, res and cap low), a gain of 72.98 dB
-(ff, 1.62 V, 85 C, res and cap high) and a wake of 0.598 us (0.603 us over its samples; ss, 1.62 V,
-85 C, res and cap low). The schematic view of that table is older (its commit is in the table).
+over 30 samples at each (`make crossings VIEW=extracted`, doc/crossings.md, commit c4f3082, the
+circuit and drawing of the CI run); the stretch row inrush_goal was missed at one (1.53x; ff, 1.62 V,
+-40 C, res and cap high). The thinnest are a gain of 70.17 dB (ff, 1.62 V, 85 C, res and cap high;
+70.34 dB with res and cap low), a phase margin on 5 pF alone of 56.4 deg (ss, 1.62 V, -40 C, res and
+cap low) and a wake of 0.628 us (0.635 us over its samples; ss, 1.62 V, 85 C, res and cap low). The
+thin gain is the cascodes' headroom at fast and hot (`signoff/pending`). The schematic view of that
+table is older (its commit is in the table).
 
 ## Three changes from the base two-stage op-amp
 

@@ -423,3 +423,12 @@ benches average with `integ`.
     a little less time, but the tests' stand-in (an ideal delay line and ideal switches) then stopped
     with too small a time step at 10.3 us, and the deck printed wake_us = 0 from the truncated run:
     the deck now quits without figures when its transient ends before 116 us (a test holds it).
+46. **Gain thin at the fast, hot, low-supply crossings** (`make crossings VIEW=extracted` at c4f3082,
+    30 samples each): dc_gain 70.17 dB at ff, 1.62 V, 85 C, res and cap high and 70.34 dB with res and
+    cap low, against 72.98 and 73.90 dB at 4a7a52b. Cause: the stacks' L=4 feeds of note 43 lower MP's
+    quiescent current at fast corners (iq_out 101-116 uA mean at ff_hot against 114-132 before), so
+    gp sits higher and the cascodes MC1/MC2, already short of the plan's headroom there, go further
+    into triode (schematic .op at ff_hot, 1.98 V: -29 and -7 mV over VDsat, against -2 and +18 mV).
+    Not fixed: every row holds at every corner and crossing; the cascode headroom stays in
+    `signoff/pending`. The same crossings give the thinnest phase margin on 5 pF alone, 56.4 deg at
+    ss, 1.62 V, -40 C, res and cap low (the caps at their low corner).
