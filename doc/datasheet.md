@@ -14,7 +14,7 @@ with an empty HOME (1066 s on 8 cores), which runs `signoff run` on `signoff/sci
 (capacitance only; the schematic serves LVS; the command benches model and iqout run the leaves'
 schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
 met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
-corner), the three planted faults caught. The plots (below) were made at c4f3082, whose circuit and
+corner), the three planted faults caught. The plots (below) were made at de3711b, whose circuit and
 drawing are those of 5c4ef63 (`doc/plots/plots.md` names each plot's runs).
 
 ## Pins
