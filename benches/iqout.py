@@ -1,4 +1,4 @@
-"""The command bench iqout: the output pair's quiescent current on its own supply source.
+"""The command bench iqout: the output pair's quiescent current, read on MP itself.
 
 Hand-written. Run by signoff once for each corner and supply, from the project's root, with
 SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set; the netlist holds the five leaves (their

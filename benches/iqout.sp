@@ -1,4 +1,4 @@
-* Sciburst bench iqout: the output pair's quiescent current, on its own supply source (design review M3)
+* Sciburst bench iqout: the output pair's quiescent current, read on MP itself (design review M3, D3)
 * Hand-written deck template, filled and run by benches/iqout.py (the command bench iqout); set-up and
 * figures: doc/benches.md, iqout. MP has no sense element in the drawn cell, so the five leaves run as
 * in the top (their schematics) with the extraction's capacitance of every net added, and MP's drain

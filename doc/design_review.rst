@@ -156,7 +156,7 @@ so and the part stands in ``signoff/pending``.
    * - D3
      - class-AB bias spread over mismatch: iq_out at ss_cold, 1.62 V was 35.9-48.7 uA over 30 samples (sigma 7.1%), 6 under 40 uA; the row had no samples
      - high
-     - MD1 and MD3 at two of MP's and MN's fingers each, with the stacks' current doubled to 10 uA so the loop's density ratio holds (MD2, MD4, MSK, MSP scaled with it); the stacks' feeds MSF and MSN at L=4, whose copy of vbp offsets the loop's drift over corners
+     - MD1 and MD3 at two of MP's and MN's fingers each, with the stacks' current doubled to 10 uA so the loop's density ratio holds (MD2, MD4, MSP scaled with it; the P stack's reference branch MSF/MSK at a quarter, copied 4:1 by MSP); the stacks' feeds MSF and MSN at L=4, whose copy of vbp offsets the loop's drift over corners
      - project row iq_out with 30 samples at every corner and both supply ends (bench iqout)
    * - D4
      - wake inrush grew with the bias cell's second kick: peak supply current in the first 2 us after PD falls 1.89x the settled current at tt, 2.73x at ss_cold, 3.14x at ff_cold

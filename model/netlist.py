@@ -18,21 +18,25 @@ def subckt(text: str, name: str) -> str:
     return re.sub(r"\n\+", " ", m.group(0))
 
 
-def device_params(text: str, cell: str, device: str, keys: tuple[str, ...]) -> dict[str, float]:
-    body = subckt(text, cell)
-    for line in body.splitlines():
+def device_tokens(text: str, cell: str, device: str) -> list[str]:
+    """The tokens of a device's line in .subckt CELL (name, pins, model, parameters)."""
+    for line in subckt(text, cell).splitlines():
         tok = line.split()
         if tok and tok[0].upper() == device.upper():
-            found = {}
-            for t in tok[1:]:
-                k, sep, v = t.partition("=")
-                if sep and k.upper() in (x.upper() for x in keys):
-                    found[k.upper()] = float(v)
-            missing = [k for k in keys if k.upper() not in found]
-            if missing:
-                raise ValueError(f"{device} in {cell}: no {', '.join(missing)}")
-            return {k: found[k.upper()] for k in keys}
+            return tok
     raise ValueError(f"no device {device} in .subckt {cell}")
+
+
+def device_params(text: str, cell: str, device: str, keys: tuple[str, ...]) -> dict[str, float]:
+    found = {}
+    for t in device_tokens(text, cell, device)[1:]:
+        k, sep, v = t.partition("=")
+        if sep and k.upper() in (x.upper() for x in keys):
+            found[k.upper()] = float(v)
+    missing = [k for k in keys if k.upper() not in found]
+    if missing:
+        raise ValueError(f"{device} in {cell}: no {', '.join(missing)}")
+    return {k: found[k.upper()] for k in keys}
 
 
 def compensation_sizes(text: str) -> dict[str, float]:
@@ -49,15 +53,8 @@ def leaf_device_lines(text: str, cell: str, devices: tuple[str, ...], rename: di
     """The netlist lines of some devices of a leaf, for a deck that runs without the leaf: each
     device's four pins renamed through `rename` (a leaf's port to the deck's node; other names
     kept), its model and parameters as netlisted. A missing device raises ValueError."""
-    body = subckt(text, cell)
     out = []
     for dev in devices:
-        for line in body.splitlines():
-            tok = line.split()
-            if tok and tok[0].upper() == dev.upper():
-                pins = [rename.get(p, p) for p in tok[1:5]]
-                out.append(" ".join([tok[0]] + pins + tok[5:]))
-                break
-        else:
-            raise ValueError(f"no device {dev} in .subckt {cell}")
+        tok = device_tokens(text, cell, dev)
+        out.append(" ".join([tok[0]] + [rename.get(p, p) for p in tok[1:5]] + tok[5:]))
     return "\n".join(out)
