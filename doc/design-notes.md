@@ -355,6 +355,12 @@ benches average with `integ`.
     (sigma 2.43 uA, 5.0%), schematic leaves at 8dd203c. The stacks cost 7.5 uA more than before at
     tt; with the 10 uA reference branch the row iq held at 233.4-255.9 uA over 30 samples (extracted,
     4fdacd3).
+    Two side effects met on the way. Moving MD1/MD3 out of summing left the model's first-stage deck
+    (which runs summing without the output leaf) with the stacks ending on nothing: the deck now takes
+    MD1/MD3's lines from the output leaf's netlist (model/netlist.py). And model_wake read 28.8% at
+    ff_hot on this circuit before the inrush work was merged (model bench, extracted, 8dd203c: the
+    transistors 0.301 us, the model 0.214 us), the same slow tail that entry 44's i_rest term
+    carries; with it merged, 0.67% there (CI run of 5c4ef63).
 44. **Wake inrush 1.93x at tt and 3.15x at ff_cold** (design review D4; wake bench with the rated
     load, pdcase 0, extracted, 2da8525, scratch runs of the deck with at most 2 ns steps over
     110-112.5 us): the peak of Vsup's current in the 2 us after PD's fall over the run's settled
