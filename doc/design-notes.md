@@ -358,7 +358,7 @@ benches average with `integ`.
     Two side effects met on the way. Moving MD1/MD3 out of summing left the model's first-stage deck
     (which runs summing without the output leaf) with the stacks ending on nothing: the deck now takes
     MD1/MD3's lines from the output leaf's netlist (model/netlist.py). And model_wake read 28.8% at
-    ff_hot on this circuit before the inrush work was merged (model bench, extracted, 8dd203c: the
+    ff_hot on this circuit before the inrush work was merged (model bench, extracted, 25df4e3: the
     transistors 0.301 us, the model 0.214 us), the same slow tail that entry 44's i_rest term
     carries; with it merged, 0.67% there (CI run of 5c4ef63).
 44. **Wake inrush 1.93x at tt and 3.15x at ff_cold** (design review D4; wake bench with the rated
