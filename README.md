@@ -39,7 +39,9 @@ planted circuit faults caught; of the stretch rows, which gate nothing, inrush_g
 (DRC, LVS, the drawn cell's phase margin, the layout fault caught). Corners: tt (1.8 V, 27 C),
 ss_hot and ss_cold (1.62 V, 85 and -40 C, res and cap high), ff_hot and ff_cold (1.98 V, 85 and
 -40 C, res and cap low). "Worst" is signoff's worst value over all the row's runs; a row with samples
-holds 30 fixed-seed mismatch samples at each corner.
+holds 30 fixed-seed mismatch samples at each corner. The clean-clone CI of 112e59a (the same
+circuit and benches, after a review's tidying of texts and the model's netlist reader) took 959 s,
+SIGNOFF PASS on both, with every row's values the same.
 
 | row | limit | tt | worst (where) |
 |---|---|---|---|

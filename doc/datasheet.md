@@ -15,7 +15,8 @@ with an empty HOME (1066 s on 8 cores), which runs `signoff run` on `signoff/sci
 schematics with the extraction's capacitance added). Its verdicts: SIGNOFF PASS on both, every row
 met (the three locked rows of gain, bandwidth and phase margin over 30 mismatch samples at every
 corner), the three planted faults caught. The plots (below) were made at de3711b, whose circuit and
-drawing are those of 5c4ef63 (`doc/plots/plots.md` names each plot's runs).
+drawing are those of 5c4ef63 (`doc/plots/plots.md` names each plot's runs). The clean-clone CI of
+112e59a (the same circuit and benches) took 959 s with every row's values the same.
 
 ## Pins
 
