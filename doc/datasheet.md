@@ -27,7 +27,13 @@ drawing are those of 5c4ef63 (`doc/plots/plots.md` names each plot's runs). The 
 | INP | input | non-inverting input; common mode from 0 to 0.5 V (every row is held at 0.5 V; two project rows hold gain and bandwidth at 0 V) |
 | INN | input | inverting input |
 | OUT | output | rail-to-rail class-AB output; rated load 10 kOhm to mid-supply in parallel with 5 pF; high-impedance in power-down |
-| PD | input | power-down, active high, 1.8 V logic (about 8 fF of gate, doc/blocks/pdsw.md); the bias is internal |
+| PD | input | power-down, active high, 1.8 V logic; loads its driver with about 69 fF (below); the bias is internal |
+
+PD's load is its wiring and the input inverter's gate together, read off Magic's extraction of the
+drawn cell (`signoff extract signoff/sciburst_core.toml sciburst` at 3fca75f, whose drawing is
+5c4ef63's): 60.8 fF of wiring capacitance, mostly to the early phase pde (18.5 fF), VSS (17.8 fF) and
+the cascode bias vbpc (16.6 fF), with 5.5 fF to VDD; and about 8 fF of gate, the inverter's 0.88 um2
+of gate oxide with the kit's oxide thickness and overlap (doc/blocks/pdsw.md).
 
 The cell is 498.6 um wide and 140.1 um tall, 69856 um2 (signoff's figure sciburst.area_um2, CI
 run). Its pins are metal3 tracks of the wiring channel above the blocks: VDD, VSS, INP, INN and PD
@@ -217,7 +223,7 @@ bench's `noise` deck, CI run). It is an estimate: `.noise` takes the kit's flick
 models as they are. The kit's res_high_po does make thermal noise in `.noise` (the bench checks
 RZN's density against (4kTR)^0.5: ratio 1.000 at every corner).
 
-| corner | input density at 1 kHz | at 100 kHz | unity-gain buffer's output noise, 1 Hz to 100 MHz |
+| corner | input density at 1 kHz | at 100 kHz | the model's estimate of the buffer's output noise, OUT at mid-supply, 1 Hz to 100 MHz |
 |---|---|---|---|
 | tt | 257 nV/sqrt(Hz) | 55.8 nV/sqrt(Hz) | 276 uV rms |
 | ss_hot | 275 | 65.3 | 292 |
@@ -226,7 +232,9 @@ RZN's density against (4kTR)^0.5: ratio 1.000 at every corner).
 | ff_cold | 228 | 44.8 | 243 |
 
 The floor above 1 MHz is about 45 nV/sqrt(Hz) at tt; the integral is dominated by it over the
-buffer's bandwidth. (The integral uses the model's A(s) for the buffer's closed-loop response.)
+buffer's bandwidth. The integral runs the density through the model's A(s), which follows the
+open-loop response with OUT at mid-supply; the buffer at 0.5 V has a wider loop, so its output
+noise is higher than this column.
 
 ## Distortion at 1 kHz (non-binding)
 

@@ -28,7 +28,8 @@ plan gives them (Sciburst architecture, section Blocks and ports).
   same sizes and phases) sat here until they moved into the summing block beside the output, so that
   the two gate nets no longer cross the cell to reach this block (about 18 fF less on each on the
   extraction, +0.7 to +0.9 deg of phase margin at ff_hot and ff_cold, nominal; design notes).
-- No input protection: PD is a core-level pin driven through 1 kOhm; the input gate is about 8 fF.
+- No input protection: PD is a core-level pin driven through 1 kOhm; the input gate is about 8 fF
+  (the pin's whole load, with its wiring, is under the datasheet's pins table).
 
 ## Sizes and why
 
