@@ -33,7 +33,7 @@ PD's load is its wiring and the input inverter's gate together, read off Magic's
 drawn cell (`signoff extract signoff/sciburst_core.toml sciburst` at 3fca75f, whose drawing is
 5c4ef63's): 60.8 fF of wiring capacitance, mostly to the early phase pde (18.5 fF), VSS (17.8 fF) and
 the cascode bias vbpc (16.6 fF), with 5.5 fF to VDD; and about 8 fF of gate, the inverter's 0.88 um2
-of gate oxide with the kit's oxide thickness and overlap (doc/blocks/pdsw.md).
+of gate oxide with the kit's oxide thickness and overlap.
 
 The cell is 498.6 um wide and 140.1 um tall, 69856 um2 (signoff's figure sciburst.area_um2, CI
 run). Its pins are metal3 tracks of the wiring channel above the blocks: VDD, VSS, INP, INN and PD
